@@ -1,0 +1,196 @@
+# ----------------------------------------------------------------------------
+# compression.tcl  3 dB compression, PAE and stress over eight drives
+# ----------------------------------------------------------------------------
+# Eight drive levels run side by side, one ngspice process each, from the
+# powered-up operating point. One more run at 3 dB beyond the compression
+# drive gives the saturated stress.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root tools measure.tcl]
+source [file join $here stack_nodes.tcl]
+
+set f0        2.44e9
+set cycles    40
+set measured  20
+set load      50.0
+set source    50.0
+set code      8
+set levels    {-24 -16 -12 -9 -6 -4 -2 0}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VBAT SIGNOFF_VDD} {
+    if {![info exists env($name)]} {
+        puts stderr "compression: $name is not set"
+        exit 1
+    }
+}
+set folder $env(SIGNOFF_DIR)
+set vbat   $env(SIGNOFF_VBAT)
+set vdd    $env(SIGNOFF_VDD)
+
+set saved [list v(rf_out) i(vbat) i(vcore)]
+dict for {device nodes} $stack_devices {
+    foreach node $nodes {
+        if {$node ne "0" && $node ni $saved} {
+            lappend saved $node
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Decks and runs
+# ----------------------------------------------------------------------------
+
+proc write_deck {name drive} {
+    global env root f0 cycles code saved
+    set deck [file join $::folder $name.sp]
+    set stream [open $deck w]
+    puts $stream "kelstack compression run $name at $drive dBm"
+    puts $stream ".include $env(SIGNOFF_HEADER)"
+    puts $stream ".include $env(SIGNOFF_NETLIST)"
+    puts $stream ".include [file join $root spice kelstack_core.spice]"
+    puts $stream ".include [file join $root spice pa_offcore.spice]"
+    puts $stream ".include [file join $root benches drive_sources.spice]"
+    puts $stream ".param code = $code  t_enable = 0  pd_start = 0"
+    puts $stream "xcore rf_in rf_drain vbat vdd 0 iref pd trim3 trim2 trim1 trim0 kelstack_core"
+    puts $stream "xoff  rf_drain vbat_board rf_out pa_offcore"
+    puts $stream "rload rf_out 0 50"
+    puts $stream "vrf rf_source 0 dc 0 sin(0 [measure::source_peak $drive $::source] $f0 0)"
+    puts $stream "rrf rf_source rf_in 50"
+    puts $stream ".control"
+    puts $stream "save [join $saved { }]"
+    puts $stream "tran 1p [expr {$cycles / $f0}] 0 [expr {1.0 / ($f0 * 100)}]"
+    puts $stream "set wr_singlescale"
+    puts $stream "set wr_vecnames"
+    puts $stream "wrdata $name.txt [join $saved { }]"
+    puts $stream ".endc"
+    puts $stream ".end"
+    close $stream
+    return $deck
+}
+
+# Runs the decks side by side and fails on any ngspice error
+proc run_all {names} {
+    set pipes {}
+    foreach name $names {
+        set log [file join $::folder $name.log]
+        lappend pipes $name [open |[list ngspice -b [file join $::folder $name.sp] >& $log] r]
+    }
+    set broken {}
+    foreach {name pipe} $pipes {
+        if {[catch {close $pipe} message]} {
+            lappend broken "$name: $message"
+        }
+    }
+    foreach name $names {
+        set stream [open [file join $::folder $name.log] r]
+        set text [read $stream]
+        close $stream
+        foreach line [split $text "\n"] {
+            if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted} $line]} {
+                lappend broken "$name: [string trim $line]"
+            }
+        }
+        if {![file exists [file join $::folder $name.txt]]} {
+            lappend broken "$name: no waveform was written"
+        }
+    }
+    if {[llength $broken]} {
+        puts "compression: [join $broken {; }]"
+        exit 1
+    }
+}
+
+# Output, supply and stress figures of one run, as a dict
+proc figures {name drive} {
+    global f0 measured load vbat vdd stack_devices
+    set table [measure::read_table [file join $::folder $name.txt]]
+    set times [measure::column $table time]
+    set stop  [lindex $times end]
+    set start [expr {$stop - $measured / $f0}]
+    set output [measure::column $table v(rf_out)]
+
+    lassign [measure::harmonic $times $output $f0 1 $measured] first
+    lassign [measure::harmonic $times $output $f0 2 $measured] second
+    set pout [expr {$first * $first / (2.0 * $load)}]
+    set battery [expr {-[measure::mean $times [measure::column $table i(vbat)] $start $stop]}]
+    set core    [expr {-[measure::mean $times [measure::column $table i(vcore)] $start $stop]}]
+    set pdc [expr {$vbat * $battery + $vdd * $core}]
+
+    set result [dict create pout_dbm [measure::dbm $pout] pdc_mw [expr {$pdc * 1e3}] \
+        pae_pct [measure::pae $pout [measure::watts $drive] $pdc] \
+        h2_dbc [expr {20.0 * log10($second / $first)}] table $table start $start stop $stop]
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Eight drive levels
+# ----------------------------------------------------------------------------
+
+set names {}
+set index 0
+foreach drive $levels {
+    lappend names level$index
+    write_deck level$index $drive
+    incr index
+}
+run_all $names
+
+set outputs {}
+set pae {}
+set pdc {}
+set h2 {}
+foreach name $names drive $levels {
+    set found [figures $name $drive]
+    lappend outputs [dict get $found pout_dbm]
+    lappend pae [dict get $found pae_pct]
+    lappend pdc [dict get $found pdc_mw]
+    lappend h2 [dict get $found h2_dbc]
+    puts [format "drive %6.2f dBm: pout %7.3f dBm, PAE %6.2f %%, PDC %7.3f mW, H2 %7.2f dBc" $drive \
+        [dict get $found pout_dbm] [dict get $found pae_pct] [dict get $found pdc_mw] [dict get $found h2_dbc]]
+}
+
+set point [measure::compression $levels $outputs 3.0]
+set below [dict get $point below]
+set fraction [dict get $point fraction]
+puts "gain_small_db = [format %.4f [dict get $point small]]"
+puts "drive_3db_dbm = [format %.4f [dict get $point level]]"
+puts "pout_3db_dbm = [format %.4f [dict get $point output]]"
+puts "pae_3db_pct = [format %.4f [measure::between $pae $below $fraction]]"
+puts "pdc_3db_mw = [format %.4f [measure::between $pdc $below $fraction]]"
+puts "h2_dbc = [format %.4f [measure::between $h2 $below $fraction]]"
+
+# ----------------------------------------------------------------------------
+# Saturation
+# ----------------------------------------------------------------------------
+
+set drive [expr {[dict get $point level] + 3.0}]
+write_deck saturation $drive
+run_all saturation
+set found [figures saturation $drive]
+set table [dict get $found table]
+set times [measure::column $table time]
+set start [dict get $found start]
+set stop  [dict get $found stop]
+
+lassign [measure::worst [measure::terminal_peaks $table $stack_devices $start $stop]] pair peak
+puts "vpeak_sat_v = [format %.4f $peak]"
+puts "worst pair at saturation ([format %.2f $drive] dBm): $pair"
+
+set swings {}
+dict for {device nodes} $stack_devices {
+    lassign $nodes drain gate source
+    set values(drain) [measure::column $table $drain]
+    foreach terminal {gate source} node [list $gate $source] {
+        set values($terminal) [expr {$node eq "0" ? [lmap time $times {expr {0.0}}] : [measure::column $table $node]}]
+    }
+    set vds [lmap high $values(drain) low $values(source) {expr {$high - $low}}]
+    set vgs [lmap high $values(gate) low $values(source) {expr {$high - $low}}]
+    lassign [measure::harmonic $times $vds $f0 1 $measured] vds_amplitude vds_phase
+    lassign [measure::harmonic $times $vgs $f0 1 $measured] vgs_amplitude vgs_phase
+    lappend swings $vds_amplitude
+    puts "${device}_vds_fund_v = [format %.4f $vds_amplitude]"
+    puts "${device}_vgs_fund_v = [format %.4f $vgs_amplitude]"
+    puts "${device}_vds_phase_deg = [format %.2f $vds_phase]"
+}
+puts "swing_spread_pct = [format %.4f [measure::spread $swings]]"

@@ -1,0 +1,51 @@
+kelstack start-up bench: supplies ramped, then pd released
+* ----------------------------------------------------------------------------
+* startup.sp  supply ramp, power-down release and bias settling
+* ----------------------------------------------------------------------------
+* Both supplies ramp from zero in 1 us with pd held high, as at battery
+* insertion; pd falls at t_enable and the driver and g1 must settle from there.
+
+.include ../spice/kelstack_core.spice
+.include ../spice/pa_offcore.spice
+
+.param vbat     = 3.0
+.param vdd      = 1.8
+.param code     = 8
+.param t_enable = 3u
+
+* supplies ramped from zero
+vbat   battery    0 pwl(0 0 1u {vbat})
+rbat   battery    vbat_node 0.1
+vmacro vbat_node  vbat       0
+vboard vbat_node  vbat_board 0
+vcore  core_rail  0 pwl(0 0 1u {vdd})
+rcore  core_rail  vdd 0.1
+
+* reference, power-down and code follow the core rail
+biref  vdd iref i = 10u * (1 - exp(-(v(vdd) - v(iref)) / 0.05))
+riref  vdd iref 10meg
+vpd    pd_source 0 pwl(0 0 1u {vdd} {t_enable} {vdd} {t_enable + 1n} 0)
+rpd    pd_source pd 1k
+vtrim3 trim3_source 0 pwl(0 0 1u {vdd * floor(code / 8)})
+vtrim2 trim2_source 0 pwl(0 0 1u {vdd * (floor(code / 4) - 2 * floor(code / 8))})
+vtrim1 trim1_source 0 pwl(0 0 1u {vdd * (floor(code / 2) - 2 * floor(code / 4))})
+vtrim0 trim0_source 0 pwl(0 0 1u {vdd * (code - 2 * floor(code / 2))})
+rtrim3 trim3_source trim3 1k
+rtrim2 trim2_source trim2 1k
+rtrim1 trim1_source trim1 1k
+rtrim0 trim0_source trim0 1k
+
+xcore rf_in rf_drain vbat vdd 0 iref pd trim3 trim2 trim1 trim0 kelstack_core
+xoff  rf_drain vbat_board rf_out pa_offcore
+rload rf_out 0 50
+rrf   rf_in  0 50
+
+.tran 2n 15u
+
+.control
+save v(xcore.drive) v(xcore.xloops.g1) v(xcore.xloops.g2) v(pd) i(vbat)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(xcore.drive) v(xcore.xloops.g1) v(xcore.xloops.g2) v(pd) i(vbat)
+.endc

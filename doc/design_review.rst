@@ -1,0 +1,117 @@
+================================
+kelstack design review findings
+================================
+
+1. Findings
+===========
+
+The plan was reviewed against the specification before any design work, and
+again later by reading alone. Each finding below gives the failing case, its
+severity, the fix taken and the test or run that covers it. A state of
+"covered" means that the named test or run exists and is part of CI; "open"
+means that the case is on the pending list (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, state
+   * - R1
+     - Stack devices sized for gm R_opt of 0.92 at compression leave eq. 3.5
+       with no positive C2, and 150 ohm taken as the per-device R_opt puts
+       the whole swing on M1.
+     - serious
+     - Per-device R_opt of 37.5 ohm, devices sized for gm R_opt of 2 or more
+       from a compression transient, and a calculator that refuses
+       (k-1) gm R_opt - 1 below 0.5.
+     - tests/stack_caps.test (Table 3.1 values, a case at 0.92 that must
+       fail); compression bench prints each device's fundamental Vds and Vgs
+       and swing_spread_pct at tt 3.0 V and ss_hot 2.4 V. Covered.
+   * - R2
+     - At ff_cold, 3.6 V and saturation, eq. 3.7 gives 2.07 V gate-drain with
+       the planned sizing, and C_k sized at typical let one device take 30 %
+       of the swing.
+     - serious
+     - Every terminal pair is budgeted with eq. 3.7; the driver's saturated
+       swing is bounded by its output coupling against the g1 capacitance.
+     - compression bench vpeak_sat_v over all six pairs of M1 to M4 at ff_cold;
+       project row vpeak_rated at the 0 dBm rated drive. The run with C_k at
+       +-20 % is outside CI and not yet made. Covered, the +-20 % run open.
+   * - R3
+     - A one-finger bias replica has an Iq sigma of 18 to 31 %, beyond the
+       trim range.
+     - serious
+     - Replica of 16 fingers of M1's geometry, common-centroid inside M1's
+       array, with its own mismatch draw.
+     - trim bench with 12 samples at every corner (iq_trimmed, iq_untrimmed,
+       mirror_matching), chosen codes in its log. Covered.
+   * - R4
+     - Powering up with the carrier on costs 80 to 200 CPU-minutes a run.
+     - serious
+     - The function bench holds the carrier at zero until the bias has
+       settled, then measures about 40 cycles; every bench's CPU time is
+       listed in the README.
+     - function bench; README bench-time table. Covered.
+   * - R5
+     - Short runs start from a gate bias that has not seen the RF, while the
+       upper gates keep their charge for 50 to 200 ns.
+     - moderate
+     - The short CI runs stand only while a 2 us run differs from them by
+       less than 0.2 dB and 20 mV.
+     - 2 us comparison per corner, outside CI. Open.
+   * - R6
+     - One foot offset on the ladder serves one battery voltage; M1 to M3
+       lose headroom at 2.4 V and M4 at 3.6 V.
+     - moderate
+     - Taps set for eq. 3.6 at 3.0 V, with the error at 2.4 and 3.6 V
+       budgeted.
+     - bias_sweep bench, project row vds_quiescent at -40, 25 and 85 C.
+       Covered.
+   * - R7
+     - A 1.5 Mohm ladder draws 2.7 uA at 3.6 V, low resistors and 85 C.
+     - moderate
+     - A string of at least 2 Mohm.
+     - powerdown bench at ff_hot 3.6 V, ladder and stack currents apart.
+       Covered.
+   * - R8
+     - The L-match's shunt C does not short the second harmonic, so H2 sits
+       near -22 dBc against the -30 dBc stretch row.
+     - moderate
+     - A 4.88 GHz series trap off the core, if the rows need it.
+     - compression bench h2_dbc; the run with the trap is not yet made. Open.
+   * - R9
+     - With iref open, "nearest 2.0 mA" returns the largest reading as a
+       success; with iref 35 % low it returns code 15 with the part 17 % low.
+     - moderate
+     - The procedure fails on a table that does not rise with the code, or
+       whose best reading is more than 3 % from 2.0 mA.
+     - tests/trim.test with the failing tables and one that passes at
+       code 15. Covered.
+   * - R10
+     - A synchronised power-down never rises if the radio stops the clock
+       right after dropping en.
+     - moderate
+     - en low or rst_n low asserts pd at once; only the release is
+       synchronised.
+     - Icarus bench of the control block, not yet built. Open.
+   * - R11
+     - Trimming each part at the corner's own core voltage hides the core
+       rail's effect on the DAC: a part trimmed at 1.62 V reads 2.0 mA there,
+       while a real part trimmed at 1.80 V could read 1.80 mA.
+     - serious
+     - The code search holds vdd at 1.80 V, vbat at 3.0 V and 25 C; the final
+       reading keeps the code and the mismatch draw and applies the corner's
+       vdd, vbat and temperature.
+     - trim bench (iq_trimmed at every corner). Covered.
+   * - R12
+     - A trim code written while the clock is stopped is lost if the trim
+       register is clocked by clk.
+     - moderate
+     - The write is made independent of clk, or the port table states that
+       trim_we and trim_d are synchronous to a running clk.
+     - A write with en low and the clock stopped in the control block's
+       bench, not yet built. Open.

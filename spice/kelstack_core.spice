@@ -1,0 +1,40 @@
+* ----------------------------------------------------------------------------
+* kelstack_core.spice  the drawn core: driver, stack, ladder, mirror, DAC
+* ----------------------------------------------------------------------------
+* The leaves come from their xschem netlists, which the sign-off tool adds to
+* every run. Estimated wiring and the deep n-well junctions sit in
+* pa_wire_loads, which a drawn leaf drops.
+
+.include pa_wire_loads.spice
+
+* ----------------------------------------------------------------------------
+* Core with its two loops open
+* ----------------------------------------------------------------------------
+* kelstack_loops brings out both ends of the driver's feedback (drive, fb) and
+* of the replica loop (rep_g from the mirror, rep_gate at the replica), so the
+* loop benches can insert their probes; kelstack_core closes both.
+
+.subckt kelstack_loops rf_in rf_drain vbat vdd vss iref pd trim3 trim2 trim1 trim0
++ drive fb rep_g rep_gate
+
+* signal path
+xdriver rf_in g1 drive fb vdd vss pd                          pa_driver
+xstack  rf_drain d3 d2 d1 g1 g2 g3 g4 rep_d rep_gate vss      pa_stack
+
+* bias
+xladder vbat g2 g3 g4 pd vdd vss                              pa_ladder
+xdac    iref idac trim3 trim2 trim1 trim0 pd vdd vss          pa_trim_dac
+xmirror idac rep_d rep_g g1 g2 pd vdd vss                     pa_mirror
+
+* estimated wiring and junctions
+xloads  rf_drain d3 d2 d1 g1 g2 g3 g4 drive vss               pa_wire_loads
+.ends kelstack_loops
+
+* ----------------------------------------------------------------------------
+* Macro
+* ----------------------------------------------------------------------------
+
+.subckt kelstack_core rf_in rf_drain vbat vdd vss iref pd trim3 trim2 trim1 trim0
+xloops rf_in rf_drain vbat vdd vss iref pd trim3 trim2 trim1 trim0 drive drive rep_g rep_g
++ kelstack_loops
+.ends kelstack_core

@@ -1,0 +1,53 @@
+* ----------------------------------------------------------------------------
+* pa_wire_loads.spice  estimated wiring and deep n-well junctions
+* ----------------------------------------------------------------------------
+* Each upper device sits in its own p-well over a deep n-well tied to its
+* drain, so pw2dn spans drain to source and ps2dn hangs the drain on the
+* substrate. Magic extracts neither junction, so they stay here once the
+* stack is drawn; the wire capacitances go when it is.
+* M1 sits in the substrate with its source, so it has no deep n-well.
+
+* ----------------------------------------------------------------------------
+* p-well to deep n-well junction
+* ----------------------------------------------------------------------------
+* The kit's pw2dn model with its series resistance left out. Scaled by a
+* real junction area that resistance falls below a milliohm, and across a
+* device whose source node is held only by leakage (M1 off in power-down)
+* ngspice then finds no operating point and stops the transient. Every other
+* value is the kit's, corner parameters included.
+
+.model pa_pw2dn d
++ level = 3     tlevc = 1      area = 1e12
++ cj    = {sw_pw_dnw_cj*1e-12}                    mj   = 0.33982  pb   = 0.58758
++ cjsw  = {3.743e-010*1e-6*sw_func_pw_dnw_cj}      mjsw = 0.23357  php  = 0.5348
++ cta   = 0.0016157  ctp = 0.0008   tpb = 0.0025003  tphp = 0.001675
++ js    = 1.4693e-017  jsw = 7.41e-018  n = 1.0791
++ ik    = {2.08e-009/1e-12}  ikr = 0
++ bv    = {16.38/(1+0.3*(sw_func_pw_dnw_cj-1))}  ibv = 0.00106
++ trs   = 0  eg = 1.17  xti = 3.0  tref = 30  tcv = 0  gap1 = 0.000473  gap2 = 1110
+
+.subckt pa_wire_loads rf_drain d3 d2 d1 g1 g2 g3 g4 drive vss
+
+* planned well geometry, um2 and um
+.param well_area = 625  well_perim = 100
+.param dnw_area  = 1100 dnw_perim  = 132
+
+* deep n-well junctions of M2, M3, M4
+dpw2 d1 d2       pa_pw2dn area={well_area} pj={well_perim}
+dpw3 d2 d3       pa_pw2dn area={well_area} pj={well_perim}
+dpw4 d3 rf_drain pa_pw2dn area={well_area} pj={well_perim}
+xsd2 vss d2       sky130_fd_pr__model__parasitic__diode_ps2dn area={dnw_area} perim={dnw_perim}
+xsd3 vss d3       sky130_fd_pr__model__parasitic__diode_ps2dn area={dnw_area} perim={dnw_perim}
+xsd4 vss rf_drain sky130_fd_pr__model__parasitic__diode_ps2dn area={dnw_area} perim={dnw_perim}
+
+* wiring to ground
+cw_drain rf_drain vss 60f
+cw_d3    d3       vss 30f
+cw_d2    d2       vss 30f
+cw_d1    d1       vss 30f
+cw_g1    g1       vss 30f
+cw_g2    g2       vss 10f
+cw_g3    g3       vss 10f
+cw_g4    g4       vss 10f
+cw_drive drive    vss 20f
+.ends pa_wire_loads

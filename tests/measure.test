@@ -1,0 +1,238 @@
+# ----------------------------------------------------------------------------
+# measure.test  tests of the bench measurement procedures
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. tools measure.tcl]
+
+proc near {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+# A cosine of amplitude a and phase p (degrees) at f, with a second harmonic
+# of amplitude a2, sampled on uneven steps as a simulator would
+proc signal {f a p a2 periods} {
+    set pi [expr {acos(-1.0)}]
+    set times {}
+    set values {}
+    set time 0.0
+    set step [expr {1.0 / ($f * 97.0)}]
+    set index 0
+    while {$time <= $periods / $f} {
+        lappend times $time
+        lappend values [expr {$a * cos(2 * $pi * $f * $time + $p * $pi / 180) + $a2 * cos(4 * $pi * $f * $time)}]
+        set time [expr {$time + $step * (0.6 + 0.8 * (($index * 7) % 5) / 4.0)}]
+        incr index
+    }
+    return [list $times $values]
+}
+
+proc write_file {path text} {
+    set stream [open $path w]
+    puts -nonewline $stream $text
+    close $stream
+}
+
+# ----------------------------------------------------------------------------
+# Harmonics
+# ----------------------------------------------------------------------------
+
+test harmonic-1 {fundamental amplitude and phase of a known cosine} -body {
+    lassign [signal 2.44e9 1.5 30 0.3 12] times values
+    lassign [measure::harmonic $times $values 2.44e9 1 10] amplitude phase
+    list [near $amplitude 1.5 0.005] [near $phase 30 0.5]
+} -result {1 1}
+
+test harmonic-2 {second harmonic apart from the fundamental} -body {
+    lassign [signal 2.44e9 1.5 30 0.3 12] times values
+    lassign [measure::harmonic $times $values 2.44e9 2 10] amplitude
+    near $amplitude 0.3 0.005
+} -result 1
+
+test harmonic-3 {a record shorter than the asked cycles fails} -body {
+    lassign [signal 2.44e9 1.0 0 0 5] times values
+    measure::harmonic $times $values 2.44e9 1 10
+} -returnCodes error -match glob -result {*shorter than*}
+
+test harmonic-4 {unequal lists fail} -body {
+    measure::harmonic {0 1e-10 2e-10} {0 1} 2.44e9 1 1
+} -returnCodes error -match glob -result {*as many values*}
+
+# ----------------------------------------------------------------------------
+# Averages, peaks and settling
+# ----------------------------------------------------------------------------
+
+test mean-1 {mean of a ramp from 0 to 2 is 1} -body {
+    near [measure::mean {0 1 2} {0 1 2} 0 2] 1.0 1e-9
+} -result 1
+
+test mean-2 {mean of a ramp over its second half} -body {
+    near [measure::mean {0 1 2} {0 1 2} 1 2] 1.5 1e-9
+} -result 1
+
+test peak-1 {peak magnitude takes a negative swing} -body {
+    measure::peak {0 1 2 3} {0.5 -1.7 1.2 0.1} 0 3
+} -result 1.7
+
+test peak-2 {peak outside the window is ignored} -body {
+    measure::peak {0 1 2 3} {0.5 -1.7 1.2 0.1} 2 3
+} -result 1.2
+
+test settle-1 {settling of a step into a 5 % band} -body {
+    set times {0 1 2 3 4 5 6 7 8 9 10}
+    set values {0 0 0.5 0.8 0.9 0.94 0.97 0.99 1.0 1.0 1.0}
+    measure::settle $times $values 1 0.05
+} -result 5
+
+test settle-2 {a record that never settles fails} -body {
+    measure::settle {0 1 2 3} {0 1 0 1} 0 0.05
+} -returnCodes error -match glob -result {*never settles*}
+
+# ----------------------------------------------------------------------------
+# Compression, PAE and worst values
+# ----------------------------------------------------------------------------
+
+# Output follows a known 1 dB per dB of gain fall past 0 dBm drive
+proc compressing {levels} {
+    set outputs {}
+    foreach level $levels {
+        lappend outputs [expr {$level > 0 ? 20 + $level - 0.5 * $level : 20 + $level}]
+    }
+    return $outputs
+}
+
+test compression-1 {3 dB point of a known curve} -body {
+    set levels {-10 -6 -2 0 2 4 6 8}
+    set found [measure::compression $levels [compressing $levels] 3]
+    list [near [dict get $found level] 6.0 1e-9] [near [dict get $found output] 23.0 1e-9]
+} -result {1 1}
+
+test compression-2 {interpolation between levels} -body {
+    set found [measure::compression {0 1 2 3} {10 11 10 9} 3]
+    list [dict get $found below] [near [dict get $found level] 2.5 1e-9] [near [dict get $found fraction] 0.5 1e-9]
+} -result {2 1 1}
+
+test compression-3 {a curve that never compresses fails} -body {
+    measure::compression {-10 -5 0} {10 15 20} 3
+} -returnCodes error -match glob -result {*never falls*}
+
+test compression-4 {falling drive levels fail} -body {
+    measure::compression {0 -5 -10} {10 5 0} 3
+} -returnCodes error -match glob -result {*must rise*}
+
+test compression-5 {a garbled output fails} -body {
+    measure::compression {0 1 2} {10 x 10} 3
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test between-1 {value between two levels} -body {
+    measure::between {10 20 40} 1 0.25
+} -result 25.0
+
+test pae-1 {PAE of known powers} -body {
+    near [measure::pae 0.012 0.001 0.040] 27.5 1e-9
+} -result 1
+
+test pae-2 {PAE with no DC power fails} -body {
+    measure::pae 0.012 0.001 0
+} -returnCodes error -match glob -result {*DC power*}
+
+test dbm-1 {10 mW is 10 dBm and back} -body {
+    list [near [measure::dbm 0.01] 10.0 1e-9] [near [measure::watts 10] 0.01 1e-12]
+} -result {1 1}
+
+test source-1 {0 dBm from 50 ohm is 0.632 V open-circuit peak} -body {
+    near [measure::source_peak 0 50] 0.6325 1e-4
+} -result 1
+
+test worst-1 {largest of unequal values, in one order} -body {
+    measure::worst {m1_ds 1.2 m2_dg 1.9 m3_gs 1.4}
+} -result {m2_dg 1.9}
+
+test worst-2 {largest of unequal values, in the other order} -body {
+    measure::worst {m3_gs 1.4 m2_dg 1.9 m1_ds 1.2}
+} -result {m2_dg 1.9}
+
+test worst-3 {no values fail} -body {
+    measure::worst {}
+} -returnCodes error -match glob -result {*no values*}
+
+test spread-1 {spread of four swings} -body {
+    near [measure::spread {1.0 1.1 0.9 1.0}] 20.0 1e-9
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Stability factor
+# ----------------------------------------------------------------------------
+
+test rollett-1 {K of a matched attenuator of 6 dB} -body {
+    near [measure::rollett {0 0} {0.5 0} {0.5 0} {0 0}] [expr {(1.0 + 0.0625) / 0.5}] 1e-9
+} -result 1
+
+test rollett-2 {K below 1 for a reflective two-port with gain} -body {
+    expr {[measure::rollett {0.9 0} {0.1 0} {3 0} {0.9 0}] < 1}
+} -result 1
+
+test rollett-3 {S12 of 0 fails} -body {
+    measure::rollett {0 0} {0 0} {1 0} {0 0}
+} -returnCodes error -match glob -result {*unbounded*}
+
+test least-k-1 {least K over a table, unequal values in both orders} -body {
+    set path [makeFile {} least_k.txt]
+    write_file $path "frequency s11_re s11_im s12_re s12_im s21_re s21_im s22_re s22_im\n1e9 0 0 0.5 0 0.5 0 0 0\n2e9 0.5 0 0.5 0 0.5 0 0.5 0\n3e9 0.2 0 0.5 0 0.5 0 0.2 0\n"
+    set forward [measure::least_k [measure::read_table $path]]
+    write_file $path "frequency s11_re s11_im s12_re s12_im s21_re s21_im s22_re s22_im\n3e9 0.2 0 0.5 0 0.5 0 0.2 0\n2e9 0.5 0 0.5 0 0.5 0 0.5 0\n1e9 0 0 0.5 0 0.5 0 0 0\n"
+    set backward [measure::least_k [measure::read_table $path]]
+    list [lindex $forward 1] [lindex $backward 1]
+} -result {2e9 2e9}
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+test table-1 {a wrdata table reads by column name} -body {
+    set path [makeFile {} table.txt]
+    write_file $path " time v(out) i(vbat)\n 0 0.1 -1e-3\n 1e-9 0.2 -2e-3\n 2e-9 0.3 -3e-3\n"
+    measure::column [measure::read_table $path] V(OUT)
+} -result {0.1 0.2 0.3}
+
+test table-2 {a missing table fails} -body {
+    measure::read_table /nonexistent/table.txt
+} -returnCodes error -match glob -result {no table*}
+
+test table-3 {a truncated row fails} -body {
+    set path [makeFile {} table.txt]
+    write_file $path "time v(out)\n0 0.1\n1e-9\n2e-9 0.3\n"
+    measure::read_table $path
+} -returnCodes error -match glob -result {*row 2 has 1 values*}
+
+test table-4 {a garbled number fails} -body {
+    set path [makeFile {} table.txt]
+    write_file $path "time v(out)\n0 0.1\n1e-9 nan\n2e-9 0.3\n"
+    measure::read_table $path
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test table-5 {a table without a header fails} -body {
+    set path [makeFile {} table.txt]
+    write_file $path "0 0.1\n1e-9 0.2\n2e-9 0.3\n"
+    measure::read_table $path
+} -returnCodes error -match glob -result {*no header*}
+
+# ----------------------------------------------------------------------------
+# Terminal pairs
+# ----------------------------------------------------------------------------
+
+test terminal-1 {six pairs of one device, gate-drain the worst} -body {
+    set path [makeFile {} pairs.txt]
+    write_file $path "time v(d) v(g) v(s)\n0 1.0 0.5 0.2\n1e-9 2.5 0.3 0.4\n2e-9 1.5 0.9 0.3\n"
+    set peaks [measure::terminal_peaks [measure::read_table $path] {m4 {v(d) v(g) v(s) v(s)}} 0 2e-9]
+    list [dict get $peaks m4_dg] [dict get $peaks m4_sb] [measure::worst $peaks]
+} -result {2.2 0.0 {m4_dg 2.2}}
+
+test terminal-2 {a device short of a terminal fails} -body {
+    set path [makeFile {} pairs.txt]
+    write_file $path "time v(d) v(g)\n0 1.0 0.5\n1e-9 2.5 0.3\n"
+    measure::terminal_peaks [measure::read_table $path] {m4 {v(d) v(g) v(s)}} 0 1e-9
+} -returnCodes error -match glob -result {*drain, gate, source and body*}
+
+cleanupTests

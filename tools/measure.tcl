@@ -1,0 +1,415 @@
+# ----------------------------------------------------------------------------
+# measure.tcl  waveform and RF figures for the kelstack benches
+# ----------------------------------------------------------------------------
+# Every procedure raises an error with the code MEASURE on input it can't
+# judge, so a bench fails instead of printing a number it did not measure.
+
+package require Tcl 8.6
+package provide kelstack::measure 1.0
+
+namespace eval measure {
+    namespace export *
+}
+
+proc measure::fail {message} {
+    return -code error -errorcode {MEASURE} $message
+}
+
+proc measure::number {value what} {
+    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        fail "$what: '$value' is not a finite number"
+    }
+    return $value
+}
+
+# ----------------------------------------------------------------------------
+# Tables written by ngspice wrdata
+# ----------------------------------------------------------------------------
+# Written with wr_singlescale and wr_vecnames set: one header line of vector
+# names, then one row of numbers per time point.
+
+proc measure::read_table {path} {
+    if {![file readable $path]} {
+        fail "no table $path"
+    }
+    set stream [open $path r]
+    set lines [split [string trim [read $stream]] "\n"]
+    close $stream
+    if {[llength $lines] < 3} {
+        fail "$path holds fewer than two rows of data"
+    }
+
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    foreach name $names {
+        if {[string is double -strict $name]} {
+            fail "$path has no header of vector names"
+        }
+    }
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != [llength $names]} {
+            fail "$path: row $row has [llength $words] values for [llength $names] columns"
+        }
+        foreach name $names word $words {
+            dict lappend columns $name [number $word "$path row $row, $name"]
+        }
+        incr row
+    }
+    return $columns
+}
+
+proc measure::column {table name} {
+    foreach key [dict keys $table] {
+        if {[string equal -nocase $key $name]} {
+            return [dict get $table $key]
+        }
+    }
+    fail "the table has no column $name (it has [join [dict keys $table] {, }])"
+}
+
+# ----------------------------------------------------------------------------
+# Time-domain helpers
+# ----------------------------------------------------------------------------
+
+proc measure::check_record {times values} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        fail "a record needs two or more points and as many values as times"
+    }
+    set last -Inf
+    foreach time $times {
+        number $time "time"
+        if {$time < $last} {
+            fail "the times of a record must not fall ($time after $last)"
+        }
+        set last $time
+    }
+}
+
+# Linear interpolation of a record at one time
+proc measure::at {times values when} {
+    set count [llength $times]
+    if {$when < [lindex $times 0] || $when > [lindex $times end]} {
+        fail "time $when is outside the record ([lindex $times 0] to [lindex $times end])"
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $when} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($when - $t0) / ($t1 - $t0)}]
+}
+
+# Values on a uniform grid of count points over [start, stop)
+proc measure::resample {times values start stop count} {
+    check_record $times $values
+    set grid {}
+    set step [expr {($stop - $start) / double($count)}]
+    for {set index 0} {$index < $count} {incr index} {
+        lappend grid [at $times $values [expr {$start + $index * $step}]]
+    }
+    return $grid
+}
+
+# Time average between start and stop, by the trapezoid rule
+proc measure::mean {times values start stop} {
+    check_record $times $values
+    if {$stop <= $start} {
+        fail "an average needs stop after start"
+    }
+    set grid [resample $times $values $start $stop 2000]
+    lappend grid [at $times $values $stop]
+    set sum 0.0
+    foreach left [lrange $grid 0 end-1] right [lrange $grid 1 end] {
+        set sum [expr {$sum + 0.5 * ($left + $right)}]
+    }
+    return [expr {$sum / 2000.0}]
+}
+
+# Largest magnitude between start and stop, on the simulator's own points
+proc measure::peak {times values start stop} {
+    check_record $times $values
+    set found {}
+    foreach time $times value $values {
+        if {$time >= $start && $time <= $stop} {
+            set magnitude [expr {abs($value)}]
+            if {$found eq "" || $magnitude > $found} {
+                set found $magnitude
+            }
+        }
+    }
+    if {$found eq ""} {
+        fail "no point of the record lies between $start and $stop"
+    }
+    return $found
+}
+
+# Peak amplitude and phase (degrees, cosine at time 0) of harmonic number
+# order of f0, over the last cycles periods of the record
+proc measure::harmonic {times values f0 order cycles} {
+    check_record $times $values
+    if {$f0 <= 0 || $order < 1 || $cycles < 1} {
+        fail "a harmonic needs f0 above 0, an order and a cycle count of 1 or more"
+    }
+    set stop [lindex $times end]
+    set start [expr {$stop - $cycles / double($f0)}]
+    if {$start < [lindex $times 0] - 1e-18} {
+        fail "the record is shorter than $cycles periods of $f0 Hz"
+    }
+    set count [expr {int(64 * $cycles * $order)}]
+    set grid [resample $times $values $start $stop $count]
+    set pi [expr {acos(-1.0)}]
+    set real 0.0
+    set imaginary 0.0
+    set index 0
+    foreach value $grid {
+        set time [expr {$start + $index * ($stop - $start) / double($count)}]
+        set angle [expr {2.0 * $pi * $order * $f0 * $time}]
+        set real [expr {$real + $value * cos($angle)}]
+        set imaginary [expr {$imaginary - $value * sin($angle)}]
+        incr index
+    }
+    set real [expr {2.0 * $real / $count}]
+    set imaginary [expr {2.0 * $imaginary / $count}]
+    return [list [expr {hypot($real, $imaginary)}] [expr {atan2($imaginary, $real) * 180.0 / $pi}]]
+}
+
+# Time from event until the record stays within tolerance (a fraction) of
+# its last value
+proc measure::settle {times values event tolerance} {
+    check_record $times $values
+    if {$event < [lindex $times 0] || $event >= [lindex $times end]} {
+        fail "the event at $event is outside the record"
+    }
+    set final [lindex $values end]
+    set band [expr {abs($final) * $tolerance}]
+    if {$band <= 0} {
+        fail "a settling band needs a final value other than 0"
+    }
+    set entered $event
+    set outside 0
+    foreach time $times value $values {
+        if {$time < $event} {
+            continue
+        }
+        if {abs($value - $final) > $band} {
+            set outside 1
+        } elseif {$outside} {
+            set entered $time
+            set outside 0
+        }
+    }
+    if {$entered >= [lindex $times end]} {
+        fail "the record never settles within [expr {$tolerance * 100}] % before its end"
+    }
+    return [expr {$entered - $event}]
+}
+
+# ----------------------------------------------------------------------------
+# RF figures
+# ----------------------------------------------------------------------------
+
+proc measure::dbm {watts} {
+    number $watts "power"
+    if {$watts <= 0} {
+        fail "a power of $watts W has no level in dBm"
+    }
+    return [expr {10.0 * log10($watts / 1e-3)}]
+}
+
+proc measure::watts {dbm} {
+    number $dbm "level"
+    return [expr {1e-3 * pow(10.0, $dbm / 10.0)}]
+}
+
+# Open-circuit peak voltage of a source of resistance r that offers dbm
+proc measure::source_peak {dbm r} {
+    return [expr {sqrt(8.0 * $r * [watts $dbm])}]
+}
+
+proc measure::pae {pout pin pdc} {
+    foreach value [list $pout $pin $pdc] {
+        number $value "power"
+    }
+    if {$pdc <= 0} {
+        fail "PAE needs a DC power above 0, not $pdc"
+    }
+    return [expr {100.0 * ($pout - $pin) / $pdc}]
+}
+
+# Drive at which the gain has fallen by drop dB from its value at the lowest
+# drive, by linear interpolation between the two levels around it. Returns a
+# dict: level (input dBm), output (dBm), below (index of the lower level)
+# and fraction (0 to 1 toward the next level).
+proc measure::compression {levels outputs drop} {
+    if {[llength $levels] < 3 || [llength $levels] != [llength $outputs]} {
+        fail "compression needs three or more drive levels, each with its output"
+    }
+    set last -Inf
+    foreach level $levels output $outputs {
+        number $level "drive level"
+        number $output "output level"
+        if {$level <= $last} {
+            fail "drive levels must rise ($level after $last)"
+        }
+        set last $level
+    }
+    set small [expr {[lindex $outputs 0] - [lindex $levels 0]}]
+    set target [expr {$small - $drop}]
+    for {set index 1} {$index < [llength $levels]} {incr index} {
+        set gain [expr {[lindex $outputs $index] - [lindex $levels $index]}]
+        if {$gain <= $target} {
+            set before [expr {$index - 1}]
+            set previous [expr {[lindex $outputs $before] - [lindex $levels $before]}]
+            set fraction [expr {double($previous - $target) / ($previous - $gain)}]
+            set level [expr {[lindex $levels $before] + $fraction * ([lindex $levels $index] - [lindex $levels $before])}]
+            return [dict create level $level output [expr {$level + $target}] below $before fraction $fraction small $small]
+        }
+    }
+    fail "the gain never falls $drop dB below its small-signal [format %.2f $small] dB over these drive levels"
+}
+
+# A value between two drive levels, at the place that compression found
+proc measure::between {values below fraction} {
+    if {$below < 0 || $below + 1 >= [llength $values] || $fraction < 0 || $fraction > 1} {
+        fail "no pair of values at index $below and fraction $fraction"
+    }
+    set low [number [lindex $values $below] "value"]
+    set high [number [lindex $values [expr {$below + 1}]] "value"]
+    return [expr {$low + $fraction * ($high - $low)}]
+}
+
+# The largest value of a dict of named values, as {name value}
+proc measure::worst {named} {
+    if {[dict size $named] == 0} {
+        fail "no values to pick the worst of"
+    }
+    set found {}
+    dict for {name value} $named {
+        number $value $name
+        if {$found eq "" || $value > [lindex $found 1]} {
+            set found [list $name $value]
+        }
+    }
+    return $found
+}
+
+# Spread of a list as (largest - smallest) / mean, in percent
+proc measure::spread {values} {
+    if {[llength $values] < 2} {
+        fail "a spread needs two or more values"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + [number $value "value"]}]
+    }
+    set mean [expr {$sum / [llength $values]}]
+    if {$mean <= 0} {
+        fail "a spread needs a mean above 0"
+    }
+    set sorted [lsort -real $values]
+    return [expr {100.0 * ([lindex $sorted end] - [lindex $sorted 0]) / $mean}]
+}
+
+# ----------------------------------------------------------------------------
+# Two-port stability
+# ----------------------------------------------------------------------------
+# Complex numbers are lists {real imaginary}.
+
+proc measure::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc measure::csub {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar - $br}] [expr {$ai - $bi}]]
+}
+
+proc measure::cabs {a} {
+    lassign $a ar ai
+    return [expr {hypot($ar, $ai)}]
+}
+
+# Rollett's stability factor K of one frequency
+proc measure::rollett {s11 s12 s21 s22} {
+    foreach value [concat $s11 $s12 $s21 $s22] {
+        number $value "S-parameter"
+    }
+    set delta [cabs [csub [cmul $s11 $s22] [cmul $s12 $s21]]]
+    set loop [expr {2.0 * [cabs $s12] * [cabs $s21]}]
+    if {$loop == 0} {
+        fail "K is unbounded where S12 S21 is 0"
+    }
+    return [expr {(1.0 - pow([cabs $s11], 2) - pow([cabs $s22], 2) + $delta * $delta) / $loop}]
+}
+
+# Least K over a table with columns frequency and s11_re, s11_im and so on
+# for the four S-parameters; returns {k frequency}
+proc measure::least_k {table} {
+    set frequencies [column $table frequency]
+    set least {}
+    set index 0
+    foreach frequency $frequencies {
+        set parts {}
+        foreach name {s11 s12 s21 s22} {
+            lappend parts [list [lindex [column $table ${name}_re] $index] [lindex [column $table ${name}_im] $index]]
+        }
+        set k [rollett {*}$parts]
+        if {$least eq "" || $k < [lindex $least 0]} {
+            set least [list $k $frequency]
+        }
+        incr index
+    }
+    return $least
+}
+
+# ----------------------------------------------------------------------------
+# Device stress
+# ----------------------------------------------------------------------------
+# devices maps a device name to the table columns of its drain, gate, source
+# and body, where 0 stands for ground. Returns the peak of each of the six terminal pairs, as a dict
+# keyed m1_ds, m1_dg and so on.
+
+proc measure::terminal_peaks {table devices start stop} {
+    set times [column $table time]
+    set peaks [dict create]
+    dict for {device nodes} $devices {
+        if {[llength $nodes] != 4} {
+            fail "device $device needs drain, gate, source and body columns"
+        }
+        foreach terminal {d g s b} node $nodes {
+            if {$node eq "0"} {
+                set wave($terminal) [lmap time $times {expr {0.0}}]
+            } else {
+                set wave($terminal) [column $table $node]
+            }
+        }
+        foreach pair {ds dg gs db gb sb} {
+            set first [string index $pair 0]
+            set second [string index $pair 1]
+            set difference [lmap one $wave($first) other $wave($second) {expr {$one - $other}}]
+            dict set peaks ${device}_$pair [peak $times $difference $start $stop]
+        }
+    }
+    return $peaks
+}
