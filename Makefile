@@ -10,9 +10,21 @@ CELLS    := pa_driver pa_stack pa_ladder pa_trim_dac pa_mirror
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG   := signoff/kelstack.toml
 
-.PHONY: all netlists test signoff check typical clean
+.PHONY: all deps netlists test signoff check typical clean
 
 all: netlists
+
+# ----------------------------------------------------------------------------
+# Tools
+# ----------------------------------------------------------------------------
+# Tcl comes from the distribution; ngspice, xschem, the sky130A kit and the
+# sign-off command come with the machine and can't be installed from here.
+
+deps:
+	@command -v tclsh >/dev/null || { apt-get update -qq && apt-get install -y -qq tcl tcllib; }
+	@for tool in ngspice xschem signoff; do \
+	    command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
+	@test -d $(PDK_ROOT)/sky130A || { echo "no sky130A kit under $(PDK_ROOT)"; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Netlists
@@ -20,7 +32,7 @@ all: netlists
 # xschem batch runs that start together can exit 1 with no netlist unless
 # each keeps its undo in memory, and every run needs ~/.xschem.
 
-netlists: $(NETLISTS)
+netlists: deps $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
@@ -32,15 +44,15 @@ build/xschem/%.spice: xschem/%.sch
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test:
+test: deps
 	tclsh tests/all.tcl
 
-signoff: netlists
+signoff: deps netlists
 	signoff run $(CONFIG)
 
-check: netlists test signoff
+check: test signoff
 
-typical: netlists
+typical: deps netlists
 	signoff sim $(CONFIG) function compression --corner tt
 
 clean:

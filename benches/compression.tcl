@@ -16,7 +16,7 @@ set measured  20
 set load      50.0
 set source    50.0
 set code      8
-set levels    {-24 -16 -12 -9 -6 -4 -2 0}
+set levels    {-24 -14 -9 -6 -3 -1 1 3}
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VBAT SIGNOFF_VDD} {
     if {![info exists env($name)]} {
@@ -26,6 +26,7 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VBAT SIGNOFF_VD
 }
 set folder $env(SIGNOFF_DIR)
 set vbat   $env(SIGNOFF_VBAT)
+cd $folder
 set vdd    $env(SIGNOFF_VDD)
 
 set saved [list v(rf_out) i(vbat) i(vcore)]
@@ -71,17 +72,20 @@ proc write_deck {name drive} {
 
 # Runs the decks side by side and fails on any ngspice error
 proc run_all {names} {
-    set pipes {}
-    foreach name $names {
-        set log [file join $::folder $name.log]
-        lappend pipes $name [open |[list ngspice -b [file join $::folder $name.sp] >& $log] r]
-    }
+    global running broken
     set broken {}
-    foreach {name pipe} $pipes {
-        if {[catch {close $pipe} message]} {
-            lappend broken "$name: $message"
-        }
+    set running 0
+    foreach name $names {
+        set pipe [open |[list ngspice -b [file join $::folder $name.sp] 2>@1] r]
+        fconfigure $pipe -blocking 0
+        set log [open [file join $::folder $name.log] w]
+        fileevent $pipe readable [list collect $name $pipe $log]
+        incr running
     }
+    while {$running > 0} {
+        vwait running
+    }
+
     foreach name $names {
         set stream [open [file join $::folder $name.log] r]
         set text [read $stream]
@@ -98,6 +102,19 @@ proc run_all {names} {
     if {[llength $broken]} {
         puts "compression: [join $broken {; }]"
         exit 1
+    }
+}
+
+proc collect {name pipe log} {
+    global running broken
+    puts -nonewline $log [read $pipe]
+    if {[eof $pipe]} {
+        fconfigure $pipe -blocking 1
+        if {[catch {close $pipe} message]} {
+            lappend broken "$name: $message"
+        }
+        close $log
+        incr running -1
     }
 }
 

@@ -3,7 +3,9 @@ kelstack mirror loop bench: loop gain of the replica drain follower
 * mirror_loop.sp  loop gain of the bias mirror's replica loop
 * ----------------------------------------------------------------------------
 * The loop is broken between the mirror's rep_g output and the replica's gate
-* by a two-injection probe, with the whole core biased around it.
+* by a two-injection probe, with the whole core biased around it. The phase
+* is read wrapped to +-180 degrees: unwrapped, it jumps a whole turn where the
+* two injections nearly cancel. phase_dc shows that the loop starts at 0.
 
 .include ../spice/kelstack_core.spice
 .include ../spice/pa_offcore.spice
@@ -35,8 +37,9 @@ let iv = i(vinj)
 let ti = iv / (1 - iv)
 let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let gain = db(loop)
-let phase = 180 / pi * cph(loop)
+let phase = 180 / pi * ph(loop)
 meas ac dc_loop_gain_db find gain at=1k
+meas ac phase_dc find phase at=1k
 meas ac unity_hz when gain=0
 meas ac phase_unity find phase when gain=0
 let phase_margin_deg = 180 + phase_unity

@@ -20,11 +20,8 @@ vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 sp lin 1 2.44e9 2.44e9
-let gain = db(s_2_1)
-let input = db(s_1_1)
-
-let gain_db = gain[0]
-let s11_db = input[0]
+let gain_db = db(s_2_1)
+let s11_db = db(s_1_1)
 print gain_db s11_db
 
 sp dec 40 1e8 1e10

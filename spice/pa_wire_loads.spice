@@ -10,17 +10,19 @@
 * ----------------------------------------------------------------------------
 * p-well to deep n-well junction
 * ----------------------------------------------------------------------------
-* The kit's pw2dn model with its series resistance left out. Scaled by a
-* real junction area that resistance falls below a milliohm, and across a
-* device whose source node is held only by leakage (M1 off in power-down)
-* ngspice then finds no operating point and stops the transient. Every other
-* value is the kit's, corner parameters included.
+* The kit's pw2dn model with two values left out. Its series resistance,
+* scaled by a real junction area, falls below a milliohm; across a device
+* whose source is held only by leakage (M1 off in power-down) ngspice then
+* finds no operating point. Its sidewall potential php, shifted by tphp at
+* -40 C, stops the transient at the power-down release with a 1e-20 s step;
+* without it the sidewall takes the area potential pb. Every other value is
+* the kit's, corner parameters included.
 
 .model pa_pw2dn d
 + level = 3     tlevc = 1      area = 1e12
 + cj    = {sw_pw_dnw_cj*1e-12}                    mj   = 0.33982  pb   = 0.58758
-+ cjsw  = {3.743e-010*1e-6*sw_func_pw_dnw_cj}      mjsw = 0.23357  php  = 0.5348
-+ cta   = 0.0016157  ctp = 0.0008   tpb = 0.0025003  tphp = 0.001675
++ cjsw  = {3.743e-010*1e-6*sw_func_pw_dnw_cj}      mjsw = 0.23357
++ cta   = 0.0016157  ctp = 0.0008   tpb = 0.0025003
 + js    = 1.4693e-017  jsw = 7.41e-018  n = 1.0791
 + ik    = {2.08e-009/1e-12}  ikr = 0
 + bv    = {16.38/(1+0.3*(sw_func_pw_dnw_cj-1))}  ibv = 0.00106

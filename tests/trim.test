@@ -188,4 +188,18 @@ test ngspice-missing-deck {a deck that does not load fails the reading} -body {
     set outcome
 } -result failed
 
+test ngspice-short-window {a reading whose window lies outside the transient fails} -body {
+    set instrument [trim::ngspice::open [case trim_ngspice_stub.spice] -stop 1u -from 3u]
+    try {
+        {*}$instrument code 8
+        {*}$instrument powerdown 0
+        {*}$instrument ibat
+    } trap {TRIM INSTRUMENT} {} {
+        set outcome failed
+    } finally {
+        {*}$instrument close
+    }
+    set outcome
+} -result failed
+
 cleanupTests

@@ -343,6 +343,13 @@ proc ::trim::ngspice::read_current {id} {
         "tran [dict get $options -step] [dict get $options -stop]" \
         "meas tran $name avg [dict get $options -sense] from=[dict get $options -from] to=[dict get $options -stop]" \
         "print $name"]]
+    # A transient that stopped early still leaves a number, averaged over
+    # the part that ran, so the run itself is checked first.
+    foreach line $lines {
+        if {[regexp -nocase {timestep too small|simulation\(s\) aborted|^\s*error|failed} $line]} {
+            return -code error -errorcode {TRIM INSTRUMENT} "trim: ngspice reading failed: [string trim $line]"
+        }
+    }
     foreach line $lines {
         if {[regexp "^$name = (\\S+)" $line -> value]} {
             return $value

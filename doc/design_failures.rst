@@ -1,0 +1,110 @@
+==========================
+kelstack design failures
+==========================
+
+Each note below records a failure met while the first transistor-level cut
+was built, with its cause and the fix now in the sources. Figures are from
+schematic simulations at the corner named.
+
+1. Off-core shunt capacitor drew battery current
+==================================================
+
+The shunt capacitor of the L-match had its Q = 12 loss written as a parallel
+resistance from rf_drain to ground. That resistance carried 1.9 mA at 3.0 V
+and 2.3 mA at 3.6 V through the choke, in power-down too, which would have
+broken both the quiescent-current and the power-down rows. The loss is now a
+series resistance of 1/(Q w C) in the capacitor's branch, so it draws no DC.
+
+2. Deep n-well junction stopped the simulator with M1 off
+===========================================================
+
+With M1 off (power-down), the kit's pw2dn diode across an upper device made
+ngspice fail its operating point (gmin and source stepping both failed) and
+stop the transient with a time step of 1e-20 s. The same happens with any
+of the kit's junction diodes at a real area across a device whose source
+node is held only by leakage. The cause is the model's series resistance,
+which the junction area scales to below a milliohm. A plain diode, or the
+kit's model without that resistance, converges at once. pa_wire_loads now
+carries a copy of the kit's pw2dn model without rs (pa_pw2dn); every other
+value, corner parameters included, is the kit's. The substrate junctions
+(ps2dn) go to ground and keep the kit's own model.
+
+3. Function bench crawled at a 1 ps step
+==========================================
+
+A transient written as ``.tran 1p`` takes 1 ps as its largest step, so the
+bias settling before the carrier ran at 1 ps for microseconds, and the
+fallback transient operating point never finished. The carrier is now a
+PWL of 64 points a period repeated from t_carrier (benches/carrier.spice,
+written by benches/carrier.tcl). Its corners are breakpoints, so the step
+stays under 1/64 of a period while the carrier runs, and the deck asks for a
+10 ns step before it.
+
+4. Compression waveforms landed in the project root
+=====================================================
+
+The compression bench starts in the project root and ngspice writes wrdata
+files into its working folder, so the first runs found no waveform in the
+run folder. The bench now changes into $SIGNOFF_DIR before it starts
+ngspice.
+
+5. Compression never reached 3 dB at the slow corner
+======================================================
+
+Class-AB gain expansion moves the 3 dB point up: at ss_hot and 3.0 V the
+gain at 0 dBm drive was still only 2.96 dB below its value at -24 dBm. The
+eight drive levels now run from -24 to +3 dBm.
+
+6. Mirror loop phase read a whole turn off
+============================================
+
+The two-injection loop gain of the replica loop gave an unwrapped phase of
++254 degrees at unity gain, a turn away from the true -106 degrees, because
+the unwrapped phase jumps where the two injections nearly cancel. The bench
+now reads the phase wrapped to +-180 degrees and prints its value at 1 kHz.
+
+7. Reference source in power-down
+===================================
+
+An ideal 10 uA source into the iref pin, which the DAC leaves open in
+power-down, has no limit on its voltage. The benches now model the
+reference as a source whose current ends at the core rail, with 10 Mohm in
+parallel.
+
+8. Driver
+=========
+
+- With a pfet_01v8 inverter the driver starved at ss, 1.62 V and -40 C
+  (0.29 mA, 0.29 V on g1 at -6 dBm), since Vtn + |Vtp| nears the rail. The
+  pull-up is now pfet_01v8_lvt, which gives 0.94 mA and 0.40 V there.
+- The power-down header at L = 0.15 leaked about 8 nA/um with its gate at
+  vdd at ff and 85 C. At L = 0.25 and W = 320 it leaks 0.14 nA.
+- The first loop-gain formula disagreed with a one-source reference loop.
+  It was derived again from the voltage and current injection ratios and
+  checked against a 1 GH / 1 F break (93.8 against 93.9 degrees at tt).
+
+9. Trim DAC and mirror
+======================
+
+- A pfet_01v8 output mirror needed 1.3 V of gate-source voltage and left
+  the NMOS units 0.32 V at vdd = 1.62 V. The mirror is now pfet_01v8_lvt at
+  L = 6, which also holds the ratio over the rail without an output cascode.
+- An NMOS-only iref pass switch put the iref pin at 1.70 V, beyond the
+  reference's compliance. It is now a transmission gate with a low-threshold
+  pfet.
+- Standard and low-threshold followers sat idac at 1.2 to 1.5 V and read Iq
+  up to 8 % low. The follower is now a native nfet_03v3_nvt (L = 0.9, the
+  longest that its model covers), with a pfet header because it conducts at
+  zero gate voltage (6.5 uA in power-down without it).
+- The first pass gate leaked 0.95 uA from iref at ff and 85 C; longer gates
+  bring it to 10 nA.
+
+10. Stack
+=========
+
+- Gate stoppers of a few hundred ohm in series with C2 to C4 broke the
+  stacking: Pout fell by 6 dB and M1 took 0.83 V of swing against 0.22 V on
+  M4. They are now 12.6 ohm.
+- C4 as calculated at tt put M4 at 2.02 to 2.12 V at ff, -40 C, 3.6 V and
+  saturation. C4 was lowered to 75 fF, which is one cause of the uneven
+  swings at tt.
