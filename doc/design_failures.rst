@@ -29,6 +29,14 @@ carries a copy of the kit's pw2dn model without rs (pa_pw2dn); every other
 value, corner parameters included, is the kit's. The substrate junctions
 (ps2dn) go to ground and keep the kit's own model.
 
+Even so, 2 of 36 trim runs at ff_cold (sample 5) stopped at the power-down
+release with a 1e-20 s step in the M2 junction, under trapezoidal
+integration. Leaving out any one of several junction values (bv, mj, the
+sidewall terms, the capacitance temperature terms) also cured that case, so
+no single value is at fault. Every run now uses Gear integration
+([spice] options in signoff/kelstack.toml), which passes both failing cases
+with the kit's values.
+
 3. Function bench crawled at a 1 ps step
 ==========================================
 

@@ -10,19 +10,17 @@
 * ----------------------------------------------------------------------------
 * p-well to deep n-well junction
 * ----------------------------------------------------------------------------
-* The kit's pw2dn model with two values left out. Its series resistance,
-* scaled by a real junction area, falls below a milliohm; across a device
+* The kit's pw2dn model without its series resistance. Scaled by a real
+* junction area that resistance falls below a milliohm, and across a device
 * whose source is held only by leakage (M1 off in power-down) ngspice then
-* finds no operating point. Its sidewall potential php, shifted by tphp at
-* -40 C, stops the transient at the power-down release with a 1e-20 s step;
-* without it the sidewall takes the area potential pb. Every other value is
-* the kit's, corner parameters included.
+* finds no operating point. Every other value is the kit's, corner
+* parameters included.
 
 .model pa_pw2dn d
 + level = 3     tlevc = 1      area = 1e12
 + cj    = {sw_pw_dnw_cj*1e-12}                    mj   = 0.33982  pb   = 0.58758
-+ cjsw  = {3.743e-010*1e-6*sw_func_pw_dnw_cj}      mjsw = 0.23357
-+ cta   = 0.0016157  ctp = 0.0008   tpb = 0.0025003
++ cjsw  = {3.743e-010*1e-6*sw_func_pw_dnw_cj}      mjsw = 0.23357  php = 0.5348
++ cta   = 0.0016157  ctp = 0.0008   tpb = 0.0025003  tphp = 0.001675
 + js    = 1.4693e-017  jsw = 7.41e-018  n = 1.0791
 + ik    = {2.08e-009/1e-12}  ikr = 0
 + bv    = {16.38/(1+0.3*(sw_func_pw_dnw_cj-1))}  ibv = 0.00106
@@ -30,17 +28,19 @@
 
 .subckt pa_wire_loads rf_drain d3 d2 d1 g1 g2 g3 g4 drive vss
 
-* planned well geometry, um2 and um
-.param well_area = 625  well_perim = 100
-.param dnw_area  = 1100 dnw_perim  = 132
+* planned well geometry, um2 and um: 160 fingers for M2 and M3, 240 for M4
+.param well_area  = 625   well_perim  = 100
+.param dnw_area   = 1100  dnw_perim   = 132
+.param well_area4 = 940   well_perim4 = 125
+.param dnw_area4  = 1540  dnw_perim4  = 157
 
 * deep n-well junctions of M2, M3, M4
-dpw2 d1 d2       pa_pw2dn area={well_area} pj={well_perim}
-dpw3 d2 d3       pa_pw2dn area={well_area} pj={well_perim}
-dpw4 d3 rf_drain pa_pw2dn area={well_area} pj={well_perim}
-xsd2 vss d2       sky130_fd_pr__model__parasitic__diode_ps2dn area={dnw_area} perim={dnw_perim}
-xsd3 vss d3       sky130_fd_pr__model__parasitic__diode_ps2dn area={dnw_area} perim={dnw_perim}
-xsd4 vss rf_drain sky130_fd_pr__model__parasitic__diode_ps2dn area={dnw_area} perim={dnw_perim}
+dpw2 d1 d2       pa_pw2dn area={well_area}  pj={well_perim}
+dpw3 d2 d3       pa_pw2dn area={well_area}  pj={well_perim}
+dpw4 d3 rf_drain pa_pw2dn area={well_area4} pj={well_perim4}
+xsd2 vss d2       sky130_fd_pr__model__parasitic__diode_ps2dn area={dnw_area}  perim={dnw_perim}
+xsd3 vss d3       sky130_fd_pr__model__parasitic__diode_ps2dn area={dnw_area}  perim={dnw_perim}
+xsd4 vss rf_drain sky130_fd_pr__model__parasitic__diode_ps2dn area={dnw_area4} perim={dnw_perim4}
 
 * wiring to ground
 cw_drain rf_drain vss 60f

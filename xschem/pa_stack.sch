@@ -20,25 +20,25 @@ C {devices/ipin.sym} -400 -400 0 0 {name=p10 lab=rep_g}
 C {devices/iopin.sym} -400 -360 0 0 {name=p11 lab=vss}
 T {Stack devices} -400 -300 0 0 0.4 0.4 {}
 T {Each device sits in its own p-well on deep n-well, body tied to source, DNW tied to drain.} -400 -270 0 0 0.3 0.3 {}
-T {The pw2dn and ps2dn junctions are added one level up (p-well 625 um2 / 100 um, DNW 1100 um2 / 132 um each).} -400 -245 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=M4 L=0.15 W=400 nf=160 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {The pw2dn and ps2dn junctions are added one level up (p-well 625 um2 / 100 um and DNW 1100 um2 / 132 um for M2 and M3, 940 / 125 and 1540 / 157 for M4).} -400 -245 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=M4 L=0.15 W=600 nf=240 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -630 0 0 {name=l12 sig_type=std_logic lab=rf_drain}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l13 sig_type=std_logic lab=gate4}
 C {devices/lab_pin.sym} 20 -570 0 0 {name=l14 sig_type=std_logic lab=d3}
 C {devices/lab_pin.sym} 20 -600 0 0 {name=l15 sig_type=std_logic lab=d3}
-T {M4 W 400 (160 x 2.5): gm Ropt 1.9 to 3.2 on M2..M4 at compression} 60 -620 0 0 0.3 0.3 {}
+T {M4 W 600 (240 x 2.5): lower Vgs at 2 mA keeps quiescent Vds4 (tap4 near vbat) within 25 % at 2.4 V, -40 C; W 400 gives 27 %} 60 -620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=M3 L=0.15 W=400 nf=160 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 0 {name=l16 sig_type=std_logic lab=d3}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l17 sig_type=std_logic lab=gate3}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=l18 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 20 -400 0 0 {name=l19 sig_type=std_logic lab=d2}
-T {M3 W 400 (160 x 2.5): gm Ropt 1.9 to 3.2 on M2..M4 at compression} 60 -420 0 0 0.3 0.3 {}
+T {M3 W 400 (160 x 2.5): gm R_opt 2.5 at compression} 60 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M2 L=0.15 W=400 nf=160 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l20 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l21 sig_type=std_logic lab=gate2}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l22 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l23 sig_type=std_logic lab=d1}
-T {M2 W 400 (160 x 2.5): gm Ropt 1.9 to 3.2 on M2..M4 at compression} 60 -220 0 0 0.3 0.3 {}
+T {M2 W 400 (160 x 2.5): gm R_opt 1.5 at compression; wider adds d1 lag and costs PAE at ss, 85 C} 60 -220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=400 nf=160 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l24 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l25 sig_type=std_logic lab=g1}
@@ -52,29 +52,29 @@ C {devices/lab_pin.sym} 20 230 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l31 sig_type=std_logic lab=vss}
 T {MR W 40 (16 x 2.5): M1 finger, ratio 10, own mismatch} 60 180 0 0 0.3 0.3 {}
 T {Gate capacitors C_k, eq. 3.5 with Cgd and node capacitance} 700 -760 0 0 0.4 0.4 {}
-T {tools/stack_caps.tcl --gm "51.0m 59.2m 84.9m" --cgs 390f --cgd 100f --ropt 37.5 --cnode "174f 156f 152f" gives 937 / 252 / 112 fF (tt, 3.0 V, 3 dB compression)} 700 -730 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -650 0 0 {name=C4 model=cap_mim_m3_1 W=5.97 L=5.97 MF=1 spiceprefix=X}
+T {tools/stack_caps.tcl --gm "41m 65.7m 84.0m" --cgs "292f 315f 482f" --cgd "168f 171f 241f" --ropt 37.5 --cnode "603f 953f 1010f" gives 2458 / 474 / 295 fF (tt, 3.0 V, 3 dB compression; gm2 measured 39.8m, raised to the tool floor)} 700 -730 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -650 0 0 {name=C4 model=cap_mim_m3_1 W=8.3 L=8.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -680 0 0 {name=l32 sig_type=std_logic lab=g4}
 C {devices/lab_pin.sym} 700 -620 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {C4 75 fF: lowered from 112 to keep M4 below 2.0 V at ff, -40 C, 3.6 V, saturation} 740 -670 0 0 0.3 0.3 {}
+T {C4 142 fF: 295 puts 1.5x the mean swing on M4; 142 evens M3 and M4 and keeps ff, -40 C, 3.6 V saturation at 1.91 V} 740 -670 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 -650 0 0 {name=R4 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=8}
 C {devices/lab_pin.sym} 1400 -680 0 0 {name=l34 sig_type=std_logic lab=g4}
 C {devices/lab_pin.sym} 1400 -620 0 0 {name=l35 sig_type=std_logic lab=gate4}
 C {devices/lab_pin.sym} 1380 -650 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {R4 12.6 ohm stopper: 300 ohm in series with C_k wrecks the stacking} 1440 -670 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -500 0 0 {name=C3 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -500 0 0 {name=C3 model=cap_mim_m3_1 W=10.1 L=10.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -530 0 0 {name=l37 sig_type=std_logic lab=g3}
 C {devices/lab_pin.sym} 700 -470 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {C3 250 fF: as computed} 740 -520 0 0 0.3 0.3 {}
+T {C3 210 fF: 474 computed; 210 evens M3 with M1 and M4 at saturation} 740 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 -500 0 0 {name=R3 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=8}
 C {devices/lab_pin.sym} 1400 -530 0 0 {name=l39 sig_type=std_logic lab=g3}
 C {devices/lab_pin.sym} 1400 -470 0 0 {name=l40 sig_type=std_logic lab=gate3}
 C {devices/lab_pin.sym} 1380 -500 0 0 {name=l41 sig_type=std_logic lab=vss}
 T {R3 12.6 ohm stopper: 300 ohm in series with C_k wrecks the stacking} 1440 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -350 0 0 {name=C2 model=cap_mim_m3_1 W=25.35 L=25.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -350 0 0 {name=C2 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -380 0 0 {name=l42 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 700 -320 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {C2 1300 fF: raised from 937 so that M1, in triode at compression, takes less of the swing} 740 -370 0 0 0.3 0.3 {}
+T {C2 2.47 pF: as computed; a quieter g2 stops d1 floating up while M1 is off (g1 settles in 3.3 us at ss)} 740 -370 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 -350 0 0 {name=R2 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=8}
 C {devices/lab_pin.sym} 1400 -380 0 0 {name=l44 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 1400 -320 0 0 {name=l45 sig_type=std_logic lab=gate2}
