@@ -30,7 +30,8 @@ means that the case is on the pending list (signoff/pending).
        (k-1) gm R_opt - 1 below 0.5.
      - tests/stack_caps.test (Table 3.1 values, a case at 0.92 that must
        fail); compression bench prints each device's fundamental Vds and Vgs
-       and swing_spread_pct at tt 3.0 V and ss_hot 2.4 V. Covered.
+       and swing_spread_pct at tt 3.0 V and ss_hot 2.4 V. Covered, but open
+       for M2, whose gm R_opt at compression is 1.49.
    * - R2
      - At ff_cold, 3.6 V and saturation, eq. 3.7 gives 2.07 V gate-drain with
        the planned sizing, and C_k sized at typical let one device take 30 %
@@ -38,9 +39,10 @@ means that the case is on the pending list (signoff/pending).
      - serious
      - Every terminal pair is budgeted with eq. 3.7; the driver's saturated
        swing is bounded by its output coupling against the g1 capacitance.
-     - compression bench vpeak_sat_v over all six pairs of M1 to M4 at ff_cold;
-       project row vpeak_rated at the 0 dBm rated drive. The run with C_k at
-       +-20 % is outside CI and not yet made. Covered, the +-20 % run open.
+     - compression bench vpeak_sat_v over all six pairs of M1 to M4 at ff_cold
+       (1.92 V); project row vpeak_rated at the 0 dBm rated drive (1.90 V).
+       The run with C_k at +-20 % is outside CI and not yet made. Covered,
+       the +-20 % run open.
    * - R3
      - A one-finger bias replica has an Iq sigma of 18 to 31 %, beyond the
        trim range.
