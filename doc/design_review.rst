@@ -57,7 +57,9 @@ means that the case is on the pending list (signoff/pending).
      - The function bench holds the carrier at zero until the bias has
        settled, then measures about 40 cycles; every bench's CPU time is
        listed in the README.
-     - function bench; README bench-time table. Covered.
+     - function bench; README bench-time table. The function bench at
+       ss_cold, timed with signoff sim, took 14.1 s of CPU for its two runs
+       (3.0 and 3.6 V, 10 us of bias settling and 40 cycles each). Covered.
    * - R5
      - Short runs start from a gate bias that has not seen the RF, while the
        upper gates keep their charge for 50 to 200 ns.

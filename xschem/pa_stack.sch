@@ -19,7 +19,7 @@ C {devices/iopin.sym} -400 -440 0 0 {name=p9 lab=rep_d}
 C {devices/ipin.sym} -400 -400 0 0 {name=p10 lab=rep_g}
 C {devices/iopin.sym} -400 -360 0 0 {name=p11 lab=vss}
 T {Stack devices} -400 -300 0 0 0.4 0.4 {}
-T {Each device sits in its own p-well on deep n-well, body tied to source, DNW tied to drain.} -400 -270 0 0 0.3 0.3 {}
+T {M2 to M4 each sit in their own p-well on deep n-well, body tied to source, DNW tied to drain. M1 sits in the substrate with its source at vss.} -400 -270 0 0 0.3 0.3 {}
 T {The pw2dn and ps2dn junctions are added one level up (p-well 625 um2 / 100 um and DNW 1100 um2 / 132 um for M2 and M3, 940 / 125 and 1540 / 157 for M4).} -400 -245 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=M4 L=0.15 W=600 nf=240 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -630 0 0 {name=l12 sig_type=std_logic lab=rf_drain}

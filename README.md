@@ -30,29 +30,32 @@ The figures below come from ngspice simulations of the schematics (xschem
 netlists with estimated wire loads and deep n-well junctions), not from a
 drawn layout. Each names the `signoff sim` run that made it.
 
-The main figures at the typical corner (tt, 1.80 V, 25 C, 3.0 V unless the
-row says otherwise) and the worst of the five corners are listed in the
-following table. The tt column comes from `signoff sim
-signoff/kelstack.toml BENCH --corner tt`, the worst column from the same
-command at each of the other corners.
+The main figures are listed in the following table, at the typical corner
+(tt, 1.80 V, 25 C, 3.0 V unless the row says otherwise) and at the worst of
+the corners that each row is run at. They come from the whole sign-off run
+of `make check` (`signoff run signoff/kelstack.toml`, spec/values.csv in its
+output), except the two tt figures marked with an asterisk, which come from
+`signoff sim signoff/kelstack.toml compression --corner tt`, since the row
+itself runs only at its named corner.
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| Output power at 0 dBm drive, from power-down | >= 9.5 dBm | 11.22 dBm | 8.13 dBm, ss_hot (missed) | function |
-| Output power at 3 dB compression | >= 9.5 dBm | 11.02 dBm | 8.37 dBm, ss_hot (missed) | compression |
-| Output power at 3 dB compression, 2.4 V | >= 6.0 dBm at ss_hot | 7.85 dBm | 5.32 dBm, ss_hot (missed) | compression |
+| Output power at 0 dBm drive, from power-down | >= 9.5 dBm | 11.22 dBm | 8.12 dBm, ss_hot (missed) | function |
+| Output power at 3 dB compression | >= 9.5 dBm | 11.02 dBm | 8.36 dBm, ss_hot (missed) | compression |
+| Output power at 3 dB compression, 2.4 V | >= 6.0 dBm at ss_hot | 7.85 dBm * | 5.31 dBm, ss_hot (missed) | compression |
 | PAE at 3 dB compression | >= 20 % | 26.9 % | 17.5 %, ss_hot (missed) | compression |
 | DC power at 3 dB compression | <= 80 mW at tt | 44.7 mW | | compression |
-| Peak terminal-pair voltage at saturation, 3.6 V | <= 2.0 V at ff_cold | 1.64 V | 1.92 V, ff_cold | compression |
+| Peak terminal-pair voltage at saturation, 3.6 V | <= 2.0 V at ff_cold | 1.64 V * | 1.92 V, ff_cold | compression |
 | Peak terminal-pair voltage at the 0 dBm rated drive, 3.6 V | <= 2.0 V | 1.61 V | 1.90 V, ff_cold | function |
-| Second harmonic after the match (stretch) | <= -30 dBc | -22.8 dBc | -20.4 dBc, ss_hot | compression |
-| Swing spread of M1 to M4 at saturation (report) | | 31.3 % | | compression |
-| Quiescent battery current, trimmed, 2.4 to 3.6 V, 12 samples | 1.84 to 2.16 mA | 1.927 to 2.043 mA | 1.895 mA, ss_cold | trim |
-| Quiescent battery current at code 8, untrimmed (report) | | 2.006 to 2.305 mA | | trim |
+| Second harmonic after the match (stretch) | <= -30 dBc | -22.8 dBc | -20.5 dBc, ss_hot | compression |
+| Swing spread of M1 to M4 at saturation (report) | | 31.3 % | 52.0 %, ss_hot | compression |
+| Quiescent battery current, trimmed, 2.4 to 3.6 V, 12 samples | 1.84 to 2.16 mA | 1.927 to 2.042 mA | 1.895 mA, ss_cold | trim |
+| Quiescent battery current at code 8, untrimmed (report) | | 2.006 to 2.305 mA | 1.960 to 2.352 mA | trim |
 | Sigma/mean of the untrimmed current (report) | | 3.3 % | | trim |
-| Power-down battery current, 3.6 V | <= 5 uA at ff_hot | 1.51 uA | 1.76 uA, ff_cold | powerdown |
+| Power-down battery current, 3.6 V | <= 5 uA at ff_hot | | 1.66 uA, ff_hot | powerdown |
+| Peak terminal-pair voltage in power-down, 3.6 V | <= 2.0 V | 1.51 V | 1.51 V, ss_cold | powerdown |
 | Small-signal gain at 2.44 GHz | >= 12 dB | 15.3 dB | 9.9 dB, ss_hot (missed) | sparam |
-| Least Rollett K, 0.1 to 10 GHz | > 1 | 15.8 | 2.05, ss_hot | sparam |
+| Least Rollett K, 0.1 to 10 GHz | > 1 | 16.0 | 2.37, ss_hot | sparam |
 | Driver loop phase margin | >= 45 deg | 93.7 deg | 88.7 deg, ss_cold | driver_loop |
 | Mirror loop phase margin | >= 45 deg | 73.7 deg | 71.9 deg, ff_cold | mirror_loop |
 | Bias settling after pd release | <= 5 us | 1.94 us | 3.32 us, ss_hot | startup |
