@@ -39,12 +39,25 @@ The following table lists the attempts so far.
      - pout_3db 8.54 dBm, pae_3db 18.5 %, pout_3db_low_battery 5.52 dBm,
        gain 10.15 dB, function 8.33 dBm. The best pout_3db seen in the
        search was about 9.3 dBm.
+   * - 3
+     - A 4.88 GHz series trap on rf_drain (4.26 nH, 0.25 pF, Q 12) with the
+       shunt C of the L-match cut from 0.45 to 0.117 pF, to square the drain
+       waveforms and raise the efficiency.
+     - pout_3db 8.53 dBm, pae_3db 18.2 %, pout_3db_low_battery 5.45 dBm,
+       function 8.26 dBm, gain 10.0 dB; the least Rollett K fell from 2.37
+       to -1.80 (|S22| 1.002 near 1.1 GHz), so the trap was not fitted.
 
 Analysis: at ss and 85 C the driver's small-signal gain to g1 is 5.2 dB
 against 7.8 dB at tt, and M2's gm R_opt at compression is only 1.5, so the
 stack reaches 3 dB compression with M1 in triode before the output reaches
-9.5 dBm. The next attempt is on the driver (gain at the slow corner, with the
-g1 swing at ff, -40 C still bounded) and on M2's width.
+9.5 dBm. At compression the drain swings of M2 to M4 lag M1's by about
+60 degrees at ss_hot (40 degrees at tt), so part of each device's swing does
+not add at the output. The driver's g1 swing is bounded by its output coupling
+against the g1 capacitance, and that bound scales with vdd, which is 1.62 V
+at ss_hot. The next attempts are a driver whose bound does not fall with vdd,
+and a wider M2. The output is also close to a negative resistance near
+1.1 GHz at ss_hot (|S22| 0.99 without the trap), which the next stack change
+must keep in view.
 
 3. Swing symmetry
 =================

@@ -41,8 +41,8 @@ means that the case is on the pending list (signoff/pending).
        swing is bounded by its output coupling against the g1 capacitance.
      - compression bench vpeak_sat_v over all six pairs of M1 to M4 at ff_cold
        (1.92 V); project row vpeak_rated at the 0 dBm rated drive (1.90 V).
-       The run with C_k at +-20 % is outside CI and not yet made. Covered,
-       the +-20 % run open.
+       Outside CI, C2 to C4 at +20 % and -20 % gave 1.935 V and 1.865 V at
+       ff_cold, 3.6 V and saturation (signoff sim, compression). Covered.
    * - R3
      - A one-finger bias replica has an Iq sigma of 18 to 31 %, beyond the
        trim range.
@@ -86,7 +86,11 @@ means that the case is on the pending list (signoff/pending).
        near -22 dBc against the -30 dBc stretch row.
      - moderate
      - A 4.88 GHz series trap off the core, if the rows need it.
-     - compression bench h2_dbc; the run with the trap is not yet made. Open.
+     - compression bench h2_dbc. Outside CI, a trap of 4.26 nH and 0.25 pF
+       (Q 12) with the shunt C cut to 0.117 pF gave -35.0 dBc at tt,
+       -32.1 dBc at ss_hot and -38.3 dBc at ff_cold, and PAE 28.5 % at tt,
+       but |S22| reached 1.002 near 1.1 GHz at ss_hot (least K -1.80), so the
+       trap is not fitted. Open (stretch row).
    * - R9
      - With iref open, "nearest 2.0 mA" returns the largest reading as a
        success; with iref 35 % low it returns code 15 with the part 17 % low.
