@@ -26,8 +26,8 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VBAT SIGNOFF_VD
 }
 set folder $env(SIGNOFF_DIR)
 set vbat   $env(SIGNOFF_VBAT)
-cd $folder
 set vdd    $env(SIGNOFF_VDD)
+cd $folder
 
 set saved [list v(rf_out) i(vbat) i(vcore)]
 dict for {device nodes} $stack_devices {

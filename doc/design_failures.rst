@@ -79,7 +79,18 @@ power-down, has no limit on its voltage. The benches now model the
 reference as a source whose current ends at the core rail, with 10 Mohm in
 parallel.
 
-8. Driver
+8. Trim reading from a transient that stopped
+==============================================
+
+At ff_cold one trim run stopped its transient at the power-down release, and
+ngspice's meas still printed an average, 0 mA, over the part that ran; the
+instrument took it as a reading. A first guard that failed on any output
+line holding "failed" also caught ngspice's gmin-stepping warnings, so its
+own test passed or failed from run to run. The instrument now fails a
+reading on a stopped transient or a failed measure, and on a measure whose
+window is not the one asked for (tests/trim.test, ngspice-short-window).
+
+9. Driver
 =========
 
 - With a pfet_01v8 inverter the driver starved at ss, 1.62 V and -40 C
@@ -91,8 +102,8 @@ parallel.
   It was derived again from the voltage and current injection ratios and
   checked against a 1 GH / 1 F break (93.8 against 93.9 degrees at tt).
 
-9. Trim DAC and mirror
-======================
+10. Trim DAC and mirror
+=======================
 
 - A pfet_01v8 output mirror needed 1.3 V of gate-source voltage and left
   the NMOS units 0.32 V at vdd = 1.62 V. The mirror is now pfet_01v8_lvt at
@@ -107,7 +118,7 @@ parallel.
 - The first pass gate leaked 0.95 uA from iref at ff and 85 C; longer gates
   bring it to 10 nA.
 
-10. Stack
+11. Stack
 =========
 
 - Gate stoppers of a few hundred ohm in series with C2 to C4 broke the

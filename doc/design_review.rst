@@ -9,7 +9,8 @@ The plan was reviewed against the specification before any design work, and
 again later by reading alone. Each finding below gives the failing case, its
 severity, the fix taken and the test or run that covers it. A state of
 "covered" means that the named test or run exists and is part of CI; "open"
-means that the case is on the pending list (signoff/pending).
+means that the case is on the pending list (signoff/pending). Figures are
+from schematic simulations; none comes from the model or a layout.
 
 .. list-table::
    :header-rows: 1

@@ -341,22 +341,42 @@ proc ::trim::ngspice::read_current {id} {
     set options $state($id)
     set lines [send $id [list \
         "tran [dict get $options -step] [dict get $options -stop]" \
-        "meas tran $name avg [dict get $options -sense] from=[dict get $options -from] to=[dict get $options -stop]" \
-        "print $name"]]
-    # A transient that stopped early still leaves a number, averaged over
-    # the part that ran, so the run itself is checked first.
+        "meas tran $name avg [dict get $options -sense] from=[dict get $options -from] to=[dict get $options -stop]"]]
     foreach line $lines {
-        if {[regexp -nocase {timestep too small|simulation\(s\) aborted|^\s*error|failed} $line]} {
+        if {[regexp -nocase {timestep too small|simulation\(s\) aborted|^\s*error\M|\mfailed!} $line]} {
             return -code error -errorcode {TRIM INSTRUMENT} "trim: ngspice reading failed: [string trim $line]"
         }
     }
+
+    # A transient that stopped early, or a window past its end, still gives
+    # a number averaged over what ran, so the window that meas used must be
+    # the one asked for.
+    set stop [seconds [dict get $options -stop]]
     foreach line $lines {
-        if {[regexp "^$name = (\\S+)" $line -> value]} {
+        if {[regexp "^$name\\s*=\\s*(\\S+)\\s+from=\\s*(\\S+)\\s+to=\\s*(\\S+)" $line -> value from to]} {
+            if {![string is double -strict $to] || ![string is double -strict $from]
+                    || $to < $stop * (1 - 1e-6) || $from >= $to} {
+                return -code error -errorcode {TRIM INSTRUMENT} \
+                    "trim: ngspice averaged $name over $from to $to s, not [dict get $options -from] to [dict get $options -stop]"
+            }
             return $value
         }
     }
     return -code error -errorcode {TRIM INSTRUMENT} \
         "trim: ngspice gave no reading: [join [lrange $lines end-5 end] { | }]"
+}
+
+# A time as ngspice writes it (4u, 100n, 2e-6) in seconds
+proc ::trim::ngspice::seconds {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([fpnum]?)s?$} $text -> number suffix]} {
+        return -code error -errorcode {TRIM USAGE} "trim: \"$text\" is not a time"
+    }
+    set factor 1.0
+    if {$suffix ne ""} {
+        set factor [dict get $scale [string tolower $suffix]]
+    }
+    return [expr {$number * $factor}]
 }
 
 proc ::trim::ngspice::send {id commands} {
