@@ -9,10 +9,16 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := pa_driver pa_stack pa_ladder pa_trim_dac pa_mirror
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG   := signoff/kelstack.toml
+DRAWN    := signoff/pa_stack.toml signoff/pa_ladder.toml signoff/pa_trim_dac.toml
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS  := pa_stack pa_ladder pa_trim_dac
+GDS      := $(LAYOUTS:%=build/layout/%.gds)
+PNGS     := $(LAYOUTS:%=doc/layout_%.png)
+PYTHON_EXE ?= python3
 
-.PHONY: all deps netlists test signoff check typical clean
+.PHONY: all deps netlists layout plots test signoff check typical crossings clean
 
-all: netlists
+all: netlists layout
 
 # ----------------------------------------------------------------------------
 # Tools
@@ -22,7 +28,7 @@ all: netlists
 
 deps:
 	@command -v tclsh >/dev/null || { apt-get update -qq && apt-get install -y -qq tcl tcllib; }
-	@for tool in ngspice xschem signoff; do \
+	@for tool in ngspice xschem magic signoff; do \
 	    command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
 	@test -d $(PDK_ROOT)/sky130A || { echo "no sky130A kit under $(PDK_ROOT)"; exit 1; }
 
@@ -41,19 +47,62 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* to $@"; rm -f $@; exit 1; }
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+# Each drawn cell is one Magic Tcl script that writes CELL.gds into the
+# folder that it runs in. Magic can leave a partial file behind when a script
+# fails, so the old one goes first and an empty result fails.
+
+layout: deps $(GDS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# Layout views for the documents, committed with their generator
+plots: $(PNGS)
+
+doc/layout_%.png: build/layout/%.gds tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py $< $@ 480
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
 test: deps
 	tclsh tests/all.tcl
 
-signoff: deps netlists
-	signoff run $(CONFIG)
+# Every configuration runs, and the target fails after the last one if any
+# of them failed.
+signoff: deps netlists layout
+	@status=0; for config in $(DRAWN) $(CONFIG); do \
+	    signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 
 typical: deps netlists
 	signoff sim $(CONFIG) function compression --corner tt
+
+# ----------------------------------------------------------------------------
+# Crossings, outside CI
+# ----------------------------------------------------------------------------
+# The shortest bench of each block at each crossing corner; the trim bench
+# runs its nominal sample only. Every row line is kept in build/crossings.
+
+CROSSINGS       := ss_cold_high_rails ff_hot_low_rails ss_hot_passives_low \
+                   ss_cold_passives_low ff_cold_passives_high ff_hot_passives_high
+CROSS_BENCHES   := driver_loop mirror_loop sparam startup powerdown bias_sweep trim
+
+crossings: deps netlists layout
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSS_BENCHES); do \
+	    log=build/crossings/$$corner.$$bench.log; \
+	    signoff sim crossings/kelstack_crossings.toml $$bench --corner $$corner --samples 0 >$$log 2>&1 \
+	        || echo "$$corner $$bench: the run failed, see $$log"; \
+	    grep -h '^row ' $$log | sed "s/^/$$corner $$bench: /"; \
+	done; done | tee build/crossings/rows.txt
 
 clean:
 	rm -rf build

@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 # Eight drive levels run side by side, one ngspice process each, from the
 # powered-up operating point. One more run at 3 dB beyond the compression
-# drive gives the saturated stress.
+# drive gives the saturated stress. Each carrier runs until the gate biases
+# have settled; the remainder still to settle is printed as gate_offset_mv.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -11,8 +12,9 @@ source [file join $root tools measure.tcl]
 source [file join $here stack_nodes.tcl]
 
 set f0        2.44e9
-set cycles    40
+set cycles    450
 set measured  20
+set spacing   150
 set load      50.0
 set source    50.0
 set code      8
@@ -29,7 +31,9 @@ set vbat   $env(SIGNOFF_VBAT)
 set vdd    $env(SIGNOFF_VDD)
 cd $folder
 
-set saved [list v(rf_out) i(vbat) i(vcore)]
+set gates [list v(xcore.xloops.xdriver.in) v(xcore.xloops.g1) v(xcore.xloops.xstack.gate2) \
+    v(xcore.xloops.xstack.gate3) v(xcore.xloops.xstack.gate4)]
+set saved [concat [list v(rf_out) i(vbat) i(vcore)] $gates]
 dict for {device nodes} $stack_devices {
     foreach node $nodes {
         if {$node ne "0" && $node ni $saved} {
@@ -120,7 +124,7 @@ proc collect {name pipe log} {
 
 # Output, supply and stress figures of one run, as a dict
 proc figures {name drive} {
-    global f0 measured load vbat vdd stack_devices
+    global f0 measured spacing load vbat vdd stack_devices gates
     set table [measure::read_table [file join $::folder $name.txt]]
     set times [measure::column $table time]
     set stop  [lindex $times end]
@@ -134,9 +138,21 @@ proc figures {name drive} {
     set core    [expr {-[measure::mean $times [measure::column $table i(vcore)] $start $stop]}]
     set pdc [expr {$vbat * $battery + $vdd * $core}]
 
+    set offset 0.0
+    set worst ""
+    foreach gate $gates {
+        set remainder [measure::residual $times [measure::column $table $gate] $stop \
+            [expr {$measured / $f0}] [expr {$spacing / $f0}]]
+        if {$remainder >= $offset} {
+            set offset $remainder
+            set worst $gate
+        }
+    }
+
     set result [dict create pout_dbm [measure::dbm $pout] pdc_mw [expr {$pdc * 1e3}] \
         pae_pct [measure::pae $pout [measure::watts $drive] $pdc] \
-        h2_dbc [expr {20.0 * log10($second / $first)}] table $table start $start stop $stop]
+        h2_dbc [expr {20.0 * log10($second / $first)}] table $table start $start stop $stop \
+        offset_mv [expr {$offset * 1e3}] offset_gate $worst]
     return $result
 }
 
@@ -157,8 +173,10 @@ set outputs {}
 set pae {}
 set pdc {}
 set h2 {}
+set offsets {}
 foreach name $names drive $levels {
     set found [figures $name $drive]
+    lappend offsets [list $name [dict get $found offset_mv] [dict get $found offset_gate]]
     lappend outputs [dict get $found pout_dbm]
     lappend pae [dict get $found pae_pct]
     lappend pdc [dict get $found pdc_mw]
@@ -185,6 +203,10 @@ set drive [expr {[dict get $point level] + 3.0}]
 write_deck saturation $drive
 run_all saturation
 set found [figures saturation $drive]
+lappend offsets [list saturation [dict get $found offset_mv] [dict get $found offset_gate]]
+lassign [lindex [lsort -real -decreasing -index 1 $offsets] 0] run offset gate
+puts "gate_offset_mv = [format %.3f $offset]"
+puts "largest gate offset still to settle: $gate in $run"
 set table [dict get $found table]
 set times [measure::column $table time]
 set start [dict get $found start]
@@ -195,6 +217,7 @@ puts "vpeak_sat_v = [format %.4f $peak]"
 puts "worst pair at saturation ([format %.2f $drive] dBm): $pair"
 
 set swings {}
+set phases {}
 dict for {device nodes} $stack_devices {
     lassign $nodes drain gate source
     set values(drain) [measure::column $table $drain]
@@ -206,8 +229,10 @@ dict for {device nodes} $stack_devices {
     lassign [measure::harmonic $times $vds $f0 1 $measured] vds_amplitude vds_phase
     lassign [measure::harmonic $times $vgs $f0 1 $measured] vgs_amplitude vgs_phase
     lappend swings $vds_amplitude
+    lappend phases $vds_phase
     puts "${device}_vds_fund_v = [format %.4f $vds_amplitude]"
     puts "${device}_vgs_fund_v = [format %.4f $vgs_amplitude]"
     puts "${device}_vds_phase_deg = [format %.2f $vds_phase]"
 }
 puts "swing_spread_pct = [format %.4f [measure::spread $swings]]"
+puts "vds_phase_spread_deg = [format %.2f [measure::phase_spread $phases]]"

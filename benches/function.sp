@@ -2,8 +2,9 @@ kelstack function bench: power-up from power-down, then the rated drive
 * ----------------------------------------------------------------------------
 * function.sp  whole amplifier from power-down to the 0 dBm rated drive
 * ----------------------------------------------------------------------------
-* The carrier stays at zero until the bias has settled, as the radio does.
-* Its PWL corners hold the time step short only while it runs.
+* The carrier stays at zero until the bias has settled, as the radio does,
+* then runs until the gate biases have settled under it. Its PWL corners
+* hold the time step short only while it runs.
 
 .include ../spice/kelstack_core.spice
 .include ../spice/pa_offcore.spice
@@ -17,8 +18,8 @@ kelstack function bench: power-up from power-down, then the rated drive
 .param code      = 8
 .param pd_start  = {vdd}
 .param t_enable  = 100n
-.param t_carrier = 10u
-.param cycles    = 40
+.param t_carrier = 2u
+.param cycles    = 450
 .param carrier_peak = {sqrt(8*50*1e-3*pow(10, drive_dbm/10))}
 
 * amplifier and its load
@@ -34,9 +35,9 @@ rrf rf_source rf_in 50
 .control
 save v(rf_out) v(rf_drain) v(xcore.xloops.d3) v(xcore.xloops.d2) v(xcore.xloops.d1)
 + v(xcore.xloops.xstack.gate4) v(xcore.xloops.xstack.gate3) v(xcore.xloops.xstack.gate2) v(xcore.xloops.g1)
-+ i(vbat) i(vboard) i(vcore)
++ v(xcore.xloops.xdriver.in) i(vbat) i(vboard) i(vcore)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata function.txt v(rf_out) v(rf_drain) v(xcore.xloops.d3) v(xcore.xloops.d2) v(xcore.xloops.d1) v(xcore.xloops.xstack.gate4) v(xcore.xloops.xstack.gate3) v(xcore.xloops.xstack.gate2) v(xcore.xloops.g1) i(vbat) i(vboard) i(vcore)
+wrdata function.txt v(rf_out) v(rf_drain) v(xcore.xloops.d3) v(xcore.xloops.d2) v(xcore.xloops.d1) v(xcore.xloops.xstack.gate4) v(xcore.xloops.xstack.gate3) v(xcore.xloops.xstack.gate2) v(xcore.xloops.g1) v(xcore.xloops.xdriver.in) i(vbat) i(vboard) i(vcore)
 .endc

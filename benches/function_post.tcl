@@ -8,6 +8,7 @@ source [file join $here stack_nodes.tcl]
 
 set f0      2.44e9
 set cycles  20
+set spacing 150
 set load    50.0
 
 set table [measure::read_table [file join $env(SIGNOFF_DIR) function.txt]]
@@ -25,6 +26,37 @@ set battery [expr {-[measure::mean $times [measure::column $table i(vbat)] $star
 set core    [expr {-[measure::mean $times [measure::column $table i(vcore)] $start $stop]}]
 puts "ibat_ma = [format %.4f [expr {$battery * 1e3}]]"
 puts "idd_ma = [format %.4f [expr {$core * 1e3}]]"
+
+# bias still to settle under the carrier
+set offset 0.0
+set worst ""
+foreach gate {v(xcore.xloops.xdriver.in) v(xcore.xloops.g1) v(xcore.xloops.xstack.gate2)
+        v(xcore.xloops.xstack.gate3) v(xcore.xloops.xstack.gate4)} {
+    set remainder [measure::residual $times [measure::column $table $gate] $stop \
+        [expr {$cycles / $f0}] [expr {$spacing / $f0}]]
+    if {$remainder >= $offset} {
+        set offset $remainder
+        set worst $gate
+    }
+}
+puts "gate_offset_mv = [format %.3f [expr {$offset * 1e3}]]"
+puts "largest gate offset still to settle: $worst"
+
+# swing and phase of each device
+set swings {}
+set phases {}
+dict for {device nodes} $stack_devices {
+    lassign $nodes drain gate source
+    set high [measure::column $table $drain]
+    set low [expr {$source eq "0" ? [lmap time $times {expr {0.0}}] : [measure::column $table $source]}]
+    lassign [measure::harmonic $times [lmap a $high b $low {expr {$a - $b}}] $f0 1 $cycles] amplitude phase
+    lappend swings $amplitude
+    lappend phases $phase
+    puts "${device}_vds_fund_v = [format %.4f $amplitude]"
+    puts "${device}_vds_phase_deg = [format %.2f $phase]"
+}
+puts "swing_spread_pct = [format %.4f [measure::spread $swings]]"
+puts "vds_phase_spread_deg = [format %.2f [measure::phase_spread $phases]]"
 
 # worst terminal pair of the stack
 lassign [measure::worst [measure::terminal_peaks $table $stack_devices $start $stop]] pair peak

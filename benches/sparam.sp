@@ -24,6 +24,16 @@ let gain_db = db(s_2_1)
 let s11_db = db(s_1_1)
 print gain_db s11_db
 
+* gain stage by stage, from the 1 V source behind port 1's 50 ohm
+ac lin 1 2.44e9 2.44e9
+let stage_input_db    = db(v(xcore.xloops.xdriver.in))
+let stage_inverter_db = db(v(xcore.drive) / v(xcore.xloops.xdriver.in))
+let stage_coupling_db = db(v(xcore.xloops.g1) / v(xcore.drive))
+let stage_stack_db    = db(v(rf_drain) / v(xcore.xloops.g1))
+let stage_match_db    = db(v(rf_out) / v(rf_drain))
+let stage_total_db    = db(2 * v(rf_out))
+print stage_input_db stage_inverter_db stage_coupling_db stage_stack_db stage_match_db stage_total_db
+
 sp dec 40 1e8 1e10
 let s11_re = real(s_1_1)
 let s11_im = imag(s_1_1)

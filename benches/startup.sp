@@ -3,7 +3,7 @@ kelstack start-up bench: supplies ramped, then pd released
 * startup.sp  supply ramp, power-down release and bias settling
 * ----------------------------------------------------------------------------
 * Both supplies ramp from zero in 1 us with pd held high, as at battery
-* insertion; pd falls at t_enable and the driver and g1 must settle from there.
+* insertion; pd falls at t_enable and every gate bias must settle from there.
 
 .include ../spice/kelstack_core.spice
 .include ../spice/pa_offcore.spice
@@ -43,9 +43,9 @@ rrf   rf_in  0 50
 .tran 2n 15u
 
 .control
-save v(xcore.drive) v(xcore.xloops.g1) v(xcore.xloops.g2) v(pd) i(vbat)
+save v(xcore.drive) v(xcore.xloops.g1) v(xcore.xloops.g2) v(xcore.xloops.g3) v(xcore.xloops.g4) v(pd) i(vbat)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(xcore.drive) v(xcore.xloops.g1) v(xcore.xloops.g2) v(pd) i(vbat)
+wrdata startup.txt v(xcore.drive) v(xcore.xloops.g1) v(xcore.xloops.g2) v(xcore.xloops.g3) v(xcore.xloops.g4) v(pd) i(vbat)
 .endc

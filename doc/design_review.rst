@@ -6,7 +6,9 @@ kelstack design review findings
 ===========
 
 The plan was reviewed against the specification before any design work, and
-again later by reading alone. Each finding below gives the failing case, its
+again later by reading alone. Its second revision (floating deep n-wells,
+drive and settled bias) had one more review of the same kind, whose findings
+are R13 to R15. Each finding below gives the failing case, its
 severity, the fix taken and the test or run that covers it. A state of
 "covered" means that the named test or run exists and is part of CI; "open"
 means that the case is on the pending list (signoff/pending). Figures are
@@ -30,9 +32,11 @@ from schematic simulations; none comes from the model or a layout.
        from a compression transient, and a calculator that refuses
        (k-1) gm R_opt - 1 below 0.5.
      - tests/stack_caps.test (Table 3.1 values, a case at 0.92 that must
-       fail); compression bench prints each device's fundamental Vds and Vgs
-       and swing_spread_pct at tt 3.0 V and ss_hot 2.4 V. Covered, but open
-       for M2, whose gm R_opt at compression is 1.49.
+       fail); compression bench prints each device's fundamental Vds, Vgs and
+       phase and swing_spread_pct at every corner. With the floating deep
+       n-wells M2's fundamental gm at 3 dB compression is 58 mS at tt, 3.0 V
+       (gm R_opt 2.2, from a transient of the compression deck with the
+       device currents saved). Covered.
    * - R2
      - At ff_cold, 3.6 V and saturation, eq. 3.7 gives 2.07 V gate-drain with
        the planned sizing, and C_k sized at typical let one device take 30 %
@@ -124,3 +128,36 @@ from schematic simulations; none comes from the model or a layout.
        trim_we and trim_d are synchronous to a running clk.
      - A write with en low and the clock stopped in the control block's
        bench, not yet built. Open.
+   * - R13
+     - A second ladder string opened only at its ends keeps its upper
+       segments across the keeper's, so tap2 sits near 2.7 V in power-down
+       and M1 sees about 2.7 V from drain to gate.
+     - serious
+     - The active string is a 1/N copy of the keeper, switched from vbat by a
+       5 V PMOS and joined to tap3 and tap2 by a 5 V PMOS and a 5 V
+       transmission gate, all driven through a level shifter on vbat. It
+       never touches tap4. In power-down every one of its joins is open.
+     - powerdown bench at every corner, 3.6 V: power-down entered from the
+       active state, with the three tap voltages, M1's drain-to-gate
+       voltage, vpeak_powerdown and ibat_powerdown (ff_hot). Covered.
+   * - R14
+     - A p-well tied to its source through 20 kohm forward-biases the source
+       junction at ff, -40 C, 3.6 V and saturation, where M4's Vds peaks
+       near 1.9 V.
+     - moderate
+     - Each p-well stays on its own source. Only the deep n-well floats, through
+       20 kohm of res_high_po to its own drain (RW2 to RW4 in pa_stack).
+     - compression bench at every corner prints each device's Vds
+       fundamental and phase; project row vds_phase_spread. Covered.
+   * - R15
+     - The mirror's tap filter and C2 on g2, fed from about 400 kohm of
+       ladder, settle in microseconds, so short runs measure an unsettled
+       bias and even a 2 us run keeps part of the offset.
+     - moderate
+     - The active string brings the tap resistance to tens of kilohms, the tap
+       filter falls from 1.8 pF to 0.2 pF and g1's feed resistor from 37 to
+       15 kohm. The carrier of every large-signal run lasts 300 cycles, and
+       each run prints the gate offset still to settle.
+     - project rows settled_compression, settled_function (and their 2.4 and
+       3.6 V rows) and bias_settle; the 2 us comparison per corner, outside
+       CI (doc/long_runs.rst). Covered.

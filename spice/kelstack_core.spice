@@ -19,7 +19,7 @@
 
 * signal path
 xdriver rf_in g1 drive fb vdd vss pd                          pa_driver
-xstack  rf_drain d3 d2 d1 g1 g2 g3 g4 rep_d rep_gate vss      pa_stack
+xstack  rf_drain d3 d2 d1 g1 g2 g3 g4 rep_d rep_gate vss dnw2 dnw3 dnw4 pa_stack
 
 * bias
 xladder vbat g2 g3 g4 pd vdd vss                              pa_ladder
@@ -27,7 +27,7 @@ xdac    iref idac trim3 trim2 trim1 trim0 pd vdd vss          pa_trim_dac
 xmirror idac rep_d rep_g g1 g2 pd vdd vss                     pa_mirror
 
 * estimated wiring and junctions
-xloads  rf_drain d3 d2 d1 g1 g2 g3 g4 drive vss               pa_wire_loads
+xloads  rf_drain d3 d2 d1 g1 g2 g3 g4 drive dnw2 dnw3 dnw4 vss pa_wire_loads
 .ends kelstack_loops
 
 * ----------------------------------------------------------------------------

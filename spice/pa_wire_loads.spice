@@ -1,10 +1,12 @@
 * ----------------------------------------------------------------------------
 * pa_wire_loads.spice  estimated wiring and deep n-well junctions
 * ----------------------------------------------------------------------------
-* Each upper device sits in its own p-well over a deep n-well tied to its
-* drain, so pw2dn spans drain to source and ps2dn hangs the drain on the
-* substrate. Magic extracts neither junction, so they stay here once the
-* stack is drawn; the wire capacitances go when it is.
+* Each upper device sits in its own p-well on its source, over a deep n-well
+* tied to its drain through 20 kohm inside pa_stack. At RF the deep n-well
+* floats, so pw2dn (source to dnw) and ps2dn (dnw to substrate) sit in series
+* from the source to ground. The junctions stay here with the drawn well
+* areas. Wiring inside the drawn stack, ladder and DAC comes from their
+* extraction, so only the wiring between the cells is estimated here.
 * M1 sits in the substrate with its source, so it has no deep n-well.
 
 * ----------------------------------------------------------------------------
@@ -26,27 +28,24 @@
 + bv    = {16.38/(1+0.3*(sw_func_pw_dnw_cj-1))}  ibv = 0.00106
 + trs   = 0  eg = 1.17  xti = 3.0  tref = 30  tcv = 0  gap1 = 0.000473  gap2 = 1110
 
-.subckt pa_wire_loads rf_drain d3 d2 d1 g1 g2 g3 g4 drive vss
+.subckt pa_wire_loads rf_drain d3 d2 d1 g1 g2 g3 g4 drive dnw2 dnw3 dnw4 vss
 
-* planned well geometry, um2 and um: 160 fingers for M2 and M3, 240 for M4
-.param well_area  = 625   well_perim  = 100
-.param dnw_area   = 1100  dnw_perim   = 132
-.param well_area4 = 940   well_perim4 = 125
-.param dnw_area4  = 1540  dnw_perim4  = 157
+* drawn well geometry, um2 and um: 160 fingers for M2 and M3, 240 for M4
+.param well_area  = 363   well_perim  = 77
+.param dnw_area   = 488   dnw_perim   = 89
+.param well_area4 = 521   well_perim4 = 91
+.param dnw_area4  = 667   dnw_perim4  = 103
 
 * deep n-well junctions of M2, M3, M4
-dpw2 d1 d2       pa_pw2dn area={well_area}  pj={well_perim}
-dpw3 d2 d3       pa_pw2dn area={well_area}  pj={well_perim}
-dpw4 d3 rf_drain pa_pw2dn area={well_area4} pj={well_perim4}
-xsd2 vss d2       sky130_fd_pr__model__parasitic__diode_ps2dn area={dnw_area}  perim={dnw_perim}
-xsd3 vss d3       sky130_fd_pr__model__parasitic__diode_ps2dn area={dnw_area}  perim={dnw_perim}
-xsd4 vss rf_drain sky130_fd_pr__model__parasitic__diode_ps2dn area={dnw_area4} perim={dnw_perim4}
+dpw2 d1  dnw2 pa_pw2dn area={well_area}  pj={well_perim}
+dpw3 d2  dnw3 pa_pw2dn area={well_area}  pj={well_perim}
+dpw4 d3  dnw4 pa_pw2dn area={well_area4} pj={well_perim4}
+xsd2 vss dnw2 sky130_fd_pr__model__parasitic__diode_ps2dn area={dnw_area}  perim={dnw_perim}
+xsd3 vss dnw3 sky130_fd_pr__model__parasitic__diode_ps2dn area={dnw_area}  perim={dnw_perim}
+xsd4 vss dnw4 sky130_fd_pr__model__parasitic__diode_ps2dn area={dnw_area4} perim={dnw_perim4}
 
-* wiring to ground
-cw_drain rf_drain vss 60f
-cw_d3    d3       vss 30f
-cw_d2    d2       vss 30f
-cw_d1    d1       vss 30f
+* wiring between the cells, to ground
+cw_drain rf_drain vss 30f
 cw_g1    g1       vss 30f
 cw_g2    g2       vss 10f
 cw_g3    g3       vss 10f

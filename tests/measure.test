@@ -89,6 +89,86 @@ test settle-2 {a record that never settles fails} -body {
     measure::settle {0 1 2 3} {0 1 0 1} 0 0.05
 } -returnCodes error -match glob -result {*never settles*}
 
+test phase-spread-1 {phases across the +-180 degree seam} -body {
+    format %.1f [measure::phase_spread {-175 158 162 174}]
+} -result 27.0
+
+test phase-spread-2 {the same phases in another order and turn} -body {
+    format %.1f [measure::phase_spread {534 185 -202 162}]
+} -result 27.0
+
+test phase-spread-3 {a single phase fails} -body {
+    measure::phase_spread {10}
+} -returnCodes error -match glob -result {*two or more*}
+
+test phase-spread-4 {a garbled phase fails} -body {
+    measure::phase_spread {10 abc}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# ----------------------------------------------------------------------------
+# Bias still to settle
+# ----------------------------------------------------------------------------
+
+# A gate that relaxes from offset toward 1 V with time constant tau, with a
+# carrier on it, sampled every 5 ps for span seconds
+proc relaxing {offset tau span} {
+    set pi [expr {acos(-1.0)}]
+    set times {}
+    set values {}
+    for {set index 0} {$index * 5e-12 <= $span} {incr index} {
+        set time [expr {$index * 5e-12}]
+        lappend times $time
+        lappend values [expr {1.0 + $offset * exp(-$time / $tau) + 0.3 * sin(2 * $pi * 2.44e9 * $time)}]
+    }
+    return [list $times $values]
+}
+
+# The remainder after the last window's mean, for an exponential
+proc remainder {offset tau stop window} {
+    expr {$offset * exp(-$stop / $tau) * $tau / $window * (exp($window / $tau) - 1.0)}
+}
+
+test residual-1 {remainder of a known exponential} -body {
+    lassign [relaxing 0.14 40e-9 100e-9] times values
+    set window [expr {20 / 2.44e9}]
+    set found [measure::residual $times $values 100e-9 $window 40e-9]
+    set known [remainder 0.14 40e-9 100e-9 $window]
+    list [near $found $known 0.002] [expr {$known > 0.01}]
+} -result {1 1}
+
+test residual-2 {a falling offset reads as large as a rising one} -body {
+    lassign [relaxing -0.14 40e-9 100e-9] times values
+    set window [expr {20 / 2.44e9}]
+    near [measure::residual $times $values 100e-9 $window 40e-9] [remainder 0.14 40e-9 100e-9 $window] 0.002
+} -result 1
+
+test residual-3 {a slow drift is not taken for settled} -body {
+    lassign [relaxing 0.14 6e-6 123e-9] times values
+    set window [expr {20 / 2.44e9}]
+    expr {[measure::residual $times $values 123e-9 $window 40e-9] > 0.02}
+} -result 1
+
+test residual-6 {a last step at noise level is not scaled up} -body {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 2000} {incr index} {
+        lappend times [expr {$index * 1e-10}]
+        lappend values [expr {2.0 + 1e-7 * $index}]
+    }
+    format %.5f [measure::residual $times $values 200e-9 10e-9 50e-9]
+} -result 0.00005
+
+test residual-4 {a record too short for three windows fails} -body {
+    lassign [relaxing 0.14 40e-9 50e-9] times values
+    measure::residual $times $values 50e-9 [expr {20 / 2.44e9}] 40e-9
+} -returnCodes error -match glob -result {*does not cover*}
+
+test residual-5 {a garbled value fails} -body {
+    lassign [relaxing 0.14 40e-9 123e-9] times values
+    lset values 100 nan
+    measure::residual $times $values 123e-9 [expr {20 / 2.44e9}] 40e-9
+} -returnCodes error -match glob -result {*finite*}
+
 # ----------------------------------------------------------------------------
 # Compression, PAE and worst values
 # ----------------------------------------------------------------------------

@@ -143,6 +143,58 @@ proc measure::mean {times values start stop} {
     return [expr {$sum / 2000.0}]
 }
 
+# Offset still to settle at stop, from the means of three windows of the
+# given length whose ends lie spacing apart. Each step between the means is
+# taken as one step of a geometric series, so the remainder is d2 r / (1 - r)
+# with r = d2 / d1. A ratio of 0.99 or more counts as 0.99, which keeps a
+# record that has not turned from passing for settled. A last step under
+# 0.2 mV is the integrator's noise, not a trend, and is returned as it is.
+proc measure::residual {times values stop window spacing} {
+    check_record $times $values
+    foreach value $values {
+        number $value "a value of the record"
+    }
+    if {$window <= 0 || $spacing <= 0} {
+        fail "a residual needs a window and a spacing above 0"
+    }
+    set first [expr {$stop - 2.0 * $spacing - $window}]
+    if {$first < [lindex $times 0] - 1e-18 || $stop > [lindex $times end] + 1e-18} {
+        fail "the record does not cover three windows ending at $stop"
+    }
+    set means {}
+    foreach back {2 1 0} {
+        set end [expr {$stop - $back * $spacing}]
+        lappend means [mean $times $values [expr {$end - $window}] $end]
+    }
+    lassign $means early middle late
+    set step1 [expr {$middle - $early}]
+    set step2 [expr {$late - $middle}]
+    if {abs($step2) < 2e-4 || $step1 * $step2 <= 0.0} {
+        return [expr {abs($step2)}]
+    }
+    set ratio [expr {$step2 / $step1}]
+    set bounded [expr {min($ratio, 0.99)}]
+    return [expr {abs($step2) * $ratio / (1.0 - $bounded)}]
+}
+
+# Spread of a set of phases in degrees: the smallest arc that holds them all
+proc measure::phase_spread {phases} {
+    if {[llength $phases] < 2} {
+        fail "a phase spread needs two or more phases"
+    }
+    set wrapped {}
+    foreach phase $phases {
+        number $phase "a phase"
+        lappend wrapped [expr {fmod(fmod($phase, 360.0) + 360.0, 360.0)}]
+    }
+    set wrapped [lsort -real $wrapped]
+    set gap [expr {[lindex $wrapped 0] + 360.0 - [lindex $wrapped end]}]
+    foreach low [lrange $wrapped 0 end-1] high [lrange $wrapped 1 end] {
+        set gap [expr {max($gap, $high - $low)}]
+    }
+    return [expr {360.0 - $gap}]
+}
+
 # Largest magnitude between start and stop, on the simulator's own points
 proc measure::peak {times values start stop} {
     check_record $times $values

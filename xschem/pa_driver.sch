@@ -66,7 +66,7 @@ C {lab_pin.sym} 420 30 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l17 sig_type=std_logic lab=vss}
 T {W 100 in 5 um fingers: trip point 0.87 V
 at tt, gm 31 mS of the inverter's 44 mS.} 440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C2 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l18 sig_type=std_logic lab=drv_out}
 C {lab_pin.sym} 600 30 0 0 {name=l19 sig_type=std_logic lab=inv_out}
 T {17x17 (0.58 pF): about the 0.53 pF that

@@ -19,11 +19,11 @@ C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RT W=0.35 L=100 model=res_high_po
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=tap2}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=tap2_filtered}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {about 95 k: with CT, 1 MHz corner, over 60 dB down at 2.44 GHz} 20 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 160 0 0 {name=CT model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {about 95 k into CT} 20 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 160 0 0 {name=CT model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 130 0 0 {name=l4 sig_type=std_logic lab=tap2_filtered}
 C {lab_pin.sym} 0 190 0 0 {name=l5 sig_type=std_logic lab=vss}
-T {1.8 pF, tap filter} 20 140 0 0 0.2 0.2 {}
+T {0.2 pF, tap filter: 91 k into it is 8.7 MHz, 49 dB down at 2.44 GHz, and it no longer slows g2} 20 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2R L=0.15 W=40 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l6 sig_type=std_logic lab=idac}
 C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=rep_d}
@@ -47,11 +47,11 @@ C {lab_pin.sym} 600 130 0 0 {name=l18 sig_type=std_logic lab=rep_g}
 C {lab_pin.sym} 600 190 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 160 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {follower bias, 15 to 21 uA} 620 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=RF W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=RF W=0.35 L=16 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 -30 0 0 {name=l21 sig_type=std_logic lab=rep_g}
 C {lab_pin.sym} 900 30 0 0 {name=l22 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 880 0 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {feed resistor, about 37 k} 920 -20 0 0 0.2 0.2 {}
+T {feed resistor, about 15 k: with the 1.8 pF driver coupling and M1 at g1, about 40 ns, and still 500 times the g1 reactance at 2.44 GHz} 920 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 170 0 0 {name=l24 sig_type=std_logic lab=idac}
 C {lab_pin.sym} 300 230 0 0 {name=l25 sig_type=std_logic lab=vss}

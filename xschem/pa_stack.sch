@@ -18,9 +18,28 @@ C {devices/iopin.sym} -400 -480 0 0 {name=p8 lab=g4}
 C {devices/iopin.sym} -400 -440 0 0 {name=p9 lab=rep_d}
 C {devices/ipin.sym} -400 -400 0 0 {name=p10 lab=rep_g}
 C {devices/iopin.sym} -400 -360 0 0 {name=p11 lab=vss}
+C {devices/iopin.sym} -400 -340 0 0 {name=p12 lab=dnw2}
+C {devices/iopin.sym} -400 -320 0 0 {name=p13 lab=dnw3}
+C {devices/iopin.sym} -400 -300 0 0 {name=p14 lab=dnw4}
 T {Stack devices} -400 -300 0 0 0.4 0.4 {}
-T {M2 to M4 each sit in their own p-well on deep n-well, body tied to source, DNW tied to drain. M1 sits in the substrate with its source at vss.} -400 -270 0 0 0.3 0.3 {}
-T {The pw2dn and ps2dn junctions are added one level up (p-well 625 um2 / 100 um and DNW 1100 um2 / 132 um for M2 and M3, 940 / 125 and 1540 / 157 for M4).} -400 -245 0 0 0.3 0.3 {}
+T {M2 to M4 each sit in their own p-well on deep n-well, body tied to source, DNW (ports dnw2 to dnw4) tied to the device's own drain through RW2 to RW4. M1 sits in the substrate with its source at vss.} -400 -270 0 0 0.3 0.3 {}
+T {The pw2dn and ps2dn junctions are added one level up on the dnw nets (p-well 625 um2 / 100 um and DNW 1100 um2 / 132 um for M2 and M3, 940 / 125 and 1540 / 157 for M4).} -400 -245 0 0 0.3 0.3 {}
+T {Deep n-well ties} 1900 -760 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po.sym} 1900 -650 0 0 {name=RW4 W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1900 -680 0 0 {name=l47 sig_type=std_logic lab=rf_drain}
+C {devices/lab_pin.sym} 1900 -620 0 0 {name=l48 sig_type=std_logic lab=dnw4}
+C {devices/lab_pin.sym} 1880 -650 0 0 {name=l49 sig_type=std_logic lab=vss}
+T {RW4 20 k: at 2.44 GHz the deep n-well floats, so pw2dn and ps2dn sit in series from d3 to the substrate instead of across M4; DC bias of both junctions unchanged} 1940 -670 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 1900 -500 0 0 {name=RW3 W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1900 -530 0 0 {name=l50 sig_type=std_logic lab=d3}
+C {devices/lab_pin.sym} 1900 -470 0 0 {name=l51 sig_type=std_logic lab=dnw3}
+C {devices/lab_pin.sym} 1880 -500 0 0 {name=l52 sig_type=std_logic lab=vss}
+T {RW3 20 k, as RW4} 1940 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 1900 -350 0 0 {name=RW2 W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1900 -380 0 0 {name=l53 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 1900 -320 0 0 {name=l54 sig_type=std_logic lab=dnw2}
+C {devices/lab_pin.sym} 1880 -350 0 0 {name=l55 sig_type=std_logic lab=vss}
+T {RW2 20 k, as RW4; the p-well stays on the source, since a floating p-well forward-biases its source junction at ff, -40 C} 1940 -370 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=M4 L=0.15 W=600 nf=240 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -630 0 0 {name=l12 sig_type=std_logic lab=rf_drain}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l13 sig_type=std_logic lab=gate4}
@@ -38,7 +57,7 @@ C {devices/lab_pin.sym} 20 -230 0 0 {name=l20 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l21 sig_type=std_logic lab=gate2}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l22 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l23 sig_type=std_logic lab=d1}
-T {M2 W 400 (160 x 2.5): gm R_opt 1.5 at compression; wider adds d1 lag and costs PAE at ss, 85 C} 60 -220 0 0 0.3 0.3 {}
+T {M2 W 400 (160 x 2.5): gm R_opt 2.2 at 3 dB compression with the floating deep n-well (58 mS fundamental at tt)} 60 -220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=400 nf=160 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l24 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l25 sig_type=std_logic lab=g1}
@@ -52,31 +71,31 @@ C {devices/lab_pin.sym} 20 230 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l31 sig_type=std_logic lab=vss}
 T {MR W 40 (16 x 2.5): M1 finger, ratio 10, own mismatch} 60 180 0 0 0.3 0.3 {}
 T {Gate capacitors C_k, eq. 3.5 with Cgd and node capacitance} 700 -760 0 0 0.4 0.4 {}
-T {tools/stack_caps.tcl --gm "41m 65.7m 84.0m" --cgs "292f 315f 482f" --cgd "168f 171f 241f" --ropt 37.5 --cnode "603f 953f 1010f" gives 2458 / 474 / 295 fF (tt, 3.0 V, 3 dB compression; gm2 measured 39.8m, raised to the tool floor)} 700 -730 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -650 0 0 {name=C4 model=cap_mim_m3_1 W=8.3 L=8.3 MF=1 spiceprefix=X}
+T {tools/stack_caps.tcl --gm "58.1m 66.7m 76.1m" --cgs "292f 315f 482f" --cgd "168f 171f 241f" --ropt 37.5 --cnode "230f 228f 251f" gives 896 / 285 / 220 fF (tt, 3.0 V, -3 dBm drive at 3 dB compression; gm fundamental from the transient, Cgs and Cgd as measured on the same devices before the well change; cnode is the drain junction below, the series pw2dn and ps2dn of the floating well and 30 fF of wiring, without the well junction across the device)} 700 -730 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -650 0 0 {name=C4 model=cap_mim_m3_1 W=4.92 L=4.92 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -680 0 0 {name=l32 sig_type=std_logic lab=g4}
 C {devices/lab_pin.sym} 700 -620 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {C4 142 fF: 295 puts 1.5x the mean swing on M4; 142 evens M3 and M4 and keeps ff, -40 C, 3.6 V saturation at 1.91 V} 740 -670 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 -650 0 0 {name=R4 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=8}
+T {C4 102 fF as 2 units of 4.92 um, half the 220 computed: 220 puts 1.07 V of fundamental on M4 and 2.30 V on a terminal pair at ff, -40 C, 3.6 V saturation} 740 -670 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 -650 0 0 {name=R4 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=8}
 C {devices/lab_pin.sym} 1400 -680 0 0 {name=l34 sig_type=std_logic lab=g4}
 C {devices/lab_pin.sym} 1400 -620 0 0 {name=l35 sig_type=std_logic lab=gate4}
 C {devices/lab_pin.sym} 1380 -650 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {R4 12.6 ohm stopper: 300 ohm in series with C_k wrecks the stacking} 1440 -670 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -500 0 0 {name=C3 model=cap_mim_m3_1 W=10.1 L=10.1 MF=1 spiceprefix=X}
+T {R4 12.7 ohm stopper, L 0.51 as the shortest body that the full DRC passes: 300 ohm in series with C_k wrecks the stacking} 1440 -670 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -500 0 0 {name=C3 model=cap_mim_m3_1 W=5.615 L=5.615 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -530 0 0 {name=l37 sig_type=std_logic lab=g3}
 C {devices/lab_pin.sym} 700 -470 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {C3 210 fF: 474 computed; 210 evens M3 with M1 and M4 at saturation} 740 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 -500 0 0 {name=R3 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=8}
+T {C3 132 fF as 2 units of 5.615 um, 0.46x the 285 computed: with C2 at 2.47 pF, larger C3 puts M3 above 2.0 V at ff, -40 C, 3.6 V saturation} 740 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 -500 0 0 {name=R3 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=8}
 C {devices/lab_pin.sym} 1400 -530 0 0 {name=l39 sig_type=std_logic lab=g3}
 C {devices/lab_pin.sym} 1400 -470 0 0 {name=l40 sig_type=std_logic lab=gate3}
 C {devices/lab_pin.sym} 1380 -500 0 0 {name=l41 sig_type=std_logic lab=vss}
-T {R3 12.6 ohm stopper: 300 ohm in series with C_k wrecks the stacking} 1440 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -350 0 0 {name=C2 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+T {R3 12.7 ohm stopper, L 0.51 as the shortest body that the full DRC passes: 300 ohm in series with C_k wrecks the stacking} 1440 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -350 0 0 {name=C2 model=cap_mim_m3_1 W=17.44 L=17.44 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -380 0 0 {name=l42 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 700 -320 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {C2 2.47 pF: as computed; a quieter g2 stops d1 floating up while M1 is off (g1 settles in 3.3 us at ss)} 740 -370 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 -350 0 0 {name=R2 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=8}
+T {C2 2.47 pF as 4 units of 17.44 um, 2.8x the 896 computed: the stiffer g2 moves swing from M3 and M4 onto M2, which keeps ff, -40 C, 3.6 V saturation at 1.93 V; 896 fF gives 2.30 V} 740 -370 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 -350 0 0 {name=R2 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=8}
 C {devices/lab_pin.sym} 1400 -380 0 0 {name=l44 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 1400 -320 0 0 {name=l45 sig_type=std_logic lab=gate2}
 C {devices/lab_pin.sym} 1380 -350 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {R2 12.6 ohm stopper: 300 ohm in series with C_k wrecks the stacking} 1440 -370 0 0 0.3 0.3 {}
+T {R2 12.7 ohm stopper, L 0.51 as the shortest body that the full DRC passes: 300 ohm in series with C_k wrecks the stacking} 1440 -370 0 0 0.3 0.3 {}

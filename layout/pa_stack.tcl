@@ -1,0 +1,499 @@
+# ----------------------------------------------------------------------------
+# pa_stack.tcl  layout of the four-high power stack
+# ----------------------------------------------------------------------------
+
+# ----------------------------------------------------------------------------
+# Sizes
+# ----------------------------------------------------------------------------
+# Each size that tuning may move is one line here, and the schematic must
+# carry the same. Every gate capacitor is a set of square cap_mim_m3_1 units,
+# half of them on each side of the stack, and so is every gate stopper.
+
+set fingers(M1)     160
+set fingers(M2)     160
+set fingers(M3)     160
+set fingers(M4)     240
+set fingers(MR)     16
+set row_fingers     40
+set finger_width    2.5
+set gate_length     0.15
+
+set cap_units(C2)   4
+set cap_side(C2)    17.44
+set cap_units(C3)   2
+set cap_side(C3)    5.615
+set cap_units(C4)   2
+set cap_side(C4)    4.92
+
+# The generator draws a res_high_po body 0.16 um shorter than L, and Magic's
+# full rules refuse a body under 0.35 um (P+ poly.1a), so the stoppers pass
+# them only from L 0.51 on.
+set stopper_units   8
+set stopper_length  0.51
+set tie_length      22
+
+# ----------------------------------------------------------------------------
+# Pitches and spacings (um)
+# ----------------------------------------------------------------------------
+# The finger and row pitches are those of the kit's generator at L 0.15.
+# Magic rebuilds an isolated p-well from the GDS by growing diffusion and taps
+# and closing gaps up to 1.1 um, so each tap ring sits closer than that to
+# the fingers, or their body would part from its taps.
+
+set pitch           0.48
+set row_pitch       [expr {$finger_width + 1.09}]
+set comb_pitch      1.6
+set comb_width      1.2
+set rep_line        0.7
+set tap_side        0.5
+set tap_end         0.95
+set hole_margin     0.3
+set deep_margin     1.8
+set well_margin     2.3
+set bus_height      4.0
+set well_gap        6.5
+set side_gap        1.5
+set rail_width      3.0
+
+# ----------------------------------------------------------------------------
+# Drawing procedures
+# ----------------------------------------------------------------------------
+
+proc grid {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
+proc area {x1 y1 x2 y2} {
+    box [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
+        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc grow {box by} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 - $by}] [expr {$y1 - $by}] [expr {$x2 + $by}] [expr {$y2 + $by}]]
+}
+
+# contact with the kit's enclosures
+proc via {kind x y width height} {
+    area [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+    sky130::${kind}_draw
+}
+
+# via stack up to m3
+proc lift {x y {from m1}} {
+    if {$from eq "li"} {
+        via mcon $x $y 0.6 0.17
+    }
+    via via1 $x $y 0.6 0.26
+    via via2 $x $y 0.6 0.28
+}
+
+proc ring {layer box width} {
+    lassign $box x1 y1 x2 y2
+    rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
+    rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
+    rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
+    rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
+}
+
+# tap ring inside a box
+proc tap_ring {diffusion contact box} {
+    ring $diffusion $box 0.41
+    ring locali $box 0.41
+    ring $contact [grow $box -0.12] 0.17
+}
+
+# tap ring around fingers
+proc tap_box {diffusion} {
+    global tap_side tap_end
+    lassign $diffusion x1 y1 x2 y2
+    return [grow [list [expr {$x1 - $tap_side}] [expr {$y1 - $tap_end}] \
+                       [expr {$x2 + $tap_side}] [expr {$y2 + $tap_end}]] 0.41]
+}
+
+proc port_label {name layer index x y} {
+    area [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name c $layer
+    port make $index
+}
+
+# generated device cell
+proc generate {cell device parameters} {
+    load $cell
+    sky130::${device}_draw [dict merge [sky130::${device}_defaults] $parameters]
+}
+
+# cell origin at x, y
+proc place {cell x y {orient ""}} {
+    area $x $y $x $y
+    getcell $cell {*}$orient child 0 0 parent [grid $x]um [grid $y]um
+}
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+
+foreach device {M1 M2 M3 M4} {
+    set rows($device) [expr {$fingers($device) / $row_fingers}]
+    if {$rows($device) * $row_fingers != $fingers($device)} {
+        error "$device: $fingers($device) fingers do not fill rows of $row_fingers"
+    }
+}
+set rep_fingers  [expr {$fingers(MR) / $rows(M1)}]
+set side_fingers [expr {$row_fingers / 2}]
+if {$rep_fingers * $rows(M1) != $fingers(MR) || $rep_fingers % 2 || $rep_fingers < 4 || $side_fingers % 2} {
+    error "MR: $fingers(MR) fingers do not split into even groups of 4 or more in the $rows(M1) rows of M1"
+}
+foreach cap {C2 C3 C4} {
+    if {$cap_units($cap) % 2 || $cap_side($cap) < 2.0 || $cap_side($cap) > 30.0} {
+        error "$cap: $cap_units($cap) units of $cap_side($cap) um make no legal pairs"
+    }
+}
+if {$stopper_units % 2} {
+    error "stoppers: $stopper_units units do not split between the two sides"
+}
+
+# ----------------------------------------------------------------------------
+# Generated devices
+# ----------------------------------------------------------------------------
+
+set finger [dict create w $finger_width l $gate_length guard 0]
+generate pa_stack_m1 sky130_fd_pr__nfet_01v8 [dict merge $finger [dict create nf $side_fingers m $rows(M1)]]
+generate pa_stack_mr sky130_fd_pr__nfet_01v8 [dict merge $finger [dict create nf $rep_fingers m $rows(M1)]]
+foreach device {M2 M3 M4} {
+    generate pa_stack_[string tolower $device] sky130_fd_pr__nfet_01v8 \
+        [dict merge $finger [dict create nf $row_fingers m $rows($device)]]
+}
+foreach cap {C2 C3 C4} {
+    generate pa_stack_[string tolower $cap] sky130_fd_pr__cap_mim_m3_1 \
+        [dict create w $cap_side($cap) l $cap_side($cap)]
+}
+generate pa_stack_tie sky130_fd_pr__res_high_po_0p35 [dict create l $tie_length guard 0]
+
+# stopper columns, turned so that the heads face the stack and the caps
+set half_units   [expr {$stopper_units / 2}]
+set stopper_half [expr {($half_units * 5.73 + ($half_units - 1) * 0.48) / 2}]
+set head_inner   [expr {($stopper_length - 0.16) / 2 + 0.055}]
+set head_outer   [expr {$head_inner + 2.045}]
+generate pa_stack_stopper sky130_fd_pr__res_high_po_5p73 \
+    [dict create l $stopper_length nx $half_units guard 0]
+
+load pa_stack
+
+# ----------------------------------------------------------------------------
+# Finger block
+# ----------------------------------------------------------------------------
+# A device is rows of fingers whose diffusion starts at y0. Every row has a
+# source strap and a drain strap on m2, and the gate bars run on m1 between
+# the rows. An m3 comb takes the drains up from the lowest drain strap and the
+# sources down from the highest source strap, on into the buses. M1's rows
+# hold MR's fingers at their centre, with MR's own drain strap pieces and gate
+# bar pieces, which rep_d (centre) and rep_g (both sides) pick up on m3.
+
+proc block {device xc y0} {
+    global rows row_fingers rep_fingers side_fingers pitch row_pitch finger_width
+    global comb_pitch comb_width rep_line diffusion ymid comb
+    set n $rows($device)
+    set half [expr {$finger_width / 2.0}]
+    set middle [expr {$y0 + $half + ($n - 1) * $row_pitch / 2.0}]
+    set bottom $y0
+    set top [expr {$y0 + ($n - 1) * $row_pitch + $finger_width}]
+    set ymid($device) $middle
+
+    # fingers
+    if {$device eq "M1"} {
+        set total [expr {$row_fingers + $rep_fingers}]
+        set offset [expr {($side_fingers + $rep_fingers) / 2.0 * $pitch}]
+        place pa_stack_m1 [expr {$xc - $offset}] $middle
+        place pa_stack_mr $xc $middle
+        place pa_stack_m1 [expr {$xc + $offset}] $middle
+        set pieces [list 0 $side_fingers $side_fingers [expr {$side_fingers + $rep_fingers}] \
+                         [expr {$side_fingers + $rep_fingers}] $total]
+    } else {
+        set total $row_fingers
+        place pa_stack_[string tolower $device] $xc $middle
+        set pieces [list 0 $total]
+    }
+    set reach [expr {$total / 2.0 * $pitch}]
+    set left [expr {$xc - $reach}]
+    set mr_reach [expr {$rep_fingers / 2.0 * $pitch}]
+    set mr_bar [expr {$mr_reach - 0.075}]
+    set rail [expr {$reach + 0.35}]
+    set diffusion($device) [list [expr {$xc - $reach - 0.145}] $bottom [expr {$xc + $reach + 0.145}] $top]
+
+    # row straps and vias
+    for {set r 0} {$r < $n} {incr r} {
+        set yc [expr {$bottom + $half + $r * $row_pitch}]
+        set strap($r,s) [list [expr {$yc - $half}] [expr {$yc - 0.1}]]
+        set strap($r,d) [list [expr {$yc + 0.1}] [expr {$yc + $half}]]
+        for {set j 0} {$j <= $total} {incr j} {
+            lassign $strap($r,[expr {$j % 2 ? "d" : "s"}]) y1 y2
+            via via1 [expr {$left + $j * $pitch}] [expr {($y1 + $y2) / 2}] 0.26 [expr {$y2 - $y1 - 0.1}]
+        }
+        rect m2 [expr {$left - 0.18}] [lindex $strap($r,s) 0] [expr {$xc + $reach + 0.18}] [lindex $strap($r,s) 1]
+        foreach {first last} $pieces {
+            rect m2 [expr {$left + ($first + 1) * $pitch - 0.18}] [lindex $strap($r,d) 0] \
+                    [expr {$left + ($last - 1) * $pitch + 0.18}] [lindex $strap($r,d) 1]
+        }
+    }
+
+    # gate bars and rails
+    for {set b 0} {$b <= $n} {incr b} {
+        if {$b == 0} {
+            set bar($b) [list [expr {$bottom - 0.5}] [expr {$bottom - 0.16}]]
+        } elseif {$b == $n} {
+            set bar($b) [list [expr {$top + 0.16}] [expr {$top + 0.5}]]
+        } else {
+            set bar($b) [list [expr {$bottom + ($b - 1) * $row_pitch + $finger_width + 0.16}] \
+                              [expr {$bottom + $b * $row_pitch - 0.16}]]
+        }
+        lassign $bar($b) y1 y2
+        if {$device eq "M1"} {
+            set inner [expr {$left + ($side_fingers - 0.5) * $pitch + 0.145}]
+            rect m1 [expr {$xc - $rail - 0.5}] $y1 $inner $y2
+            rect m1 [expr {2 * $xc - $inner}] $y1 [expr {$xc + $rail + 0.5}] $y2
+            rect m1 [expr {$xc - $mr_bar}] $y1 [expr {$xc + $mr_bar}] $y2
+        } else {
+            rect m1 [expr {$xc - $rail - 0.5}] $y1 [expr {$xc + $rail + 0.5}] $y2
+        }
+    }
+    rect m1 [expr {$xc - $rail - 0.5}] [expr {$bottom - 0.5}] [expr {$xc - $rail}] [expr {$top + 0.5}]
+    rect m1 [expr {$xc + $rail}] [expr {$bottom - 0.5}] [expr {$xc + $rail + 0.5}] [expr {$top + 0.5}]
+
+    # drain and source comb
+    set stripes {}
+    if {$device eq "M1"} {
+        set first [expr {max($rep_line + 0.5, $mr_reach + 0.25) + $comb_width / 2}]
+        for {set k 0} {$first + $k * $comb_pitch + $comb_width / 2 <= $reach + 0.18} {incr k} {
+            set x [expr {$first + $k * $comb_pitch}]
+            set kind [expr {$k % 2 ? "s" : "d"}]
+            lappend stripes [expr {$xc - $x}] $kind [expr {$xc + $x}] $kind
+        }
+    } else {
+        set most [expr {int(($reach + 0.18 - $comb_width / 2) / $comb_pitch)}]
+        for {set i [expr {-$most}]} {$i <= $most} {incr i} {
+            lappend stripes [expr {$xc + $i * $comb_pitch}] [expr {$i % 2 ? "s" : "d"}]
+        }
+    }
+    set comb($device) $stripes
+    set last [expr {$n - 1}]
+    foreach {x kind} $stripes {
+        set x1 [expr {$x - $comb_width / 2}]
+        set x2 [expr {$x + $comb_width / 2}]
+        if {$kind eq "d"} {
+            rect m3 $x1 [lindex $strap(0,d) 0] $x2 [expr {$top + 2.0}]
+        } else {
+            rect m3 $x1 [expr {$bottom - 2.0}] $x2 [lindex $strap($last,s) 1]
+        }
+        for {set r 0} {$r < $n} {incr r} {
+            lassign $strap($r,$kind) y1 y2
+            via via2 $x [expr {($y1 + $y2) / 2}] [expr {$comb_width - 0.1}] [expr {$y2 - $y1 - 0.1}]
+        }
+    }
+
+    # replica lines
+    if {$device eq "M1"} {
+        rect m3 [expr {$xc - 0.2}] [expr {$bottom - 1.9}] [expr {$xc + 0.2}] [lindex $strap($last,d) 1]
+        for {set r 0} {$r < $n} {incr r} {
+            lassign $strap($r,d) y1 y2
+            via via2 $xc [expr {($y1 + $y2) / 2}] 0.3 [expr {$y2 - $y1 - 0.1}]
+        }
+        foreach x [list [expr {$xc - $rep_line}] [expr {$xc + $rep_line}]] {
+            rect m3 [expr {$x - 0.2}] [expr {$bottom - 1.9}] [expr {$x + 0.2}] [lindex $bar($n) 1]
+            for {set b 0} {$b <= $n} {incr b} {
+                set y [expr {([lindex $bar($b) 0] + [lindex $bar($b) 1]) / 2}]
+                via via1 $x $y 0.26 0.26
+                via via2 $x $y 0.3 0.28
+            }
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Stack
+# ----------------------------------------------------------------------------
+# From the bottom: the vss bus, M1 in its substrate guard ring, M2 to M4 each
+# in a deep n-well of its own, and the rf_drain bus. The p-tap ring of each
+# device ties to its sources on the bus below, and a bus between two devices
+# covers their facing rings. Each deep n-well tie RW_k lies across the gap
+# above its own well.
+
+set xc 0.0
+
+# M1 and its guard ring
+block M1 $xc [expr {$bus_height + 2.3}]
+set guard [tap_box $diffusion(M1)]
+tap_ring psd psc $guard
+foreach {x kind} $comb(M1) {
+    if {$kind eq "s"} {
+        lift $x [expr {[lindex $guard 1] + 0.205}] li
+        rect m3 [expr {$x - $comb_width / 2}] [expr {$bus_height - 0.5}] [expr {$x + $comb_width / 2}] \
+                [expr {[lindex $diffusion(M1) 1] - 1.9}]
+    }
+}
+
+# deep n-well devices, each level at least as tall as its stoppers
+set y [expr {[lindex $guard 3] + 2.0 + $well_margin + $tap_end + 0.41}]
+foreach device {M2 M3 M4} previous {M1 M2 M3} {
+    set height [expr {($rows($device) - 1) * $row_pitch + $finger_width}]
+    if {$previous ne "M1"} {
+        set y [expr {max($y, $ymid($previous) + 2 * $stopper_half + 1.5 - $height / 2)}]
+    }
+    block $device $xc $y
+    set ptap [tap_box $diffusion($device)]
+    tap_ring psd psc $ptap
+    foreach {x kind} $comb($device) {
+        if {$kind eq "s"} {
+            lift $x [expr {[lindex $ptap 1] + 0.205}] li
+        }
+    }
+    set hole [grow $ptap $hole_margin]
+    set deep($device) [grow $ptap $deep_margin]
+    set outer($device) [grow $ptap $well_margin]
+    rect dnwell {*}$deep($device)
+    ring nwell $outer($device) [expr {$well_margin - $hole_margin}]
+    rect pwell {*}$hole
+    tap_ring nsd nsc [grow $hole 0.91]
+    set ntap($device) [list [expr {[lindex $hole 3] + 0.705}] [expr {[lindex $hole 2] + 0.91}]]
+    set y [expr {[lindex $deep($device) 3] + $well_gap + $deep_margin + $tap_end + 0.41}]
+}
+
+# ----------------------------------------------------------------------------
+# Buses and deep n-well ties
+# ----------------------------------------------------------------------------
+
+# buses
+set column [expr {([lindex $outer(M4) 2] - [lindex $outer(M4) 0]) / 2}]
+set cell_top [expr {[lindex $deep(M4) 3] + $well_gap}]
+foreach {net below above} {d1 M1 M2 d2 M2 M3 d3 M3 M4} {
+    set bus($net) [list [expr {[lindex $diffusion($below) 3] + 1.0}] [expr {[lindex $diffusion($above) 1] - 1.0}]]
+}
+set bus(rf_drain) [list [expr {[lindex $diffusion(M4) 3] + 1.0}] $cell_top]
+foreach net {d1 d2 d3 rf_drain} {
+    rect m3 [expr {$xc - $column}] [lindex $bus($net) 0] [expr {$xc + $column}] [lindex $bus($net) 1]
+}
+
+# deep n-well ties
+foreach device {M2 M3 M4} net {dnw2 dnw3 dnw4} {
+    set y [expr {[lindex $deep($device) 3] + $well_gap / 2}]
+    place pa_stack_tie $xc $y 90
+    set end [expr {$tie_length / 2.0 + 1.0}]
+    set contact [expr {min($end, [lindex $ntap($device) 1] - $xc - 0.3)}]
+    rect m1 [expr {$xc - $end - 0.3}] $y [expr {$xc - $end + 0.3}] [expr {$y + 1.0}]
+    lift [expr {$xc - $end}] [expr {$y + 1.0}]
+    rect m1 [expr {$xc + $contact - 0.3}] [expr {[lindex $ntap($device) 0] - 0.2}] [expr {$xc + $end + 0.3}] $y
+    via mcon [expr {$xc + $contact}] [lindex $ntap($device) 0] 0.17 0.17
+    set tie($net) [list [expr {$xc + $end}] [expr {$y - 1.0}]]
+}
+
+# ----------------------------------------------------------------------------
+# Bottom edge
+# ----------------------------------------------------------------------------
+# g1 leaves M1's two gate rails on m1, drops on m2 beside the guard ring and
+# joins under the vss bus. The replica lines turn to m4 above the bus and
+# cross it to the cell's bottom edge.
+
+# g1 link
+set link [list 1.0 2.2]
+set g1_x [expr {[lindex $guard 2] - $xc + 0.6}]
+foreach sign {-1 1} {
+    set x [expr {$xc + $sign * $g1_x}]
+    rect m1 [expr {$xc + $sign * ([lindex $diffusion(M1) 2] - $xc + 0.455)}] [expr {$ymid(M1) - 0.4}] \
+            [expr {$x + $sign * 0.3}] [expr {$ymid(M1) + 0.4}]
+    via via1 $x $ymid(M1) 0.5 0.5
+    rect m2 [expr {$x - 0.3}] [lindex $link 0] [expr {$x + 0.3}] [expr {$ymid(M1) + 0.3}]
+}
+rect m2 [expr {$xc - $g1_x - 0.3}] [lindex $link 0] [expr {$xc + $g1_x + 0.3}] [lindex $link 1]
+
+# replica lines
+set turn [expr {[lindex $diffusion(M1) 1] - 1.9}]
+foreach x [list [expr {$xc - $rep_line}] $xc [expr {$xc + $rep_line}]] {
+    rect via3 [expr {$x - 0.16}] [expr {$turn + 0.1}] [expr {$x + 0.16}] [expr {$turn + 0.42}]
+    rect m4 [expr {$x - 0.2}] 0.0 [expr {$x + 0.2}] [expr {$turn + 0.52}]
+}
+
+# ----------------------------------------------------------------------------
+# Gate stoppers, capacitors and vss rails
+# ----------------------------------------------------------------------------
+# Each side holds half of every stopper and capacitor, so g_k crosses the
+# stack on m4 and the gate rails of M_k take gate_k from both ends. A
+# stopper's inner heads are gate_k and its outer heads g_k. The capacitors'
+# bottom plates run into the vss rails, which rise from the vss bus.
+
+set stopper_x [expr {max($column, $g1_x + 0.3) + $side_gap + $head_outer + 0.06}]
+set zone [expr {$stopper_x + $head_outer + 1.66}]
+set widest [expr {max($cap_side(C2), $cap_side(C3), $cap_side(C4))}]
+set rail_x [expr {$zone + $widest + 1.86}]
+
+set limit $cell_top
+foreach device {M4 M3 M2} cap {C4 C3 C2} {
+    set side $cap_side($cap)
+    set units [expr {$cap_units($cap) / 2}]
+    set height [expr {$units * ($side + 0.4) + ($units - 1) * 1.5}]
+    set cap_top [expr {min($ymid($device) + $height / 2, $limit)}]
+    set limit [expr {$cap_top - $height - 2.0}]
+    if {$limit < $bus_height} {
+        error "$cap: no room for $units units of $side um beside the stack"
+    }
+    set origin [expr {$rail_x + 0.1 - $side / 2 - 0.93}]
+    set bar [expr {$origin - $side / 2 - 0.9}]
+    set y1 [expr {$cap_top - $side / 2 - 0.2}]
+    set y2 [expr {$cap_top - $height + $side / 2 + 0.2}]
+    set low [expr {min($y2 - $side / 2 - 0.3, $ymid($device) - 0.6)}]
+    set high [expr {max($y1 + $side / 2 + 0.3, $ymid($device) + 0.6)}]
+    foreach sign {-1 1} {
+        set orient [expr {$sign < 0 ? "h" : ""}]
+        # capacitor units
+        for {set u 0} {$u < $units} {incr u} {
+            place pa_stack_[string tolower $cap] [expr {$xc + $sign * $origin}] [expr {$y1 - $u * ($side + 1.9)}] $orient
+        }
+        rect m4 [expr {$xc + $sign * ($bar - 0.6)}] $low [expr {$xc + $sign * ($bar + 0.6)}] $high
+
+        # stoppers
+        set x [expr {$xc + $sign * $stopper_x}]
+        place pa_stack_stopper $x $ymid($device) 90
+        rect m1 [expr {$x - $sign * $head_outer}] [expr {$ymid($device) - $stopper_half}] \
+                [expr {$x - $sign * $head_inner}] [expr {$ymid($device) + $stopper_half}]
+        rect m1 [expr {$x + $sign * $head_outer}] [expr {$ymid($device) - $stopper_half}] \
+                [expr {$x + $sign * $head_inner}] [expr {$ymid($device) + $stopper_half}]
+        rect m1 [expr {$xc + $sign * ([lindex $diffusion($device) 2] - $xc + 0.455)}] [expr {$ymid($device) - 0.5}] \
+                [expr {$x - $sign * ($head_inner + $head_outer) / 2}] [expr {$ymid($device) + 0.5}]
+        set out [expr {$x + $sign * ($head_inner + $head_outer) / 2}]
+        lift $out $ymid($device)
+        via via3 $out $ymid($device) 0.6 0.6
+    }
+    rect m4 [expr {$xc - $bar}] [expr {$ymid($device) - 0.6}] [expr {$xc + $bar}] [expr {$ymid($device) + 0.6}]
+}
+
+# vss rails and bus
+foreach sign {-1 1} {
+    rect m3 [expr {$xc + $sign * $rail_x}] 0.0 [expr {$xc + $sign * ($rail_x + $rail_width)}] $cell_top
+}
+rect m3 [expr {$xc - $rail_x - $rail_width}] 0.0 [expr {$xc + $rail_x + $rail_width}] $bus_height
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+
+port_label rf_drain m3 1  $xc [expr {[lindex $bus(rf_drain) 1] - 1.0}]
+port_label d3       m3 2  $xc [expr {[lindex $bus(d3) 0] + 0.5}]
+port_label d2       m3 3  $xc [expr {[lindex $bus(d2) 0] + 0.5}]
+port_label d1       m3 4  $xc [expr {[lindex $bus(d1) 0] + 0.5}]
+port_label g1       m2 5  $xc 1.6
+port_label g2       m4 6  $xc $ymid(M2)
+port_label g3       m4 7  $xc $ymid(M3)
+port_label g4       m4 8  $xc $ymid(M4)
+port_label rep_d    m4 9  $xc 0.5
+port_label rep_g    m4 10 [expr {$xc + $rep_line}] 0.5
+port_label vss      m3 11 [expr {$xc + 3.0}] 2.0
+port_label dnw2     m1 12 {*}$tie(dnw2)
+port_label dnw3     m1 13 {*}$tie(dnw3)
+port_label dnw4     m1 14 {*}$tie(dnw4)
+
+gds write pa_stack
+quit -noprompt
