@@ -16,7 +16,7 @@ GDS      := $(LAYOUTS:%=build/layout/%.gds)
 PNGS     := $(LAYOUTS:%=doc/layout_%.png)
 PYTHON_EXE ?= python3
 
-.PHONY: all deps netlists layout plots test signoff check typical crossings clean
+.PHONY: all deps netlists layout plots test signoff check typical crossings long-runs clean
 
 all: netlists layout
 
@@ -61,6 +61,15 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
+# The fingers of the drawn stack and DAC as multi-finger devices, as in
+# their schematics. Finger by finger, a large-signal run takes five times as
+# long as on the schematic.
+MERGED := build/extracted/pa_stack_merged.spice build/extracted/pa_trim_dac_merged.spice
+
+build/extracted/%_merged.spice: build/layout/%.gds build/xschem/%.spice tools/merge_fingers.tcl
+	signoff extract signoff/$*.toml $*
+	tclsh tools/merge_fingers.tcl build/extracted/$*.spice $@
+
 # Layout views for the documents, committed with their generator
 plots: $(PNGS)
 
@@ -76,13 +85,13 @@ test: deps
 
 # Every configuration runs, and the target fails after the last one if any
 # of them failed.
-signoff: deps netlists layout
+signoff: deps netlists layout $(MERGED)
 	@status=0; for config in $(DRAWN) $(CONFIG); do \
 	    signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 
-typical: deps netlists
+typical: deps netlists layout $(MERGED)
 	signoff sim $(CONFIG) function compression --corner tt
 
 # ----------------------------------------------------------------------------
@@ -95,14 +104,28 @@ CROSSINGS       := ss_cold_high_rails ff_hot_low_rails ss_hot_passives_low \
                    ss_cold_passives_low ff_cold_passives_high ff_hot_passives_high
 CROSS_BENCHES   := driver_loop mirror_loop sparam startup powerdown bias_sweep trim
 
-crossings: deps netlists layout
+crossings: deps netlists layout $(MERGED)
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSS_BENCHES); do \
 	    log=build/crossings/$$corner.$$bench.log; \
 	    signoff sim crossings/kelstack_crossings.toml $$bench --corner $$corner --samples 0 >$$log 2>&1 \
-	        || echo "$$corner $$bench: the run failed, see $$log"; \
+	        || echo "$$corner $$bench: signoff sim exited non-zero (a missed row or a failed run), see $$log"; \
 	    grep -h '^row ' $$log | sed "s/^/$$corner $$bench: /"; \
 	done; done | tee build/crossings/rows.txt
+
+# ----------------------------------------------------------------------------
+# 2 us carrier against the CI carrier, outside CI
+# ----------------------------------------------------------------------------
+# The function bench at 3.0 V with its own 450 cycles and with 4880 cycles
+# (2 us) of carrier, nominal sample, at one corner (CORNER=tt by default).
+
+CORNER ?= tt
+
+long-runs: deps netlists layout $(MERGED)
+	@mkdir -p build/long_runs
+	signoff sim $(CONFIG) function --corner $(CORNER) --at vbat=3.0 --at cycles=450,4880 \
+	    --samples 0 >build/long_runs/$(CORNER).log 2>&1
+	@grep -h '^function ' build/long_runs/$(CORNER).log
 
 clean:
 	rm -rf build

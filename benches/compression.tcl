@@ -212,8 +212,10 @@ set times [measure::column $table time]
 set start [dict get $found start]
 set stop  [dict get $found stop]
 
-lassign [measure::worst [measure::terminal_peaks $table $stack_devices $start $stop]] pair peak
+set peaks [measure::terminal_peaks $table $stack_devices $start $stop]
+lassign [measure::worst $peaks] pair peak
 puts "vpeak_sat_v = [format %.4f $peak]"
+puts "m1_vdg_sat_v = [format %.4f [dict get $peaks m1_dg]]"
 puts "worst pair at saturation ([format %.2f $drive] dBm): $pair"
 
 set swings {}

@@ -38,6 +38,7 @@ foreach gate {v(xcore.xloops.xdriver.in) v(xcore.xloops.g1) v(xcore.xloops.xstac
         set offset $remainder
         set worst $gate
     }
+    puts "mean of $gate over the last $cycles cycles: [format %.4f [measure::mean $times [measure::column $table $gate] $start $stop]] V"
 }
 puts "gate_offset_mv = [format %.3f [expr {$offset * 1e3}]]"
 puts "largest gate offset still to settle: $worst"

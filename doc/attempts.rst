@@ -7,8 +7,11 @@ kelstack attempts on open rows
 
 A row that stays missed is kept on the pending list with its best figure.
 This record lists each attempt made on such a row, with what was changed and
-the figure it gave. All figures are from schematic simulations through
-``signoff sim`` at the corner named; none comes from the model or a layout.
+the figure it gave. Sections 2 and 3 hold the first cut's attempts, on
+figures read after 40 cycles of carrier, which the bias had not settled
+under. Section 4 starts a new series for the second revision of the plan.
+All figures are from ``signoff sim`` runs at the corner named, on the
+schematic unless the row says extracted; none comes from the model.
 
 2. Slow hot corner: output power, PAE and gain
 ===============================================
@@ -88,3 +91,103 @@ the deck without that junction the spread fell to 15.7 %. Tying M2's deep
 n-well to the battery instead of its drain is safe for M2 alone (its source
 peaks near vbat/2), and would turn that junction into capacitance to ground;
 it is an architecture change and waits for review.
+
+4. Second revision: corners on a settled bias
+=============================================
+
+The second revision floats each upper deep n-well through 20 kohm, adds the
+active ladder string, and runs each carrier until the gate biases have
+settled. The rows concerned are the same as in section 2. The following
+table lists the attempts, with the carrier length of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - No.
+     - Change
+     - Result
+   * - 1
+     - Deep n-wells through 20 kohm, C2 to C4 from the calculator without
+       the well junction (896, 285 and 220 fF), driver coupling 0.58 pF,
+       keeper ladder, 40 cycles.
+     - ss_hot, 3.0 V: pout_3db 8.65 dBm. ff_cold, 3.6 V: vpeak_sat
+       2.15 V. Not settled.
+   * - 2
+     - Driver coupling 1.8 pF (30 x 30 um), C2 to C4 swept from 0.6 to
+       2.47 pF, 102 to 285 fF and 102 to 220 fF, 40 cycles.
+     - The best pair on both corners, C2 2.47 pF, C3 132 fF, C4 102 fF:
+       pout_3db 9.19 dBm and gain 12.4 dB at ss_hot, vpeak_sat 1.94 V at
+       ff_cold. Larger C3 (9 x 9 um) met pout_3db at ss_hot (9.68 dBm) but
+       put 2.05 V on M3 at ff_cold. Not settled.
+   * - 3
+     - Active ladder string (N = 30), tap filter 0.2 pF, feed resistor
+       15 kohm; 300 and then 450 cycles with the gate offset printed.
+       C2 to C4 swept again on settled runs (calculator values; 600 to
+       1800 fF with 130 to 285 fF and 120 to 150 fF; 2470/132/102 fF).
+     - Calculator values: 11.72 dBm at ss_hot, but 2.30 V at ff_cold.
+       C2 1.8 pF, C3 170 fF, C4 120 fF: 11.55 dBm, 1.98 V. 2470/132/102 fF:
+       11.26 dBm, PAE 27.2 % at ss_hot and 1.93 V at ff_cold, kept; its
+       gate offset at ss_hot was 34 mV after 300 cycles, so the carrier
+       became 450 cycles. The
+       settled figures meet pout_3db, pae_3db and pout_3db_low_battery on
+       the schematic.
+   * - 4
+     - The stack, ladder and DAC drawn and extracted. The slow hot gain fell
+       to 11.1 dB; the inverter and its header were made twice as wide.
+     - sparam at ss_hot 13.5 dB extracted. The whole sign-off's figures are
+       in the README.
+
+
+5. Trimmed quiescent current at the fast hot corner
+===================================================
+
+Row iq_trimmed holds the battery current after a trim at 3.0 V and 25 C to
+2.0 mA +-8 % at every corner, battery and sample. Once the bias settled before
+the reading, 3 of 180 samples at ff_hot and 3.6 V read above 2.16 mA (worst
+2.182 mA, whole sign-off run). The trim itself leaves up to +-2 % (half a
+4 % step), so the drift from the trim point to ff_hot, 3.6 V must stay under
+about 6 %, and it is 7 to 8 %. At the fast corner and 25 C, with the code
+fixed at 6, the battery current reads 1.866, 1.930 and 1.992 mA at 2.4, 3.0
+and 3.6 V (a scratch copy of the trim deck, read 5 to 6 us after the pd
+release). The replica's drain follows M1's drain only to within +6 mV at
+2.4 V and -65 mV at 3.6 V: the M2 replica that sets it runs at 0.08 V of
+Vds at 3.6 V, since idac sits at 0.98 V, while M2 runs at 0.9 V, and at
+L = 0.15 their thresholds differ by drain-induced barrier lowering. The
+ladder strings add 0.5 % of the rise.
+
+The following table lists the attempts, all in that scratch copy at the fast
+corner and 25 C, code 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - No.
+     - Change
+     - Result (2.4 / 3.0 / 3.6 V)
+   * - 1
+     - The native follower as drawn (idac 0.98 to 1.01 V).
+     - 1.866 / 1.930 / 1.992 mA, +3.2 % from 3.0 to 3.6 V.
+   * - 2
+     - A low-threshold follower (nfet_01v8_lvt, same size), which raises
+       idac to 1.48 to 1.50 V.
+     - 1.643 / 1.720 / 1.780 mA: the DAC runs out of headroom and the slope
+       stays +3.5 %.
+   * - 3
+     - A standard-threshold follower, idac 1.61 to 1.63 V.
+     - 1.226 / 1.318 / 1.394 mA, worse for the same reason.
+   * - 4
+     - The native follower with 9 or 12 kohm of res_high_po between its
+       source and rep_g, which raises idac to 1.21 or 1.29 V and gives the
+       M2 replica 0.26 to 0.33 V of Vds at 3.6 V.
+     - 12 kohm: 1.805 / 1.868 / 1.919 mA, +2.7 %. The replica's drain still
+       ends 27 mV below M1's at 3.6 V, and the drift to ff_hot stays above
+       the 6 % that the trim step leaves.
+
+Analysis: within the present mirror the M2 replica cannot reach M2's own Vds
+(about vbat/4) from a DAC on the core rail, so the replica's drain error
+grows with the battery. A fix needs the replica's drain biased from the
+battery side, or a replica of M2 and M3 together, which is an architecture
+change for the plan's next revision and its review. The row stays on the
+pending list with its best figure.

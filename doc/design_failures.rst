@@ -2,9 +2,12 @@
 kelstack design failures
 ==========================
 
-Each note below records a failure met while the first transistor-level cut
-was built, with its cause and the fix now in the sources. Figures are from
-schematic simulations at the corner named.
+Each note below records a failure met while the amplifier was built, with
+its cause and the fix now in the sources. Notes 1 to 11 come from the first
+transistor-level cut and notes 12 on from the second revision (floating deep
+n-wells, active ladder string, drawn stack, ladder and DAC). Figures are from
+``signoff sim`` runs at the corner named, on the schematic unless a note
+says extracted.
 
 1. Off-core shunt capacitor drew battery current
 ==================================================
@@ -127,3 +130,60 @@ window is not the one asked for (tests/trim.test, ngspice-short-window).
 - C4 as calculated at tt put M4 at 2.02 to 2.12 V at ff, -40 C, 3.6 V and
   saturation. C4 was lowered to 75 fF, which is one cause of the uneven
   swings at tt.
+
+12. Figures read on an unsettled bias
+=====================================
+
+The first cut measured 40 cycles of carrier started from the DC point, while
+the upper gates sat on about 400 kohm of ladder with C2 (2.47 pF) and the
+mirror's 1.8 pF tap filter behind it, so their means were still moving by
+100 to 300 mV for microseconds. With the keeper string alone and 300 cycles,
+the compression bench still printed a gate offset of 276 mV at tt. The fix is
+the active ladder string (about 20 kohm at tap2 and tap3 while pd is low),
+the tap filter cut to 0.2 pF, g1's feed resistor cut from 37 to 15 kohm, and
+carriers of 450 cycles whose remaining gate offset every run prints. At
+ss_hot and 3.0 V, with the same stack and driver, pout_3db read 9.19 dBm on
+the old 40-cycle run and 11.24 dBm settled.
+
+13. Calculator values overstressed the stack at the fast cold corner
+====================================================================
+
+C2 to C4 from the calculator (896, 285 and 220 fF, from the gm fundamentals
+with the floating deep n-wells) gave the most output at ss_hot (11.72 dBm
+settled) but 2.30 V on a terminal pair of M4 at ff_cold, 3.6 V and
+saturation, where gm is highest and the ladder hands M3 0.17 V more than its
+share of the battery. Smaller C3 and C4 with C2 between 0.6 and 1.8 pF left
+the worst pair between 1.98 and 2.04 V there. C2 at 2.47 pF with C3 at 132
+fF and C4 at 102 fF moves swing from M3 and M4 onto M2 and gives 1.93 V, at
+0.5 dB less output at ss_hot. The values and their inputs are typed in
+pa_stack.
+
+14. Gate stoppers failed Magic's full DRC
+=========================================
+
+The kit's generator draws a res_high_po body 0.16 um shorter than its L, and
+Magic's full rules apply the 0.35 um width rule of P+ poly.1a to the length
+too, so the 24 stopper units at L 0.5 each raised an error that KLayout's
+deck passed. The stoppers are now L 0.51, 12.7 ohm instead of 12.6.
+
+15. Slow hot gain lost to the drawn stack's node capacitance
+============================================================
+
+The estimated wiring held 30 fF on each of d1 to d3, while the extracted
+stack carries 330 to 430 fF there, mostly coupling between the source and
+drain stripes of each device. With the drawn stack, ladder and DAC the gain
+at ss_hot fell from 12.4 to 11.1 dB (sparam bench, stack stage 5.8 dB). The
+inverter and its power-down header are now twice as wide, which brings the
+extracted gain at ss_hot to 13.5 dB at about 3.5 mA more core current at tt.
+
+16. Deep n-well junctions counted twice on the extracted stack
+==============================================================
+
+Magic's extraction carries the wells of the drawn stack as plain
+capacitors (66 to 89 fF from each deep n-well to the substrate, 49 to 68 fF
+from each p-well to its deep n-well), and pa_wire_loads keeps the kit's
+pw2dn and ps2dn diodes on the same nets with the drawn areas. The extracted
+runs therefore count those junctions twice. Nothing in the sign-off can drop
+the extracted well capacitors, so the extracted figures keep this extra
+capacitance, which makes them pessimistic.
+

@@ -160,4 +160,4 @@ from schematic simulations; none comes from the model or a layout.
        each run prints the gate offset still to settle.
      - project rows settled_compression, settled_function (and their 2.4 and
        3.6 V rows) and bias_settle; the 2 us comparison per corner, outside
-       CI (doc/long_runs.rst). Covered.
+       CI, recorded in the long-run comparison. Covered.

@@ -32,7 +32,7 @@ C {lab_pin.sym} 230 -150 0 0 {name=l5 sig_type=std_logic lab=vss}
 T {Rf about 10 kohm: 1% of load on the
 inverter output, and with C1 the loop's
 dominant pole (unity gain near 50 MHz).} 20 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=M3 L=0.25 W=320 nf=64 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=M3 L=0.25 W=640 nf=128 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -40,11 +40,11 @@ C {lab_pin.sym} 420 -330 0 0 {name=l6 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 -300 0 0 {name=l7 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 420 -270 0 0 {name=l8 sig_type=std_logic lab=vint}
 C {lab_pin.sym} 420 -300 0 0 {name=l9 sig_type=std_logic lab=vdd}
-T {W 320: about 16 ohm on, 60 mV at tt.
+T {W 640: about 8 ohm on, 60 mV at tt.
 L 0.25, not 0.15: at ff, 85 C the short
 device leaks about 8 nA/um with its gate
 at vdd, the longer one well under 1 pA/um.} 460 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -150 0 0 {name=M2 L=0.35 W=150 nf=30 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -150 0 0 {name=M2 L=0.35 W=300 nf=60 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -55,8 +55,10 @@ C {lab_pin.sym} 420 -150 0 0 {name=l13 sig_type=std_logic lab=vdd}
 T {Low Vt, L 0.35 (its least length). With
 pfet_01v8 the inverter starves at ss, 1.62 V,
 -40 C (0.3 mA), since Vtn + |Vtp| nears vdd.
-W 150: 3.5 mA at tt with M1, gm 13 mS.} 460 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M1 L=0.15 W=100 nf=20 mult=1
+W 300: 7 mA at tt with M1. Half as wide
+left the slow hot gain at 11.1 dB with
+the drawn stack's node capacitance.} 460 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M1 L=0.15 W=200 nf=40 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -64,14 +66,14 @@ C {lab_pin.sym} 420 -30 0 0 {name=l14 sig_type=std_logic lab=inv_out}
 C {lab_pin.sym} 380 0 0 0 {name=l15 sig_type=std_logic lab=in}
 C {lab_pin.sym} 420 30 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {W 100 in 5 um fingers: trip point 0.87 V
-at tt, gm 31 mS of the inverter's 44 mS.} 440 40 0 0 0.2 0.2 {}
+T {W 200 in 5 um fingers: trip point 0.87 V
+at tt, as with M2 at half the widths.} 440 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l18 sig_type=std_logic lab=drv_out}
 C {lab_pin.sym} 600 30 0 0 {name=l19 sig_type=std_logic lab=inv_out}
-T {17x17 (0.58 pF): about the 0.53 pF that
-stack M1 (W 400) shows at g1, so g1 takes
-half the inverter swing and stays near
-0.53 V peak once the inverter clips.
-Scale it with M1. Bottom plate toward
-the inverter.} 640 -100 0 0 0.2 0.2 {}
+T {30x30 (1.8 pF), the largest MIM cell:
+g1 takes 0.77 of the inverter swing at
+ss, 85 C (coupling stage -2.2 dB), which
+lifts the slow hot gain above 12 dB. The
+inverter's own rails bound the g1 swing.
+Bottom plate toward the inverter.} 640 -100 0 0 0.2 0.2 {}
