@@ -187,3 +187,15 @@ runs therefore count those junctions twice. Nothing in the sign-off can drop
 the extracted well capacitors, so the extracted figures keep this extra
 capacitance, which makes them pessimistic.
 
+
+17. Trim runs stopped at the pd release on the all-schematic netlist
+====================================================================
+
+In the whole sign-off run with every cell a schematic (the comparison run of
+the README), 2 of the 12 trim samples at tt (samples 1 and 3, at each of the
+three battery voltages) stopped at the pd release, 104 ns into the
+transient, with a time step of 1.25e-20 s in the pw2dn junction of a
+floating deep n-well (dpw3, and dpw2 in a rerun). A 10 ohm resistor in
+series with each pw2dn junction did not cure it. The run with the stack,
+ladder and DAC extracted, which is the sign-off's, completed all 180 trim
+runs. The cause is not found; the case stands on the pending list.

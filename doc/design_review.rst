@@ -43,11 +43,13 @@ from schematic simulations; none comes from the model or a layout.
        of the swing.
      - serious
      - Every terminal pair is budgeted with eq. 3.7; the driver's saturated
-       swing is bounded by its output coupling against the g1 capacitance.
-     - compression bench vpeak_sat_v over all six pairs of M1 to M4 at ff_cold
-       (1.92 V); project row vpeak_rated at the 0 dBm rated drive (1.90 V).
-       Outside CI, C2 to C4 at +20 % and -20 % gave 1.935 V and 1.865 V at
-       ff_cold, 3.6 V and saturation (signoff sim, compression). Covered.
+       swing is bounded by the inverter's own rails through a 1.8 pF
+       coupling capacitor, and C2 to C4 are set for the fast cold corner.
+     - compression bench vpeak_sat_v over all six pairs of M1 to M4 and
+       m1_vdg_sat_v at ff_cold (1.93 V extracted); project rows vpeak_rated
+       at the 0 dBm rated drive (1.93 V) and vpeak_rated_mismatch over 12
+       samples (1.94 V worst). For the first cut, C2 to C4 at +20 % and
+       -20 % gave 1.935 V and 1.865 V outside CI. Covered.
    * - R3
      - A one-finger bias replica has an Iq sigma of 18 to 31 %, beyond the
        trim range.
@@ -71,7 +73,11 @@ from schematic simulations; none comes from the model or a layout.
      - moderate
      - The short CI runs stand only while a 2 us run differs from them by
        less than 0.2 dB and 20 mV.
-     - 2 us comparison per corner, outside CI. Open.
+     - 2 us comparison per corner, outside CI (make long-runs): within
+       0.015 dB and 3.7 mV of the 450-cycle runs at every corner, on the
+       extracted stack, ladder and DAC. Each run also prints its own
+       remaining gate offset (rows settled_compression and settled_function).
+       Covered.
    * - R6
      - One foot offset on the ladder serves one battery voltage; M1 to M3
        lose headroom at 2.4 V and M4 at 3.6 V.

@@ -158,6 +158,20 @@ test residual-6 {a last step at noise level is not scaled up} -body {
     format %.5f [measure::residual $times $values 200e-9 10e-9 50e-9]
 } -result 0.00005
 
+test residual-7 {a drift that speeds up is scaled by the bounded ratio} -body {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 2000} {incr index} {
+        set time [expr {$index * 1e-10}]
+        lappend times $time
+        lappend values [expr {1.0 + 1e13 * $time * $time}]
+    }
+    set late [measure::mean $times $values 190e-9 200e-9]
+    set middle [measure::mean $times $values 140e-9 150e-9]
+    set known [expr {($late - $middle) * 99.0}]
+    near [measure::residual $times $values 200e-9 10e-9 50e-9] $known 1e-6
+} -result 1
+
 test residual-4 {a record too short for three windows fails} -body {
     lassign [relaxing 0.14 40e-9 50e-9] times values
     measure::residual $times $values 50e-9 [expr {20 / 2.44e9}] 40e-9

@@ -174,7 +174,7 @@ proc measure::residual {times values stop window spacing} {
     }
     set ratio [expr {$step2 / $step1}]
     set bounded [expr {min($ratio, 0.99)}]
-    return [expr {abs($step2) * $ratio / (1.0 - $bounded)}]
+    return [expr {abs($step2) * $bounded / (1.0 - $bounded)}]
 }
 
 # Spread of a set of phases in degrees: the smallest arc that holds them all

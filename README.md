@@ -84,7 +84,32 @@ errors in KLayout's deck and Magic's full rules, an LVS match, and one row on
 each cell alone (replica current ratio 10.00, tap2 settling under 0.22 us,
 DAC step 3.96 to 3.98 %).
 
-SCHEMATIC_TABLE
+The rows that the specification marks as extracted are compared with the
+same design simulated from its schematics in the following table. The
+schematic figures come from one whole sign-off run of the same sources with
+every cell a schematic, the wiring of the stack estimated in pa_wire_loads
+(30 fF on d1 to d3, 60 fF on rf_drain, 10 fF on each deep n-well) and the
+drawn well areas; the extracted ones from the run above.
+
+| Row | Schematic | Extracted | Change |
+|---|---|---|---|
+| pout_3db, worst (ss_hot) | 11.52 dBm | 11.29 dBm | -0.23 dB |
+| pout_3db, tt | 12.22 dBm | 12.13 dBm | -0.09 dB |
+| pout_3db_low_battery (ss_hot, 2.4 V) | 7.74 dBm | 7.43 dBm | -0.31 dB |
+| pae_3db, worst (ff_hot) | 21.8 % | 22.1 % | +0.2 points |
+| pae_3db_typical (tt, stretch) | 28.9 % | 28.0 % | -0.9 points |
+| vpeak_sat (ff_cold, 3.6 V) | 1.953 V | 1.929 V | -0.024 V |
+| h2_3db, worst (ss_hot, stretch) | -23.0 dBc | -23.8 dBc | -0.9 dB |
+| h2_3db, tt (stretch) | -25.5 dBc | -26.6 dBc | -1.1 dB |
+
+The extracted stack carries far more capacitance on d1 to d3 (330 to
+430 fF) than the estimate, which costs 1.9 dB of small-signal gain at ss_hot
+(15.5 against 13.6 dB) and a little output power. The schematic run misses
+one project row, the gate bias still settling at ff_cold, 3.6 V in the
+function bench (34 mV on g4 by the settling estimate, which reads its last
+two steps as a drift that speeds up); the extracted run reads 1.1 mV there.
+It gives no trimmed-current figure, because 2 of its 12 trim samples at tt
+stopped at the pd release (design failure notes, section 17).
 
 The rows still missed, and the parts not yet built, are listed with their
 figures in `signoff/pending`, which every CI run prints.
@@ -135,25 +160,29 @@ The sources are laid out as in the following table.
 
 ## 5. Benches
 
-Each bench prints its figures as `name = value` lines. The CPU time of one run
-of each bench at the typical corner is given in the following table, from
-`signoff sim signoff/kelstack.toml BENCH --corner tt` on this machine
-(user plus system time, all processes).
+Each bench prints its figures as `name = value` lines. Every large-signal
+bench runs its carrier for 450 cycles and prints the gate bias still to
+settle, estimated from three 20-cycle means 150 cycles apart. The CPU time of
+one run of each bench is given in the following table, from
+`signoff sim signoff/kelstack.toml BENCH --corner CORNER` on this machine
+with the drawn cells extracted (user plus system time, all processes), and
+the number of runs of each in a whole sign-off.
 
-| Bench | Runs at tt | CPU time | What it measures |
-|---|---|---|---|
-| function | 2 | 15.7 s | power-up from pd, then 40 cycles of the 0 dBm drive: output power and stack stress |
-| compression | 3 (9 simulations each) | 76.4 s | eight drive levels side by side and one at saturation: 3 dB point, PAE, DC power, H2, stress, swings |
-| trim | 36 (12 samples at 3 battery levels) | 216.1 s | production trim search at 3.0 V, 25 C and 1.80 V, then the trimmed and code-8 currents |
-| powerdown | 1 | 2.2 s | battery current, ladder and stack apart, and stack stress in power-down |
-| sparam | 1 | 2.1 s | gain at 2.44 GHz and least Rollett K |
-| driver_loop | 1 | 1.9 s | driver feedback loop gain through a Tian probe |
-| mirror_loop | 1 | 1.9 s | replica loop gain through a two-injection probe |
-| startup | 1 | 4.8 s | supply ramp and pd release: bias settling |
-| bias_sweep | 3 (one a temperature) | 3.1 s | quiescent Vds of M1 to M4 from 2.4 to 3.6 V |
+| Bench | Corner timed | CPU time of one run | Runs in a sign-off | What it measures |
+|---|---|---|---|---|
+| function | ss_cold, 3.0 V | 84 s | 31 (24 of them mismatch samples) | power-up from pd, 2 us of bias settling, then 450 cycles of the 0 dBm drive: output power, stack stress, swings and phases |
+| compression | ss_cold, 3.0 V | 277 s (9 simulations, 31 s each) | 7 | eight drive levels side by side and one at saturation: 3 dB point, PAE, DC power, H2, stress, swings and phases |
+| trim | tt, 3 batteries, 12 samples | 271 s (36 runs) | 180 | production trim search at 3.0 V, 25 C and 1.80 V, then the trimmed and code-8 currents |
+| powerdown | tt | 6.3 s | 5 | power-down entered from the active state: battery current, ladder and stack apart, tap voltages, M1's drain-gate voltage, stack stress |
+| sparam | tt | 6.2 s | 5 | gain at 2.44 GHz by stage and least Rollett K |
+| driver_loop | tt | 6.4 s | 5 | driver feedback loop gain through a Tian probe |
+| mirror_loop | tt | 6.5 s | 10 (5 with a planted fault) | replica loop gain through a two-injection probe |
+| startup | tt | 9.4 s | 5 | supply ramp and pd release: settling of the driver and every gate bias |
+| bias_sweep | tt | 7.1 s (3 temperatures) | 3 | quiescent Vds of M1 to M4 from 2.4 to 3.6 V |
 
-A whole `signoff run` runs each bench at the corners and conditions of its
-rows, about 240 simulations in all.
+A whole `signoff run signoff/kelstack.toml` took 12.5 minutes on 8 cores
+(96 CPU-minutes); the three drawn cells' own configurations take under a
+minute together.
 
 ## 6. Tools
 
