@@ -138,16 +138,8 @@ proc figures {name drive} {
     set core    [expr {-[measure::mean $times [measure::column $table i(vcore)] $start $stop]}]
     set pdc [expr {$vbat * $battery + $vdd * $core}]
 
-    set offset 0.0
-    set worst ""
-    foreach gate $gates {
-        set remainder [measure::residual $times [measure::column $table $gate] $stop \
-            [expr {$measured / $f0}] [expr {$spacing / $f0}]]
-        if {$remainder >= $offset} {
-            set offset $remainder
-            set worst $gate
-        }
-    }
+    lassign [measure::worst_residual $table $gates $stop [expr {$measured / $f0}] \
+        [expr {$spacing / $f0}]] offset worst
 
     set result [dict create pout_dbm [measure::dbm $pout] pdc_mw [expr {$pdc * 1e3}] \
         pae_pct [measure::pae $pout [measure::watts $drive] $pdc] \

@@ -28,18 +28,12 @@ puts "ibat_ma = [format %.4f [expr {$battery * 1e3}]]"
 puts "idd_ma = [format %.4f [expr {$core * 1e3}]]"
 
 # bias still to settle under the carrier
-set offset 0.0
-set worst ""
-foreach gate {v(xcore.xloops.xdriver.in) v(xcore.xloops.g1) v(xcore.xloops.xstack.gate2)
-        v(xcore.xloops.xstack.gate3) v(xcore.xloops.xstack.gate4)} {
-    set remainder [measure::residual $times [measure::column $table $gate] $stop \
-        [expr {$cycles / $f0}] [expr {$spacing / $f0}]]
-    if {$remainder >= $offset} {
-        set offset $remainder
-        set worst $gate
-    }
+set gates {v(xcore.xloops.xdriver.in) v(xcore.xloops.g1) v(xcore.xloops.xstack.gate2)
+    v(xcore.xloops.xstack.gate3) v(xcore.xloops.xstack.gate4)}
+foreach gate $gates {
     puts "mean of $gate over the last $cycles cycles: [format %.4f [measure::mean $times [measure::column $table $gate] $start $stop]] V"
 }
+lassign [measure::worst_residual $table $gates $stop [expr {$cycles / $f0}] [expr {$spacing / $f0}]] offset worst
 puts "gate_offset_mv = [format %.3f [expr {$offset * 1e3}]]"
 puts "largest gate offset still to settle: $worst"
 

@@ -172,6 +172,21 @@ test residual-7 {a drift that speeds up is scaled by the bounded ratio} -body {
     near [measure::residual $times $values 200e-9 10e-9 50e-9] $known 1e-6
 } -result 1
 
+test worst-residual-1 {the larger residual wins in either order} -body {
+    lassign [relaxing 0.14 40e-9 100e-9] times slow
+    lassign [relaxing 0.02 40e-9 100e-9] times fast
+    set table [dict create time $times a $fast b $slow]
+    set first [lindex [measure::worst_residual $table {a b} 100e-9 [expr {20 / 2.44e9}] 40e-9] 1]
+    set table [dict create time $times a $slow b $fast]
+    set second [lindex [measure::worst_residual $table {a b} 100e-9 [expr {20 / 2.44e9}] 40e-9] 1]
+    list $first $second
+} -result {b a}
+
+test worst-residual-2 {no column fails} -body {
+    lassign [relaxing 0.14 40e-9 100e-9] times values
+    measure::worst_residual [dict create time $times a $values] {} 100e-9 8e-9 40e-9
+} -returnCodes error -match glob -result {*one column or more*}
+
 test residual-4 {a record too short for three windows fails} -body {
     lassign [relaxing 0.14 40e-9 50e-9] times values
     measure::residual $times $values 50e-9 [expr {20 / 2.44e9}] 40e-9

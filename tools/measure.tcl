@@ -177,6 +177,24 @@ proc measure::residual {times values stop window spacing} {
     return [expr {abs($step2) * $bounded / (1.0 - $bounded)}]
 }
 
+# The largest residual over several columns of a table, as {volts column}
+proc measure::worst_residual {table names stop window spacing} {
+    set times [column $table time]
+    set offset 0.0
+    set worst ""
+    foreach name $names {
+        set remainder [residual $times [column $table $name] $stop $window $spacing]
+        if {$worst eq "" || $remainder > $offset} {
+            set offset $remainder
+            set worst $name
+        }
+    }
+    if {$worst eq ""} {
+        fail "a worst residual needs one column or more"
+    }
+    return [list $offset $worst]
+}
+
 # Spread of a set of phases in degrees: the smallest arc that holds them all
 proc measure::phase_spread {phases} {
     if {[llength $phases] < 2} {
