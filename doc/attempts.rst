@@ -135,7 +135,7 @@ table lists the attempts, with the carrier length of each.
    * - 4
      - The stack, ladder and DAC drawn and extracted. The slow hot gain fell
        to 11.1 dB; the inverter and its header were made twice as wide.
-     - sparam at ss_hot 13.5 dB extracted. The whole sign-off's figures are
+     - sparam at ss_hot 13.6 dB extracted. The whole sign-off's figures are
        in the README.
 
 

@@ -174,7 +174,8 @@ stack carries 330 to 430 fF there, mostly coupling between the source and
 drain stripes of each device. With the drawn stack, ladder and DAC the gain
 at ss_hot fell from 12.4 to 11.1 dB (sparam bench, stack stage 5.8 dB). The
 inverter and its power-down header are now twice as wide, which brings the
-extracted gain at ss_hot to 13.5 dB at about 3.5 mA more core current at tt.
+extracted gain at ss_hot to 13.6 dB for 2.0 mA more core current at tt under the
+0 dBm drive (5.7 against 3.6 mA, function bench).
 
 16. Deep n-well junctions counted twice on the extracted stack
 ==============================================================

@@ -90,5 +90,7 @@ saturation:
    12.7 dB for a 2.1 dB larger input loss, and the total to 13.6 dB.
 
 M1's gate-drain stress at ff_cold, 3.6 V and saturation is printed by the
-compression bench as m1_vdg_sat_v beside the worst pair of the whole stack
-(vpeak_sat_v, 1.93 V on the extracted cells).
+compression bench as m1_vdg_sat_v beside the worst pair of the whole stack:
+1.33 V against 1.93 V (M3's drain-source) on the extracted cells. The g1
+swing is held by the inverter's rails, so M1's gate-drain pair is not the
+one that sets the stress.

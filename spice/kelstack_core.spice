@@ -1,9 +1,10 @@
 * ----------------------------------------------------------------------------
 * kelstack_core.spice  the drawn core: driver, stack, ladder, mirror, DAC
 * ----------------------------------------------------------------------------
-* The leaves come from their xschem netlists, which the sign-off tool adds to
-* every run. Estimated wiring and the deep n-well junctions sit in
-* pa_wire_loads, which a drawn leaf drops.
+* The leaves come from their xschem netlists or their extracted layouts,
+* which the sign-off tool adds to every run. The deep n-well junctions, which
+* the extraction does not give as diodes, and the wiring between the cells
+* sit in pa_wire_loads.
 
 .include pa_wire_loads.spice
 

@@ -55,6 +55,7 @@ the corners that each row is run at.
 | PAE at 3 dB compression | >= 20 % | 28.0 % | 22.1 %, ff_hot | compression |
 | DC power at 3 dB compression | <= 80 mW at tt | 56.9 mW | | compression |
 | Peak terminal-pair voltage at saturation, 3.6 V | <= 2.0 V at ff_cold | | 1.93 V, ff_cold | compression |
+| M1's drain-gate peak at saturation, within the row above | | 1.28 V (3.0 V) | 1.33 V, ff_cold, 3.6 V | compression |
 | Second harmonic after the match (stretch) | <= -30 dBc | -26.6 dBc | -23.8 dBc, ss_hot (missed) | compression |
 | PAE at 3 dB compression, tt (stretch) | >= 30 % | 28.0 % (missed) | | compression |
 | Swing spread of M1 to M4 at saturation (report) | | 25.6 % | 51.2 %, ff_hot | compression |
