@@ -212,16 +212,8 @@ puts "worst pair at saturation ([format %.2f $drive] dBm): $pair"
 
 set swings {}
 set phases {}
-dict for {device nodes} $stack_devices {
-    lassign $nodes drain gate source
-    set values(drain) [measure::column $table $drain]
-    foreach terminal {gate source} node [list $gate $source] {
-        set values($terminal) [expr {$node eq "0" ? [lmap time $times {expr {0.0}}] : [measure::column $table $node]}]
-    }
-    set vds [lmap high $values(drain) low $values(source) {expr {$high - $low}}]
-    set vgs [lmap high $values(gate) low $values(source) {expr {$high - $low}}]
-    lassign [measure::harmonic $times $vds $f0 1 $measured] vds_amplitude vds_phase
-    lassign [measure::harmonic $times $vgs $f0 1 $measured] vgs_amplitude vgs_phase
+dict for {device values} [measure::fundamentals $table $stack_devices $f0 $measured] {
+    lassign $values vds_amplitude vds_phase vgs_amplitude
     lappend swings $vds_amplitude
     lappend phases $vds_phase
     puts "${device}_vds_fund_v = [format %.4f $vds_amplitude]"

@@ -40,11 +40,8 @@ puts "largest gate offset still to settle: $worst"
 # swing and phase of each device
 set swings {}
 set phases {}
-dict for {device nodes} $stack_devices {
-    lassign $nodes drain gate source
-    set high [measure::column $table $drain]
-    set low [expr {$source eq "0" ? [lmap time $times {expr {0.0}}] : [measure::column $table $source]}]
-    lassign [measure::harmonic $times [lmap a $high b $low {expr {$a - $b}}] $f0 1 $cycles] amplitude phase
+dict for {device values} [measure::fundamentals $table $stack_devices $f0 $cycles] {
+    lassign $values amplitude phase
     lappend swings $amplitude
     lappend phases $phase
     puts "${device}_vds_fund_v = [format %.4f $amplitude]"

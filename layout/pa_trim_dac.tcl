@@ -132,6 +132,25 @@ proc stripe_to {x bottom top y} {
     }
 }
 
+# Contact stripes of a device, in the order of nets: the tap net's down or up
+# to tap_y, every other net to its track with a via, its x kept in reach
+proc stripes_to_tracks {xc l nf bottom top nets tap_net tap_y tracks reach_name} {
+    upvar $reach_name reach
+    set k 0
+    foreach net $nets {
+        set x [stripe $xc $l $nf $k]
+        if {$net eq $tap_net} {
+            stripe_to $x $bottom $top $tap_y
+        } else {
+            set y_track [dict get $tracks $net]
+            stripe_to $x $bottom $top $y_track
+            via1 $x $y_track
+            dict lappend reach $net $x
+        }
+        incr k
+    }
+}
+
 # y range of the gate contact pads above or below a diffusion
 proc pad_y {kind bottom w side} {
     set extra [expr {[string match p* $kind] ? 0.045 : 0.0}]
@@ -279,19 +298,7 @@ set gate_reach [dict create]
 foreach {name kind xc w l nf gate_net nets} $ref_devices {
     set bottom [expr {$ref_top - $w}]
     mos $kind $xc $bottom $w $l $nf 0 1
-    set k 0
-    foreach net $nets {
-        set x [stripe $xc $l $nf $k]
-        if {$net eq "vss"} {
-            stripe_to $x $bottom $ref_top $row3_tap
-        } else {
-            set y_track [dict get $ref_tracks $net]
-            stripe_to $x $bottom $ref_top $y_track
-            via1 $x $y_track
-            dict lappend reach $net $x
-        }
-        incr k
-    }
+    stripes_to_tracks $xc $l $nf $bottom $ref_top $nets vss $row3_tap $ref_tracks reach
     set pads [pad_y $kind $bottom $w bottom]
     gate_strap $xc $l $nf 0 [expr {$nf - 1}] $pads
     set y_track [dict get $gate_tracks $gate_net]
@@ -455,19 +462,7 @@ set pd_reach [list $x_pd]
 foreach {name kind xc w l gate_net nets} $band_devices {
     mos $kind $xc $band_bottom $w $l 1 1 0
     set top [expr {$band_bottom + $w}]
-    set k 0
-    foreach net $nets {
-        set x [stripe $xc $l 1 $k]
-        if {$net eq "vdd"} {
-            stripe_to $x $band_bottom $top $band_tap
-        } else {
-            set y_track [dict get $band_tracks $net]
-            stripe_to $x $band_bottom $top $y_track
-            via1 $x $y_track
-            dict lappend reach $net $x
-        }
-        incr k
-    }
+    stripes_to_tracks $xc $l 1 $band_bottom $top $nets vdd $band_tap $band_tracks reach
     set pad [middle [pad_y $kind $band_bottom $w top]]
     if {$name eq "MPP"} {
         via1 $xc $pad

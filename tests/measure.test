@@ -89,6 +89,35 @@ test settle-2 {a record that never settles fails} -body {
     measure::settle {0 1 2 3} {0 1 0 1} 0 0.05
 } -returnCodes error -match glob -result {*never settles*}
 
+# Two stacked devices from known cosines: M1's drain 0.5 V, its gate 0.3 V
+# leading by 90 degrees; M2's drain 1.2 V in phase with M1's, over M1's drain
+proc stacked {} {
+    set pi [expr {acos(-1.0)}]
+    set table [dict create time {} d1 {} g1 {} d2 {} g2 {}]
+    for {set index 0} {$index <= 4000} {incr index} {
+        set time [expr {$index * 5e-12}]
+        set angle [expr {2 * $pi * 2.44e9 * $time}]
+        dict lappend table time $time
+        dict lappend table d1 [expr {0.9 + 0.5 * cos($angle)}]
+        dict lappend table g1 [expr {0.7 + 0.3 * cos($angle + $pi / 2)}]
+        dict lappend table d2 [expr {1.8 + 1.2 * cos($angle)}]
+        dict lappend table g2 [expr {1.5 + 0.6 * cos($angle)}]
+    }
+    return $table
+}
+
+test fundamentals-1 {Vds and Vgs of stacked devices with a ground node} -body {
+    set found [measure::fundamentals [stacked] {m1 {d1 g1 0 0} m2 {d2 g2 d1 d1}} 2.44e9 20]
+    lassign [dict get $found m1] vds1 phase1 vgs1
+    lassign [dict get $found m2] vds2 phase2 vgs2
+    list [near $vds1 0.5 0.005] [near $phase1 0 1] [near $vgs1 0.3 0.005] \
+        [near $vds2 0.7 0.005] [near $vgs2 0.1 0.005]
+} -result {1 1 1 1 1}
+
+test fundamentals-2 {a missing node fails} -body {
+    measure::fundamentals [stacked] {m1 {d1 g1 0 0} m2 {d3 g2 d1 d1}} 2.44e9 20
+} -returnCodes error -match glob -result {*no column d3*}
+
 test phase-spread-1 {phases across the +-180 degree seam} -body {
     format %.1f [measure::phase_spread {-175 158 162 174}]
 } -result 27.0

@@ -177,6 +177,27 @@ proc measure::residual {times values stop window spacing} {
     return [expr {abs($step2) * $bounded / (1.0 - $bounded)}]
 }
 
+# Fundamental of each stacked device's Vds and Vgs over the last cycles, as a
+# dict of device to {Vds amplitude, Vds phase, Vgs amplitude}; a node named 0
+# is ground
+proc measure::fundamentals {table devices f0 cycles} {
+    set times [column $table time]
+    set zero [lmap time $times {expr {0.0}}]
+    set result [dict create]
+    dict for {device nodes} $devices {
+        lassign $nodes drain gate source
+        foreach terminal {drain gate source} node [list $drain $gate $source] {
+            set wave($terminal) [expr {$node eq "0" ? $zero : [column $table $node]}]
+        }
+        set vds [lmap high $wave(drain) low $wave(source) {expr {$high - $low}}]
+        set vgs [lmap high $wave(gate) low $wave(source) {expr {$high - $low}}]
+        lassign [harmonic $times $vds $f0 1 $cycles] vds_amplitude vds_phase
+        lassign [harmonic $times $vgs $f0 1 $cycles] vgs_amplitude
+        dict set result $device [list $vds_amplitude $vds_phase $vgs_amplitude]
+    }
+    return $result
+}
+
 # The largest residual over several columns of a table, as {volts column}
 proc measure::worst_residual {table names stop window spacing} {
     set times [column $table time]
