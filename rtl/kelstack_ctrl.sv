@@ -1,0 +1,81 @@
+// ----------------------------------------------------------------------------
+// kelstack_ctrl.sv  power-down sequencing and trim register
+// ----------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module kelstack_ctrl #(
+    parameter int unsigned SETTLE_CYCLES = 64,
+    parameter logic [3:0]  TRIM_RESET    = 4'd8
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic       trim_we,
+    input  logic [3:0] trim_d,
+    output logic       pd,
+    output logic [3:0] trim,
+    output logic       ready
+);
+
+    localparam int                    COUNT_BITS = $clog2(SETTLE_CYCLES);
+    localparam logic [COUNT_BITS-1:0] LAST_COUNT = SETTLE_CYCLES - 1;
+
+    // en low or rst_n low clears the sequencer through the asynchronous
+    // clear, because the radio may stop clk right after dropping en. Only the
+    // release waits for clk.
+    logic run_n;
+    assign run_n = rst_n & en;
+
+    // ------------------------------------------------------------------------
+    // Enable synchroniser
+    // ------------------------------------------------------------------------
+    // A reset synchroniser: its first stage takes a constant 1, so only the
+    // release of run_n can meet a clk edge. pd is the second stage itself.
+
+    logic en_meta;
+
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n) begin
+            en_meta <= 1'b0;
+            pd      <= 1'b1;
+        end else begin
+            en_meta <= 1'b1;
+            pd      <= ~en_meta;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Bias settle count
+    // ------------------------------------------------------------------------
+    // 64 cycles of the 32 MHz clock (2.0 us) from the pd release. The slowest
+    // gate bias measured by the startup bench settles to 20 mV in 0.41 us
+    // (ss_hot) and the driver in 0.28 us, so the count leaves a margin of
+    // about five and stays inside the 2 us start-up budget.
+
+    logic [COUNT_BITS-1:0] count;
+
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n) begin
+            count <= '0;
+            ready <= 1'b0;
+        end else if (!pd && !ready) begin
+            count <= count + 1'b1;
+            if (count == LAST_COUNT)
+                ready <= 1'b1;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Trim register
+    // ------------------------------------------------------------------------
+    // Clocked by trim_we so that a code written with clk stopped still lands.
+
+    always_ff @(posedge trim_we or negedge rst_n) begin
+        if (!rst_n)
+            trim <= TRIM_RESET;
+        else
+            trim <= trim_d;
+    end
+
+endmodule
