@@ -9,6 +9,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root tools measure.tcl]
+source [file join $root tools runs.tcl]
 source [file join $here stack_nodes.tcl]
 
 set f0        2.44e9
@@ -47,78 +48,17 @@ dict for {device nodes} $stack_devices {
 # ----------------------------------------------------------------------------
 
 proc write_deck {name drive} {
-    global env root f0 cycles code saved
-    set deck [file join $::folder $name.sp]
-    set stream [open $deck w]
-    puts $stream "kelstack compression run $name at $drive dBm"
-    puts $stream ".include $env(SIGNOFF_HEADER)"
-    puts $stream ".include $env(SIGNOFF_NETLIST)"
-    puts $stream ".include [file join $root spice kelstack_core.spice]"
-    puts $stream ".include [file join $root spice pa_offcore.spice]"
-    puts $stream ".include [file join $root benches drive_sources.spice]"
-    puts $stream ".param code = $code  t_enable = 0  pd_start = 0"
-    puts $stream "xcore rf_in rf_drain vbat vdd 0 iref pd trim3 trim2 trim1 trim0 kelstack_core"
-    puts $stream "xoff  rf_drain vbat_board rf_out pa_offcore"
-    puts $stream "rload rf_out 0 50"
-    puts $stream "vrf rf_source 0 dc 0 sin(0 [measure::source_peak $drive $::source] $f0 0)"
-    puts $stream "rrf rf_source rf_in 50"
-    puts $stream ".control"
-    puts $stream "save [join $saved { }]"
-    puts $stream "tran 1p [expr {$cycles / $f0}] 0 [expr {1.0 / ($f0 * 100)}]"
-    puts $stream "set wr_singlescale"
-    puts $stream "set wr_vecnames"
-    puts $stream "wrdata $name.txt [join $saved { }]"
-    puts $stream ".endc"
-    puts $stream ".end"
-    close $stream
-    return $deck
+    global f0 cycles code saved
+    runs::write_deck $name "kelstack compression run $name at $drive dBm" $drive \
+        [dict create folder $::folder f0 $f0 cycles $cycles code $code source $::source saved $saved]
 }
 
 # Runs the decks side by side and fails on any ngspice error
 proc run_all {names} {
-    global running broken
-    set broken {}
-    set running 0
-    foreach name $names {
-        set pipe [open |[list ngspice -b [file join $::folder $name.sp] 2>@1] r]
-        fconfigure $pipe -blocking 0
-        set log [open [file join $::folder $name.log] w]
-        fileevent $pipe readable [list collect $name $pipe $log]
-        incr running
-    }
-    while {$running > 0} {
-        vwait running
-    }
-
-    foreach name $names {
-        set stream [open [file join $::folder $name.log] r]
-        set text [read $stream]
-        close $stream
-        foreach line [split $text "\n"] {
-            if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted} $line]} {
-                lappend broken "$name: [string trim $line]"
-            }
-        }
-        if {![file exists [file join $::folder $name.txt]]} {
-            lappend broken "$name: no waveform was written"
-        }
-    }
+    set broken [runs::run_all $::folder $names]
     if {[llength $broken]} {
         puts "compression: [join $broken {; }]"
         exit 1
-    }
-}
-
-proc collect {name pipe log} {
-    global running broken
-    puts -nonewline $log [read $pipe]
-    if {[eof $pipe]} {
-        fconfigure $pipe -blocking 1
-        if {[catch {close $pipe} message]} {
-            lappend broken "$name: $message"
-        }
-        close $log
-        incr running -1
     }
 }
 
