@@ -54,3 +54,74 @@ puts "vds_phase_spread_deg = [format %.2f [measure::phase_spread $phases]]"
 lassign [measure::worst [measure::terminal_peaks $table $stack_devices $start $stop]] pair peak
 puts "vpeak_v = [format %.4f $peak]"
 puts "worst pair at the rated drive: $pair"
+
+# ----------------------------------------------------------------------------
+# Control block
+# ----------------------------------------------------------------------------
+# A failed check fails the bench once every figure is printed, because the
+# figures above then stand on a power-up that the radio would not make.
+
+set failures {}
+if {![info exists env(SIGNOFF_VDD)]} {
+    puts "SIGNOFF_VDD is not set, so the control pins can't be read"
+    exit 1
+}
+set half [expr {[measure::number $env(SIGNOFF_VDD) SIGNOFF_VDD] / 2.0}]
+
+set stream [open [file join $env(SIGNOFF_DIR) function_settings.txt] r]
+set settings [dict create {*}[read $stream]]
+close $stream
+set code      [measure::number [dict get $settings code] code]
+set t_carrier [measure::number [dict get $settings t_carrier] t_carrier]
+
+# pd release
+set pd [measure::column $table v(pd_ctrl)]
+if {[lindex $pd 0] < $half} {
+    lappend failures "pd was not asserted at the start of the run"
+}
+set release [measure::crossing $times $pd $half -1]
+if {$release eq ""} {
+    lappend failures "pd was never released"
+} else {
+    puts "pd_release_us = [format %.4f [expr {$release * 1e6}]]"
+}
+if {[lindex [measure::range_from $times $pd $t_carrier] 1] > $half} {
+    lappend failures "pd was asserted during the carrier"
+}
+
+# ready before the carrier
+set ready [measure::column $table v(ready_ctrl)]
+set rise [measure::crossing $times $ready $half 1]
+if {$rise eq ""} {
+    lappend failures "ready never rose"
+} else {
+    puts "ready_us = [format %.4f [expr {$rise * 1e6}]]"
+    if {$rise >= $t_carrier} {
+        lappend failures "ready rose at [format %.4f [expr {$rise * 1e6}]] us, after the carrier started at [format %.4f [expr {$t_carrier * 1e6}]] us"
+    }
+}
+if {[lindex [measure::range_from $times $ready $t_carrier] 0] < $half} {
+    lappend failures "ready was low during the carrier"
+}
+
+# trim code on the pins under the carrier
+set read 0
+foreach bit {3 2 1 0} {
+    lassign [measure::range_from $times [measure::column $table v(trim${bit}_ctrl)] $t_carrier] low high
+    if {$low > $half} {
+        incr read [expr {1 << $bit}]
+    } elseif {$high >= $half} {
+        lappend failures "trim$bit crossed vdd/2 during the carrier"
+    }
+}
+puts "trim_code = $read"
+if {$read != $code} {
+    lappend failures "the trim pins read code $read during the carrier, not the code $code that was written"
+}
+
+foreach failure $failures {
+    puts "control check failed: $failure"
+}
+if {[llength $failures]} {
+    exit 1
+}

@@ -89,6 +89,49 @@ test settle-2 {a record that never settles fails} -body {
     measure::settle {0 1 2 3} {0 1 0 1} 0 0.05
 } -returnCodes error -match glob -result {*never settles*}
 
+# ----------------------------------------------------------------------------
+# Edges and ranges of logic lines
+# ----------------------------------------------------------------------------
+
+test crossing-1 {a rising edge is found at its interpolated time} -body {
+    set time [measure::crossing {0 1 2 3 4} {0 0 0.4 1.6 1.8} 0.9 1]
+    near $time 2.41667 1e-4
+} -result 1
+
+test crossing-2 {a falling edge is told from a rising one} -body {
+    set times {0 1 2 3 4 5}
+    set values {1.8 1.8 0 0 1.8 1.8}
+    list [measure::crossing $times $values 0.9 -1] [measure::crossing $times $values 0.9 1]
+} -result {1.5 3.5}
+
+test crossing-3 {a line that never crosses gives no time} -body {
+    measure::crossing {0 1 2} {1.8 1.7 1.8} 0.9 -1
+} -result {}
+
+test crossing-4 {a garbled value fails} -body {
+    measure::crossing {0 1 2} {0 x 1.8} 0.9 1
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test crossing-5 {a direction other than 1 or -1 fails} -body {
+    measure::crossing {0 1 2} {0 1 1.8} 0.9 2
+} -returnCodes error -match glob -result {*direction*}
+
+test range-1 {the range counts only the points from start} -body {
+    measure::range_from {0 1 2 3 4} {0 1.8 1.7 1.75 1.79} 2
+} -result {1.7 1.79}
+
+test range-2 {a dip after start is the least value whatever its order} -body {
+    list [measure::range_from {0 1 2 3} {1.8 1.8 0.2 1.8} 1] [measure::range_from {0 1 2 3} {1.8 0.2 1.8 1.8} 1]
+} -result {{0.2 1.8} {0.2 1.8}}
+
+test range-3 {a start after the record fails} -body {
+    measure::range_from {0 1 2} {0 1 1} 3
+} -returnCodes error -match glob -result {*after the end*}
+
+test range-4 {a truncated record fails} -body {
+    measure::range_from {0 1 2} {0 1} 0
+} -returnCodes error -match glob -result {*as many values as times*}
+
 # Two stacked devices from known cosines: M1's drain 0.5 V, its gate 0.3 V
 # leading by 90 degrees; M2's drain 1.2 V in phase with M1's, over M1's drain
 proc stacked {} {

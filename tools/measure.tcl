@@ -313,6 +313,45 @@ proc measure::settle {times values event tolerance} {
     return [expr {$entered - $event}]
 }
 
+# First time that a record crosses level, rising (direction 1) or falling
+# (direction -1), interpolated; empty when it never does
+proc measure::crossing {times values level direction} {
+    check_record $times $values
+    number $level "a crossing level"
+    if {$direction ni {1 -1}} {
+        fail "a crossing direction is 1 or -1, not '$direction'"
+    }
+    set last_time  [lindex $times 0]
+    set last_value [number [lindex $values 0] "a value of the record"]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        number $value "a value of the record"
+        if {($last_value - $level) * $direction < 0 && ($value - $level) * $direction >= 0} {
+            return [expr {$last_time + ($time - $last_time) * ($level - $last_value) / ($value - $last_value)}]
+        }
+        set last_time  $time
+        set last_value $value
+    }
+    return {}
+}
+
+# Least and largest value of a record from start to its end
+proc measure::range_from {times values start} {
+    check_record $times $values
+    if {$start > [lindex $times end]} {
+        fail "the start $start is after the end of the record"
+    }
+    set low  Inf
+    set high -Inf
+    foreach time $times value $values {
+        number $value "a value of the record"
+        if {$time >= $start} {
+            set low  [expr {min($low, $value)}]
+            set high [expr {max($high, $value)}]
+        }
+    }
+    return [list $low $high]
+}
+
 # ----------------------------------------------------------------------------
 # RF figures
 # ----------------------------------------------------------------------------
