@@ -15,8 +15,9 @@ LAYOUTS  := pa_stack pa_ladder pa_trim_dac
 GDS      := $(LAYOUTS:%=build/layout/%.gds)
 PNGS     := $(LAYOUTS:%=doc/layout_%.png)
 PYTHON_EXE ?= python3
+COSIM    := build/logic/kelstack_ctrl.vvp
 
-.PHONY: all deps netlists layout plots test signoff check typical crossings long-runs clean
+.PHONY: all deps plot-deps netlists layout plots test signoff check typical crossings long-runs logic flow model envelope clean
 
 all: netlists layout
 
@@ -28,7 +29,7 @@ all: netlists layout
 
 deps:
 	@command -v tclsh >/dev/null || { apt-get update -qq && apt-get install -y -qq tcl tcllib; }
-	@for tool in ngspice xschem magic signoff; do \
+	@for tool in ngspice xschem magic signoff iverilog vvp yosys openroad klayout openvaf; do \
 	    command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
 	@test -d $(PDK_ROOT)/sky130A || { echo "no sky130A kit under $(PDK_ROOT)"; exit 1; }
 
@@ -70,11 +71,79 @@ build/extracted/%_merged.spice: build/layout/%.gds build/xschem/%.spice tools/me
 	signoff extract signoff/$*.toml $*
 	tclsh tools/merge_fingers.tcl build/extracted/$*.spice $@
 
-# Layout views for the documents, committed with their generator
-plots: $(PNGS)
+# ----------------------------------------------------------------------------
+# Datasheet plots, committed with their generators
+# ----------------------------------------------------------------------------
+# The curves come from the run folders of a whole sign-off of kelstack.toml,
+# which this target runs first when there is none. gnuplot comes from the
+# distribution.
+
+REPORT := build/signoff/kelstack/report.json
+CURVES := doc/plot_compression.png doc/plot_drains.png doc/plot_iq.png doc/plot_model.png
+
+plots: $(PNGS) $(CURVES) doc/datasheet_corners.rst
+
+plot-deps:
+	@command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
+
+$(REPORT):
+	$(MAKE) netlists layout $(MERGED) $(OSDI) $(COSIM)
+	signoff run $(CONFIG)
+
+$(CURVES) &: $(REPORT) tools/plots.tcl | plot-deps
+	tclsh tools/plots.tcl build/signoff/kelstack/spec doc
+
+doc/datasheet_corners.rst: $(REPORT) tools/corner_table.tcl
+	tclsh tools/corner_table.tcl build/signoff/kelstack/spec/values.csv $@ \
+	    signoff/kelstack.limits.toml $(CONFIG)
 
 doc/layout_%.png: build/layout/%.gds tools/layout_png.py
 	$(PYTHON_EXE) tools/layout_png.py $< $@ 480
+
+# ----------------------------------------------------------------------------
+# Envelope model
+# ----------------------------------------------------------------------------
+
+OSDI := build/model/kelstack_env.osdi
+
+model: $(OSDI)
+
+$(OSDI): model/kelstack_env.va
+	@mkdir -p build/model
+	openvaf -o $@ $<
+
+# ----------------------------------------------------------------------------
+# Long envelope records, outside CI
+# ----------------------------------------------------------------------------
+# The model bench at tt, then its fitted model on a GFSK and an OFDM record.
+# A missed row of the bench is printed and the records still run; a failed
+# bench leaves no parameters and fails the records.
+
+MODEL_LOG := build/signoff/kelstack.sim.model/spec/model/tt_vbat_3.0/command.log
+
+envelope: deps netlists layout $(MERGED) $(OSDI)
+	@mkdir -p build/envelope
+	-signoff sim $(CONFIG) model --corner tt --at vbat=3.0 --samples 0 >build/envelope/model.log 2>&1
+	@grep -h '^row ' build/envelope/model.log || true
+	tclsh tools/envelope_records.tcl $(MODEL_LOG) build/envelope
+
+# ----------------------------------------------------------------------------
+# Control block
+# ----------------------------------------------------------------------------
+# The testbench and the flow write under build/logic and build/flow; the
+# sign-off runs both again in its own folders.
+
+logic: deps
+	tclsh benches/logic.tcl
+
+flow: deps
+	tclsh benches/flow.tcl
+
+# The function bench runs the block in ngspice's d_cosim, through Icarus,
+# under control_cosim, which sets the order and polarity of its lines.
+$(COSIM): rtl/kelstack_ctrl.sv benches/control_cosim.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -s control_cosim -o $@ $^
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -85,13 +154,13 @@ test: deps
 
 # Every configuration runs, and the target fails after the last one if any
 # of them failed.
-signoff: deps netlists layout $(MERGED)
+signoff: deps netlists layout $(MERGED) $(OSDI) $(COSIM)
 	@status=0; for config in $(DRAWN) $(CONFIG); do \
 	    signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 
-typical: deps netlists layout $(MERGED)
+typical: deps netlists layout $(MERGED) $(OSDI) $(COSIM)
 	signoff sim $(CONFIG) function compression --corner tt
 
 # ----------------------------------------------------------------------------
@@ -104,7 +173,7 @@ CROSSINGS       := ss_cold_high_rails ff_hot_low_rails ss_hot_passives_low \
                    ss_cold_passives_low ff_cold_passives_high ff_hot_passives_high
 CROSS_BENCHES   := driver_loop mirror_loop sparam startup powerdown bias_sweep trim
 
-crossings: deps netlists layout $(MERGED)
+crossings: deps netlists layout $(MERGED) $(COSIM)
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSS_BENCHES); do \
 	    log=build/crossings/$$corner.$$bench.log; \
@@ -121,7 +190,7 @@ crossings: deps netlists layout $(MERGED)
 
 CORNER ?= tt
 
-long-runs: deps netlists layout $(MERGED)
+long-runs: deps netlists layout $(MERGED) $(COSIM)
 	@mkdir -p build/long_runs
 	signoff sim $(CONFIG) function --corner $(CORNER) --at vbat=3.0 --at cycles=450,4880 \
 	    --samples 0 >build/long_runs/$(CORNER).log 2>&1

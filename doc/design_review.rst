@@ -114,9 +114,15 @@ from schematic simulations; none comes from the model or a layout.
      - A synchronised power-down never rises if the radio stops the clock
        right after dropping en.
      - moderate
-     - en low or rst_n low asserts pd at once; only the release is
-       synchronised.
-     - Icarus bench of the control block, not yet built. Open.
+     - en low or rst_n low asserts pd and clears ready through the
+       asynchronous set and clear of the sequencer's registers; only the
+       release goes through the two-flop synchroniser and the 64-cycle count.
+     - logic bench (benches/logic_tb.sv): en dropped with no clock edge
+       after it, en dropped with one edge and the clock then stopped, and a
+       reset from ready with the clock stopped; rows logic_failures and
+       logic_unknown_outputs. The planted fault ctrl_pd_synchronised (en
+       taken into the synchroniser as data) is caught by logic_failures.
+       Covered.
    * - R11
      - Trimming each part at the corner's own core voltage hides the core
        rail's effect on the DAC: a part trimmed at 1.62 V reads 2.0 mA there,
@@ -130,10 +136,12 @@ from schematic simulations; none comes from the model or a layout.
      - A trim code written while the clock is stopped is lost if the trim
        register is clocked by clk.
      - moderate
-     - The write is made independent of clk, or the port table states that
-       trim_we and trim_d are synchronous to a running clk.
-     - A write with en low and the clock stopped in the control block's
-       bench, not yet built. Open.
+     - The trim register is clocked by trim_we itself and reset to code 8
+       by rst_n, so a write needs no clk.
+     - logic bench: all 16 codes written with en low and the clock stopped,
+       and a write under reset. In the function bench the code is written
+       the same way through the transistor-level buffers before the clock
+       starts, at every corner. Covered.
    * - R13
      - A second ladder string opened only at its ends keeps its upper
        segments across the keeper's, so tap2 sits near 2.7 V in power-down
