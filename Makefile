@@ -161,7 +161,7 @@ signoff: deps netlists layout $(MERGED) $(OSDI) $(COSIM)
 check: test signoff
 
 typical: deps netlists layout $(MERGED) $(OSDI) $(COSIM)
-	signoff sim $(CONFIG) function compression --corner tt
+	signoff sim $(CONFIG) function compression --corner tt --samples 0
 
 # ----------------------------------------------------------------------------
 # Crossings, outside CI

@@ -48,7 +48,7 @@ The following table lists the attempts so far.
        waveforms and raise the efficiency.
      - pout_3db 8.53 dBm, pae_3db 18.2 %, pout_3db_low_battery 5.45 dBm,
        function 8.26 dBm, gain 10.0 dB; the least Rollett K fell from 2.37
-       to -1.80 (|S22| 1.002 near 1.1 GHz), so the trap was not fitted.
+       to -1.80 (\|S22\| 1.002 near 1.1 GHz), so the trap was not fitted.
 
 Analysis: at ss and 85 C the driver's small-signal gain to g1 is 5.2 dB
 against 7.8 dB at tt, and M2's gm R_opt at compression is only 1.5, so the
@@ -59,7 +59,7 @@ not add at the output. The driver's g1 swing is bounded by its output coupling
 against the g1 capacitance, and that bound scales with vdd, which is 1.62 V
 at ss_hot. The next attempts are a driver whose bound does not fall with vdd,
 and a wider M2. The output is also close to a negative resistance near
-1.1 GHz at ss_hot (|S22| 0.99 without the trap), which the next stack change
+1.1 GHz at ss_hot (\|S22\| 0.99 without the trap), which the next stack change
 must keep in view.
 
 3. Swing symmetry

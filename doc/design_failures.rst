@@ -97,7 +97,7 @@ window is not the one asked for (tests/trim.test, ngspice-short-window).
 =========
 
 - With a pfet_01v8 inverter the driver starved at ss, 1.62 V and -40 C
-  (0.29 mA, 0.29 V on g1 at -6 dBm), since Vtn + |Vtp| nears the rail. The
+  (0.29 mA, 0.29 V on g1 at -6 dBm), since Vtn + \|Vtp\| nears the rail. The
   pull-up is now pfet_01v8_lvt, which gives 0.94 mA and 0.40 V there.
 - The power-down header at L = 0.15 leaked about 8 nA/um with its gate at
   vdd at ff and 85 C. At L = 0.25 and W = 320 it leaks 0.14 nA.
@@ -200,3 +200,75 @@ floating deep n-well (dpw3, and dpw2 in a rerun). A 10 ohm resistor in
 series with each pw2dn junction did not cure it. The run with the stack,
 ladder and DAC extracted, which is the sign-off's, completed all 180 trim
 runs. The cause is not found; the case stands on the pending list.
+
+18. A Rapp curve alone missed the class-AB gain expansion
+=========================================================
+
+The stack is biased in deep class AB, so at tt its gain rises from 19.1 dB
+at -24 dBm of drive to 22.5 dB at -14 dBm before it compresses. A Rapp
+AM-AM curve with a fixed small-signal gain, fitted to the 16 runs of the
+model bench, left 0.77 dB rms, drove its smoothness to the bound of 20 and
+put the gain at -24 dBm 0.9 dB high. The model now moves its gain from the
+quiescent value toward a large-signal value with the drive, ahead of the
+Rapp term, and the fit leaves 0.069 dB rms.
+
+19. Small-signal phase moved with the code and the battery
+==========================================================
+
+At -24 dBm the output phase at tt was 162.0 deg at code 0 and 173.5 deg at
+code 15, against 169.1 deg at code 8, and the runs at 2.4 V sat about 3 deg
+below those at 3.0 V. A single small-signal phase left 3.0 deg rms. The
+model has a phase slope for the code and one for the battery, which bring
+the fit to 1.8 deg rms.
+
+20. The OFDM record's own sidelobes hid the regrowth
+====================================================
+
+With plain symbol edges the OFDM record had an adjacent-channel ratio of
+-32 dB of its own at 1 MHz, and a test distortion moved it only to
+-31.8 dB. A raised-cosine taper of 32 samples over the cyclic prefix brings
+the record to -71 dB, and the same distortion then reads -43 dB. The input
+EVM stays at 0.
+
+21. A slow creep of g3 read as a drift at ss_cold and 2.4 V
+===========================================================
+
+The model bench's run at 3 dBm and 2.4 V at ss_cold ended its 450 cycles
+with g3 still moving by a few tenths of a millivolt between the settling
+windows, with almost equal steps. The settling estimate bounds such a ratio
+at 0.99 and read 75.7 mV against the 20 mV of the row settled_model. A 2 us
+run of the same deck showed g3 only 1.0 mV above its value at 450 cycles.
+The runs at 2.4 and 3.6 V now last 900 cycles, and the estimate reads
+3.27 mV there.
+
+22. The control block's pins sat at 0 through the operating point
+=================================================================
+
+d_cosim holds every output at 0 until Icarus first runs, which is after the
+operating point. In a run of the interface alone, pd was low (amplifier
+biased) and the trim pins read code 0 at the operating point, and pd rose
+only 1.5 ns into the transient, so the function bench no longer powered up
+from power-down. pd and trim[3], which reset to 1, now leave control_cosim
+inverted, the other lines are inverted at the output bridge, and a kit
+inverter (sky130_fd_sc_hd__inv_1) drives every pin. The operating point now
+holds the reset state (pd high, code 8).
+
+23. The trim register missed its reset at time 0 under d_cosim
+==============================================================
+
+d_cosim sets every input of the Icarus top level to 0 before the simulation
+starts, so an rst_n held low from time 0 gives no falling edge, and the trim
+register, which resets on that edge, stayed unknown until the first write.
+d_cosim passes on changes only, so the pins hid the unknown. The function
+bench now pulses rst_n low from 10 to 50 ns, and a run with no trim write
+then reads code 8 from 10 ns.
+
+24. Buffered pins made the function bench 60 % slower
+======================================================
+
+Kit buffers on the six lines (buf_2, with inv_2 where a line is inverted,
+32 transistors in all) raised the ngspice analysis time of the function
+bench at tt and 3.0 V from 72 to 117 s, because each small kit device costs
+about as much to evaluate as a wide core device. Single inv_1 cells
+(12 transistors) give 92 s, with the output power within 0.01 dB of the
+buffered run.

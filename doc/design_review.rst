@@ -100,7 +100,7 @@ from schematic simulations; none comes from the model or a layout.
      - compression bench h2_dbc. Outside CI, a trap of 4.26 nH and 0.25 pF
        (Q 12) with the shunt C cut to 0.117 pF gave -35.0 dBc at tt,
        -32.1 dBc at ss_hot and -38.3 dBc at ff_cold, and PAE 28.5 % at tt,
-       but |S22| reached 1.002 near 1.1 GHz at ss_hot (least K -1.80), so the
+       but \|S22\| reached 1.002 near 1.1 GHz at ss_hot (least K -1.80), so the
        trap is not fitted. Open (stretch row).
    * - R9
      - With iref open, "nearest 2.0 mA" returns the largest reading as a

@@ -83,13 +83,13 @@ ladder and DAC extracted and the driver and mirror as schematics.
 ================================================ ============ ==========
 Figure                                           Transistors  Model
 ================================================ ============ ==========
-Output power at 3 dB compression (dBm)           12.132       12.141
-Error of the model (row model_agreement, dB)                  0.009
-Drive at 3 dB compression (dBm)                  -3.98        -3.84
+Output power at 3 dB compression (dBm)           12.132       12.145
+Error of the model (row model_agreement, dB)                  0.013
+Drive at 3 dB compression (dBm)                  -3.98        -3.83
 Small-signal gain at -24 dBm (dB)                19.12        18.98
-AM-PM at compression against -24 dBm (deg)       30.4         31.9
-Gate bias still to settle, worst run (mV)        2.96
-Fit error over the 16 runs, rms                               0.069 dB, 1.79 deg
+AM-PM at compression against -24 dBm (deg)       30.4         32.0
+Gate bias still to settle, worst run (mV)        2.42
+Fit error over the 16 runs, rms                               0.067 dB, 1.78 deg
 ================================================ ============ ==========
 
 The transistors' drive and gain at compression are those of the compression
@@ -102,13 +102,13 @@ following table.
 ============ ============ ============ ============
 Parameter    Value        Parameter    Value
 ============ ============ ============ ============
-gain_small   6.820        phi_small    166.06 deg
-gain_large   58.87        phi_code     0.774 deg
-a_expand     0.0864 V     phi_vbat     3.43 deg/V
-n_code       1.504        alpha        7660 deg/V^2
-a_sat        1.358 V      beta         195.1 /V^2
-smooth       0.636
-v_knee       1.242 V
+gain_small   6.821        phi_small    166.06 deg
+gain_large   59.79        phi_code     0.774 deg
+a_expand     0.0871 V     phi_vbat     3.40 deg/V
+n_code       1.506        alpha        7660 deg/V^2
+a_sat        1.359 V      beta         195.1 /V^2
+smooth       0.632
+v_knee       1.238 V
 ============ ============ ============ ============
 
 gain_large is never reached, because the Rapp term compresses the gain well
@@ -123,15 +123,16 @@ are listed in the following table.
 Corner    Transistors   Model         Error      Gate offset     Fit rms
           (dBm)         (dBm)         (dB)       (mV)            (dB, deg)
 ========= ============= ============= ========== =============== ==========
-tt        12.132        12.141        0.009      2.96            0.069, 1.8
+tt        12.132        12.145        0.013      2.42            0.067, 1.8
 ss_hot    11.289        11.276        0.013      5.02            0.097, 2.6
 ss_cold   12.672        12.636        0.037      3.27            0.091, 2.6
 ff_cold   12.644        12.674        0.030      1.89            0.060, 0.9
 ff_hot    11.895        11.917        0.022      2.10            0.079, 0.8
 ========= ============= ============= ========== =============== ==========
 
-The ss_cold figures come from a later run than the others, made after the
-runs at 2.4 and 3.6 V were lengthened to 900 cycles. With 450 cycles the
+The tt and ss_cold figures come from later runs than the others, made after
+the runs at 2.4 and 3.6 V were lengthened to 900 cycles; the other three
+corners were run with 450 cycles at every point. With 450 cycles the
 run at 3 dBm and 2.4 V ended with g3 still creeping by a few tenths of a
 millivolt between the settling windows, which the estimate bounds at 99
 steps and read as 75.7 mV (error 0.041 dB). A 2 us run of the same deck
@@ -172,8 +173,8 @@ after its mean is removed. The input record's own figures are given beside
 the output's, so the model's share can be told apart.
 
 The results are listed in the following table. They come from one run of
-``make envelope``, whose model bench gave the same fitted parameters as the
-run of section 2, and they are the model's, not the transistors'.
+``make envelope``, whose model bench is the tt run of section 2, and they
+are the model's, not the transistors'.
 
 ============================================ ============ ============
 Figure                                        Input        Output
@@ -184,7 +185,7 @@ GFSK ACPR, 1 MHz offset (dB)                 -21.6        -21.6
 GFSK ACPR, 2 MHz offset (dB)                 -65.3        -65.1
 OFDM peak-to-average ratio (dB)              9.66         4.32
 OFDM average power (dBm)                     -13.50       7.84
-OFDM peak drive (dBm)                        -3.84
+OFDM peak drive (dBm)                        -3.83
 OFDM EVM (%)                                 0.000        13.9
 OFDM ACPR, 1 MHz offset (dB)                 -71.2        -27.7
 ============================================ ============ ============
@@ -201,8 +202,8 @@ falls from 9.7 to 4.3 dB.
 
 One run of ``tools/envelope_records.tcl`` on both records took 170 s of CPU,
 both ngspice runs and the Tcl measurements included. The whole of
-``make envelope``, which also extracted pa_trim_dac again, took 653 s of CPU
-and 2.9 minutes of wall time.
+``make envelope``, with the netlists and extractions already built, took
+740 s of CPU and 3.2 minutes of wall time.
 
 4. Limits of the model
 ======================

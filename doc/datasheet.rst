@@ -1,0 +1,827 @@
+===================================================
+kelstack 2.44 GHz stacked-FET power amplifier macro
+===================================================
+
+1. Description
+==============
+
+kelstack is a 2.44 GHz class-AB power amplifier hard macro in SKY130 for a
+wireless microcontroller. It runs straight from the battery (2.4 to 3.6 V)
+with no regulator in front of it and delivers more than 9.5 dBm into 50 ohm
+at 3 dB compression from 1.8 V devices, from -40 to 85 C.
+
+A self-biased CMOS inverter on the 1.8 V core rail drives the bottom gate of
+a four-high stack of nfet_01v8. Each upper device sits in its own p-well on
+its source, over a deep n-well tied to its own drain through 20 kohm, so the
+well junctions float at RF. A res_high_po ladder sets the three upper gates
+in proportion to the battery. It is a 2.4 Mohm keeper string that stays on in
+power-down and a string 30 times stiffer that power-down disconnects at
+every tap it shares, through 5 V switches and a level shifter. Each upper
+gate carries a cap_mim_m3_1 capacitor sized from the stacking equation with
+gate-drain capacitance (Design Techniques for High Data Rates in Microwave
+and Millimeter-Wave Transmitters, section 3.2.2, eq. 3.5), so the four drain
+swings divide the output and add in phase. A replica of M1, placed inside
+M1's array, sets the bottom gate from a 10 uA reference through a 4-bit
+binary-weighted trim DAC. A small control block (kelstack_ctrl) synchronises
+the enable, sequences power-up and holds the trim code. The choke and the
+low-pass L-match (Q = 12 each) are board parts outside the drawn core.
+
+The signal and bias paths are shown below.
+
+::
+
+               vdd (1.8 V)                          vbat (2.4-3.6 V)
+                |                                     |          |
+   rf_in --C--[pa_driver]--C--+--> g1    [pa_ladder]--+        choke (Q 12, board)
+   (50 ohm)     | Rf   pd     |           keeper 2.4 Mohm          |
+                              |           active /30 --x-- pd      +-- rf_drain --[L-match, Q 12]-- 50 ohm
+                              |           | g2 g3 g4               |
+                              |           v  v  v                  |
+   iref --[pa_trim_dac]--[pa_mirror]--Rfeed--+  [pa_stack: M1..M4, C2..C4, replica of M1]
+            trim[3:0]   pd        rep_g, rep_d, tap2     M2..M4: p-well on source,
+                                                          deep n-well --20k-- own drain
+   clk, rst_n, en, trim_we, trim_d[3:0] --[kelstack_ctrl]--> pd, trim[3:0], ready
+
+The blocks are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 12 18
+
+   * - Cell
+     - Contents
+     - Supply
+     - View signed off
+   * - pa_driver
+     - AC-coupled self-biased inverter, feedback resistor, power-down header
+     - vdd
+     - schematic
+   * - pa_stack
+     - M1 to M4, C2 to C4, gate stoppers, deep n-well resistors, replica of M1
+     - vbat
+     - extracted layout
+   * - pa_ladder
+     - keeper string, switched active string, 5 V switches, level shifter
+     - vbat
+     - extracted layout
+   * - pa_trim_dac
+     - binary-weighted 4-bit current DAC with dummies, switches
+     - vdd
+     - extracted layout
+   * - pa_mirror
+     - replica drain follower, bottom-gate feed resistor, power-down clamp
+     - vdd
+     - schematic
+   * - kelstack_ctrl
+     - enable synchroniser, power-up sequencer, trim register
+     - vdd
+     - RTL, routed by the stock flow
+
+2. Ports
+========
+
+The analog core's ports are listed in the following table. Its pd and
+trim[3:0] inputs are driven by kelstack_ctrl through standard-cell buffers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 18 56
+
+   * - Port
+     - Direction
+     - Domain
+     - Description
+   * - rf_in
+     - input
+     - 
+     - RF input from a 50 ohm source, AC-coupled inside
+   * - rf_drain
+     - inout
+     - vbat
+     - top drain of the stack, to the choke and the L-match
+   * - vbat
+     - supply
+     - 2.4 to 3.6 V
+     - ladder and, through the choke, the stack
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+     - driver, mirror, DAC and control block
+   * - vss
+     - ground
+     - 
+     - one ground, tapped once
+   * - iref
+     - input
+     - vdd
+     - 10 uA reference current flowing into the pin from a source on vdd
+   * - pd
+     - input
+     - vdd
+     - power-down, active high
+   * - trim[3:0]
+     - input
+     - vdd
+     - trim code, binary, code 8 nominal
+
+The control block's ports are listed in the following table. They are on
+the core rail (vdd) and are driven and read by the chip's logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 8 30 40
+
+   * - Port
+     - Direction
+     - Width
+     - Timing
+     - Description
+   * - clk
+     - input
+     - 1
+     - 32 MHz (31.25 ns), may stop at any time
+     - clock of the enable synchroniser and the settle count
+   * - rst_n
+     - input
+     - 1
+     - asynchronous, active low
+     - low asserts pd, clears ready and sets trim to 8, with no clock
+   * - en
+     - input
+     - 1
+     - asynchronous
+     - low asserts pd and clears ready at once; its rise passes a two-flop
+       synchroniser on clk
+   * - trim_we
+     - input
+     - 1
+     - rising edges at least 31.25 ns apart, high and low for 15.6 ns each;
+       low while rst_n rises
+     - a rising edge loads trim_d, with clk running or stopped; ignored while
+       rst_n is low
+   * - trim_d
+     - input
+     - 4
+     - setup 2 ns and hold 2 ns to the rise of trim_we
+     - trim code, binary
+   * - pd
+     - output
+     - 1
+     - register on clk with an asynchronous set
+     - power-down to the analog blocks; high in reset and whenever en is low
+   * - trim
+     - output
+     - 4
+     - changes after trim_we rises
+     - trim code to the DAC, 8 after reset
+   * - ready
+     - output
+     - 1
+     - register on clk with an asynchronous clear
+     - high once the bias has settled; low whenever pd is high
+
+3. Operating conditions
+=======================
+
+The five corners at which the figures of section 4 were simulated are given
+in the following table, with the res_high_po and cap_mim_m3_1 models at the
+corner named. The battery column is the corner's own, which a row replaces
+where it names a battery (most rows are taken at 3.0 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 14 14 14 30
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - vbat (V)
+     - Temp (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80
+     - 3.0
+     - 25
+     - typical
+   * - ss_hot
+     - ss
+     - 1.62
+     - 2.4
+     - 85
+     - high
+   * - ss_cold
+     - ss
+     - 1.62
+     - 2.4
+     - -40
+     - high
+   * - ff_cold
+     - ff
+     - 1.98
+     - 3.6
+     - -40
+     - low
+   * - ff_hot
+     - ff
+     - 1.98
+     - 3.6
+     - 85
+     - low
+
+The RF input is driven from a 50 ohm source and the output drives 50 ohm
+through the board choke and the L-match, each with a Q of 12 at 2.44 GHz. The reference current is 10 uA.
+
+
+4. Electrical characteristics
+=============================
+
+4.1 Over corners
+----------------
+
+The figures of every row at every corner are given in the following table.
+They come from the whole sign-off run of ``make check`` (``signoff run
+signoff/kelstack.toml``) with pa_stack, pa_ladder and pa_trim_dac extracted
+from their layouts (capacitance only) and pa_driver and pa_mirror simulated
+from their schematics with estimated wiring. A row run at more than one
+condition of a corner shows its worst. Rows marked (project) are the
+project's own, and rows marked report have no limit.
+
+.. include:: datasheet_corners.rst
+
+The compression sweep of the same run is plotted below at every corner.
+
+.. image:: plot_compression.png
+
+4.2 Mismatch
+------------
+
+Five rows draw 12 fixed-seed mismatch samples in the same run. Their spread
+is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Row
+     - Samples
+     - Result
+   * - Peak terminal-pair voltage at the 0 dBm rated drive, 3.6 V (vpeak_rated_mismatch, project)
+     - 12 at ff_cold
+     - 1.925 to 1.939 V, limit 2.0 V
+   * - Sigma of the swing spread at the 0 dBm rated drive, 3.0 V (swing_symmetry_mismatch, report)
+     - 12 at tt
+     - 0.34 %
+   * - Quiescent battery current, trimmed (iq_trimmed), 2.4, 3.0 and 3.6 V
+     - 12 at each corner and battery
+     - 1.895 to 2.182 mA, limit 1.84 to 2.16 mA, 3 of 180 above
+   * - Quiescent battery current at code 8 (iq_untrimmed, report)
+     - 12 at each corner and battery
+     - 1.861 to 2.336 mA
+   * - Sigma/mean of the untrimmed current, 3.0 V (mirror_matching, report)
+     - 12 at tt
+     - 4.2 %
+
+4.3 Schematic against extracted
+-------------------------------
+
+The rows that the specification holds on the extracted layout are compared
+with the same sources simulated from their schematics in the following
+table. The schematic figures come from one whole sign-off run with every
+cell a schematic, outside CI, with the wiring of the stack estimated (30 fF
+on d1 to d3, 60 fF on rf_drain, 10 fF on each deep n-well). It was made
+before the control block and the model were added, which changed none of the
+compression and sparam benches' figures. The extracted figures come from the
+run of section 4.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Row
+     - Schematic
+     - Extracted
+     - Change
+   * - pout_3db, worst (ss_hot)
+     - 11.52 dBm
+     - 11.29 dBm
+     - -0.23 dB
+   * - pout_3db, tt
+     - 12.22 dBm
+     - 12.13 dBm
+     - -0.09 dB
+   * - pout_3db_low_battery (ss_hot, 2.4 V)
+     - 7.74 dBm
+     - 7.43 dBm
+     - -0.31 dB
+   * - pae_3db, worst (ff_hot)
+     - 21.8 %
+     - 22.1 %
+     - +0.2 points
+   * - pae_3db_typical (tt, stretch)
+     - 28.9 %
+     - 28.0 %
+     - -0.9 points
+   * - vpeak_sat (ff_cold, 3.6 V)
+     - 1.953 V
+     - 1.929 V
+     - -0.024 V
+   * - h2_3db, worst (ss_hot, stretch)
+     - -23.0 dBc
+     - -23.8 dBc
+     - -0.9 dB
+   * - gain_small_signal, worst (ss_hot)
+     - 15.5 dB
+     - 13.6 dB
+     - -1.9 dB
+
+The extracted stack carries 330 to 430 fF on d1 to d3, far more than the
+estimate, which costs 1.9 dB of small-signal gain at ss_hot (15.5 against
+13.6 dB) and a little output power.
+
+5. Swing symmetry and mirror matching
+=====================================
+
+With the gate capacitors of the stacking equation, the four drains swing in
+phase and divide the output. The drain waveforms of the last two carrier
+cycles at saturation are plotted below, at tt and 3.0 V and at the stress
+corner ff_cold and 3.6 V (compression bench, saturation run).
+
+.. image:: plot_drains.png
+
+The fundamentals of each device's Vds at saturation at tt and 3.0 V are
+given in the following table (compression bench, extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Device
+     - Vds fundamental (V)
+     - Vgs fundamental (V)
+     - Vds phase (deg)
+   * - M1
+     - 0.583
+     - 0.707
+     - 176.2
+   * - M2
+     - 0.683
+     - 0.451
+     - 153.0
+   * - M3
+     - 0.542
+     - 0.251
+     - 155.3
+   * - M4
+     - 0.533
+     - 0.192
+     - 169.1
+
+The swing spread (largest over smallest peak Vds, less one) is 25.6 % at tt
+and 16.6 to 51.2 % over the corners, and its sigma over 12 mismatch samples
+is 0.34 % (function bench). The Vds phases lie within 23.2 deg of each other at tt and
+29.9 deg at worst (ss_hot). The drawn values of C2 to C4 (2.47 pF, 132 fF
+and 102 fF) differ from the calculator's (896, 285 and 220 fF) because the
+calculator's values put 2.30 V across a device at ff_cold, 3.6 V and
+saturation; the drawn ones shift swing from M1 to M2 and keep every
+terminal pair under 2.0 V.
+
+The bias mirror's matching is set by the replica of M1, 16 fingers placed
+common-centroid inside M1's array, and by the DAC's common-centroid array.
+Over 30 samples of the extracted stack alone (``signoff sim
+signoff/pa_stack.toml stack_cell --corner tt --samples 30``) the ratio of
+M1's current to the replica's is 9.37 to 10.52 (sigma 0.31, nominal 10.00).
+Over 12 samples of the extracted DAC alone the largest step is 3.73 to
+4.36 % of the code-8 current. In the whole amplifier the untrimmed
+quiescent current at code 8 has a sigma/mean of 4.2 % over 12 samples at tt
+(trim bench, row mirror_matching).
+
+6. Trim procedure
+=================
+
+The quiescent current is trimmed once in production by trim/trim.tcl. It
+powers the macro up at 3.0 V, 1.80 V and 25 C, steps the code from 0 to 15,
+reads the quiescent battery current from a transient at each code and picks
+the code nearest 2.0 mA. It fails with a message when the table is truncated
+or garbled, does not rise with the code, or when the chosen reading is more
+than 3 % from 2.0 mA. The code is then written through trim_we and trim_d
+(section 11). The DAC scales the reference by (17 + code)/25, so code 8 is
+nominal and one step is 4.0 % of target.
+
+The table read at tt, sample 1, is given below (trim bench of the sign-off
+run, extracted DAC and stack).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 12 22 12 22
+
+   * - Code
+     - Iq (mA)
+     - Code
+     - Iq (mA)
+     - Code
+     - Iq (mA)
+   * - 0
+     - 1.470
+     - 6
+     - 1.967
+     - 12
+     - 2.462
+   * - 1
+     - 1.553
+     - 7
+     - 2.050
+     - 13
+     - 2.544
+   * - 2
+     - 1.637
+     - 8
+     - 2.133
+     - 14
+     - 2.626
+   * - 3
+     - 1.719
+     - 9
+     - 2.215
+     - 15
+     - 2.708
+   * - 4
+     - 1.802
+     - 10
+     - 2.298
+     -
+     -
+   * - 5
+     - 1.884
+     - 11
+     - 2.380
+     -
+     -
+
+Code 6 is picked (1.967 mA). Over the 180 runs of the sign-off (5 corners,
+3 batteries, 12 samples) the search picked code 5 (6 runs), 6 (69), 7 (75)
+and 9 (30). The trimmed and untrimmed currents over corners, battery and
+samples are plotted below.
+
+.. image:: plot_iq.png
+
+The trimmed current stays within 2.0 mA +-8 % at every corner and sample
+except at ff_hot and 3.6 V, where 3 of 12 samples reach up to 2.182 mA
+(section 13).
+
+7. Power-down
+=============
+
+With pd asserted the driver's header opens, the mirror clamps g1 to ground,
+the DAC stops drawing from iref and the ladder's active string is
+disconnected at every tap it shares, while the keeper string holds the upper
+gates at a division of the battery. The power-down figures at 3.6 V are
+given in the following table (powerdown bench, power-down entered from the
+active state, extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Quantity
+     - ff_hot, 3.6 V
+     - Limit
+   * - Battery current
+     - 1.61 uA
+     - 5 uA
+   * - Ladder current
+     - 1.59 uA
+     -
+   * - Stack current
+     - 0.023 uA
+     -
+   * - Core rail current
+     - 0.28 uA
+     -
+   * - Taps g2, g3, g4
+     - 0.954, 2.435, 3.587 V
+     -
+   * - Peak terminal-pair voltage of the stack
+     - 1.53 V
+     - 2.0 V (project)
+   * - M1's drain-gate voltage
+     - 1.24 V
+     -
+
+8. Stability and start-up
+=========================
+
+The driver's feedback loop and the mirror's replica loop are each broken
+with a probe that keeps the DC point. Their phase margins, the Rollett
+stability factor and the settling after the pd release are given in the
+following table (driver_loop, mirror_loop, sparam and startup benches of the
+sign-off run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 18 20 18
+
+   * - Quantity
+     - tt
+     - Worst corner
+     - Limit
+   * - Driver loop phase margin
+     - 93.7 deg
+     - 90.0 deg, ss_cold
+     - 45 deg
+   * - Mirror loop phase margin (project)
+     - 74.2 deg
+     - 72.3 deg, ff_cold
+     - 45 deg
+   * - Least Rollett K, 0.1 to 10 GHz
+     - 14.8
+     - 11.9, ss_cold
+     - 1
+   * - Driver and g1 within 5 % after pd release
+     - 0.26 us
+     - 0.28 us, ss_hot
+     - 5 us
+   * - Every gate within 20 mV after pd release (project)
+     - 0.32 us
+     - 0.41 us, ss_hot
+     - 5 us
+
+The control block's ready count (section 11) waits 2.0 us after the pd
+release, about five times the slowest settling above.
+
+9. Envelope model
+=================
+
+kelstack_env (model/kelstack_env.va) is a memoryless complex-envelope model
+of the whole amplifier for OpenVAF. It maps the input envelope (the
+available wave of the 50 ohm source, in volts peak) to the output envelope
+across 50 ohm through AM-AM and AM-PM curves whose gain, saturation and
+phase depend on the battery voltage and the trim code. With A the input
+amplitude, the output amplitude and phase are
+
+* bias = (17 + code) / 25, the DAC's scaling of the quiescent current,
+* G_ss = gain_small bias^n_code,
+* G(A) = gain_large - (gain_large - G_ss) / (1 + A^2 / a_expand^2),
+* A_sat = a_sat (vbat - v_knee) / (3.0 - v_knee),
+* A_out = G A / (1 + (G A / A_sat)^(2 smooth))^(1 / (2 smooth)),
+* phi = phi_small + phi_code (code - 8) + phi_vbat (vbat - 3.0) +
+  alpha A^2 / (1 + beta A^2).
+
+G(A) follows the gain expansion of the class-AB stack before the Rapp term
+compresses it. The model bench (``model``) fits these parameters at each
+corner to 16 transistor-level runs of the whole amplifier (eight drives at
+3.0 V and code 8, three at 2.4 V and three at 3.6 V, and codes 0 and 15 at
+-24 dBm), runs the fitted model in ngspice at the same points, and compares
+its output power at 3 dB compression with the transistors'. Every one of
+its runs must be settled within 20 mV (row settled_model).
+
+The agreement at every corner is given in the following table (model bench
+of the sign-off run, stack, ladder and DAC extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 16 12 14 14 14
+
+   * - Corner
+     - Transistors (dBm)
+     - Model (dBm)
+     - Error (dB)
+     - Model AM-PM at compression (deg)
+     - Fit rms (dB, deg)
+     - Gate offset, worst run (mV)
+   * - tt
+     - 12.13
+     - 12.14
+     - 0.013
+     - 32.0
+     - 0.067, 1.8
+     - 2.4
+   * - ss_hot
+     - 11.29
+     - 11.28
+     - 0.008
+     - 38.0
+     - 0.095, 2.6
+     - 4.4
+   * - ss_cold
+     - 12.67
+     - 12.64
+     - 0.037
+     - 35.2
+     - 0.091, 2.6
+     - 3.3
+   * - ff_cold
+     - 12.64
+     - 12.68
+     - 0.032
+     - 23.0
+     - 0.059, 0.9
+     - 1.9
+   * - ff_hot
+     - 11.89
+     - 11.92
+     - 0.025
+     - 33.3
+     - 0.079, 0.8
+     - 1.8
+
+The error is within 0.04 dB at every corner against the 1 dB of the row
+model_agreement. The fitted parameters at tt are gain_small 6.82,
+gain_large 59.8, a_expand 0.087 V, n_code 1.51, a_sat 1.36 V, smooth 0.63,
+v_knee 1.24 V, phi_small 166.1 deg, phi_code 0.77 deg, phi_vbat 3.4 deg/V,
+alpha 7660 deg/V^2 and beta 195 /V^2.
+
+The model's AM-AM and AM-PM at tt are plotted against the transistors
+below. The planted fault driver_c2_side_typo (the driver's coupling
+capacitor typed 30 x 3 um instead of 30 x 30 um) moves the model's output
+power at 3 dB compression at tt from 12.1 to about 2.9 dBm, which the row
+model_pout_3db (9.5 dBm) catches.
+
+.. image:: plot_model.png
+
+10. Long modulated records
+==========================
+
+``make envelope`` runs the model bench at tt and then the fitted model on
+two seeded records at 3.0 V and code 8. The GFSK record is 10,000 symbols at
+1 Mbit/s (BT 0.5, h 0.5) at the 0 dBm rated drive. The OFDM record is 100
+symbols of 64 QPSK subcarriers (0.5 MHz occupied) with a raised-cosine
+taper over the prefix, at an average drive whose peaks reach the model's
+compression drive. The adjacent-channel power ratio is taken in 1 MHz
+channels, and EVM after one complex gain over the record. The results are
+given in the following table, from the model, with the input record's own
+figures beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Input
+     - Output
+   * - GFSK power
+     - 0.00 dBm
+     - 12.40 dBm
+   * - GFSK rms phase error
+     - 0.000 deg
+     - 0.001 deg
+   * - GFSK ACPR, 1 MHz offset
+     - -21.6 dB
+     - -21.6 dB
+   * - GFSK ACPR, 2 MHz offset
+     - -65.3 dB
+     - -65.1 dB
+   * - OFDM peak-to-average ratio
+     - 9.66 dB
+     - 4.32 dB
+   * - OFDM average power
+     - -13.50 dBm
+     - 7.84 dBm
+   * - OFDM EVM
+     - 0.0 %
+     - 13.9 %
+   * - OFDM ACPR, 1 MHz offset
+     - -71.2 dB
+     - -27.7 dB
+
+The GFSK record has a constant envelope, so the memoryless model passes it
+with a fixed gain and phase, and its spectrum is the source's. The OFDM
+record's peaks reach compression, and its EVM and ACPR are those of a
+compressed peak; a linear mode would need a back-off or a predistorter. The
+model has no memory, so the bias settling under the envelope is not in
+these figures. The definitions and the run are recorded in the envelope
+model records (doc/envelope_records.rst).
+
+11. Control block
+=================
+
+kelstack_ctrl (rtl/kelstack_ctrl.sv) synchronises en from the radio,
+releases pd, counts 64 periods of the 32 MHz clock (2.0 us) for the bias to
+settle, and then raises ready. en low or rst_n low asserts pd and clears
+ready through the asynchronous set and clear of its registers, without a
+clock, because the radio may stop the clock right after dropping en. The
+trim register is clocked by trim_we, so a code written with the clock
+stopped still lands, and rst_n sets it to code 8. Its timing is given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Event
+     - Latency
+   * - en or rst_n falls to pd high and ready low
+     - gate delay, no clock
+   * - en rises to pd low
+     - 2 rising edges of clk (31 to 63 ns)
+   * - pd low to ready high
+     - 64 periods of clk (2.0 us)
+   * - trim_we rises to trim
+     - gate delay, no clock
+
+The count takes the slowest settling of section 8 (0.41 us) with a margin of
+about five. In the function bench the block runs in ngspice through
+d_cosim (Icarus), from its reset, and drives pd and trim[3:0] through kit
+inverters (sky130_fd_sc_hd__inv_1) on the core rail. The code is written
+with en low and the clock stopped, the clock then starts, en rises at
+0.4 us, pd falls at 0.459 to 0.461 us and ready rises at 2.457 us, and the
+carrier starts at 2.525 us. Every corner reads back the code written
+(code 8).
+
+The block's own testbench (benches/logic_tb.sv, Icarus) checks the block
+against a reference model of the sequencing over 60,000 seeded random steps
+with clock stops, and in directed cases: reset with the clock never started,
+en dropped with no clock edge after it, en dropped with one edge and the
+clock then stopped, a reset from ready with the clock stopped, and all 16
+codes written with en low and the clock stopped. The stock OpenROAD flow
+(flow/run.sh) places and routes it on sky130hd at the slow (ss, 100 C,
+1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate. The
+results are given in the following table (logic and flow benches of the
+sign-off run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Result
+     - Limit
+   * - Failed checks of the testbench (61,537 checks)
+     - 0
+     - 0
+   * - Unknown outputs after reset
+     - 0
+     - 0
+   * - Worst setup slack, slow and fast, 5 % derate
+     - 1.573 ns (slow)
+     - 0 ns
+   * - Worst hold slack, slow and fast, 5 % derate
+     - 0.119 ns (fast)
+     - 0 ns
+   * - Routing, antenna and electrical violations
+     - 0
+     - 0
+   * - Standard cells, area
+     - 80 cells, 739.5 um2
+     -
+
+The worst setup path is the 5 ns bound on rst_n and en into the
+asynchronous set and clear; the clock's register-to-register paths have
+more than 20 ns of slack at 32 MHz.
+
+
+12. Layout
+==========
+
+pa_stack, pa_ladder and pa_trim_dac are each drawn by one Magic Tcl script
+from the PDK's device generators. Each passes its own sign-off
+(``signoff run signoff/CELL.toml``): zero DRC errors in KLayout's deck and
+in Magic's full rules, an LVS match, and one row on the cell alone. Their
+areas are 9369, 8601 and 8237 um2. The views below are made by
+tools/layout_png.py from the GDS that ``make layout`` writes.
+
+.. image:: layout_pa_stack.png
+
+.. image:: layout_pa_ladder.png
+
+.. image:: layout_pa_trim_dac.png
+
+13. Open rows
+=============
+
+Every figure not yet met is listed in signoff/pending, which CI prints. The
+open rows are given in the following table with their best figure and the
+reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 50
+
+   * - Row
+     - Best figure
+     - Reason
+   * - iq_trimmed (quiescent battery current after trim, 1.84 to 2.16 mA)
+     - 1.895 to 2.182 mA; 3 of 180 samples above, all at ff_hot and 3.6 V
+     - The M2 replica that sets the replica's drain runs at 0.08 V of Vds at
+       3.6 V, so its drain trails M1's by up to 65 mV and the current rises
+       3.2 % from 3.0 to 3.6 V at ff. Four attempts are recorded (attempts
+       on open rows, section 5). The fix needs the replica biased from the
+       battery side, an architecture change.
+   * - h2_3db (stretch, -30 dBc)
+     - -26.6 dBc at tt, -23.8 dBc at ss_hot
+     - The L-match's shunt capacitor is only about 50 ohm at the second
+       harmonic, and no trap is fitted.
+   * - pae_3db_typical (stretch, 30 %)
+     - 28.0 % at tt
+     - The driver, made twice as wide for the slow hot gain, draws 5.7 mA
+       of core current at tt under the rated drive.
+
+Two cases found outside the sign-off are also listed. At the crossing
+corners (slow and fast process at the temperature ends and the battery's
+extremes) the largest quiescent Vds error of a stacked device from a
+quarter of the battery reads 26.7 to 29.0 %, against the project's 25 %,
+which the sign-off holds at the typical process alone (verification
+records, section 1). With every cell a schematic, 2 of 12 trim samples at tt
+stop at the pd release with a 1e-20 s step in a floating deep n-well's
+junction (design failure notes, section 17); the sign-off's extracted
+netlists complete every trim run.
