@@ -61,7 +61,7 @@ set reports [file join $work reports sky130hd kelstack_ctrl base]
 # Slack at each corner
 # ----------------------------------------------------------------------------
 # The final report's metrics give the worst over both corners. The per-corner
-# figures come from the same session, after the routed parasitics were read.
+# figures come from the same OpenROAD run, after the routed parasitics were read.
 
 set finish [json::json2dict [read_text [file join $logs 6_report.json]]]
 set route  [json::json2dict [read_text [file join $logs 5_2_route.json]]]

@@ -142,7 +142,7 @@ The sources are laid out as in the following table.
 | model/ | kelstack_env, the Verilog-A envelope model |
 | flow/ | the stock OpenROAD flow's settings, constraints and script for kelstack_ctrl |
 | benches/ | ngspice decks, Tcl command benches and the control block's testbench |
-| tools/ | measurement procedures (measure.tcl), the parallel run helper (runs.tcl), the C_k calculator (stack_caps.tcl), the finger merger for extracted netlists (merge_fingers.tcl), the envelope fit and records (envelope_fit.tcl, envelope.tcl, envelope_records.tcl) and the datasheet's plots and tables (plots.tcl, corner_table.tcl, layout_png.py) |
+| tools/ | measurement procedures (measure.tcl), the carrier decks and parallel ngspice runs (runs.tcl), the C_k calculator (stack_caps.tcl), the finger merger for extracted netlists (merge_fingers.tcl), the envelope fit and records (envelope_fit.tcl, envelope.tcl, envelope_records.tcl) and the datasheet's plots and tables (plots.tcl, corner_table.tcl, layout_png.py) |
 | trim/ | production trim procedure (trim.tcl) |
 | tests/ | tcltest suites, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | sign-off configurations (kelstack and one for each drawn cell), the locked limits and the pending list |
