@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 # ----------------------------------------------------------------------------
-# Drawing helpers
+# Drawing procedures
 # ----------------------------------------------------------------------------
 # Every coordinate carries its um, because the PDK generators leave Magic's
 # units changed after each call.

@@ -185,9 +185,9 @@ proc envelope_fit::solve {matrix vector} {
             set augmented($column) $swap
         }
         set head $augmented($column)
-        set lead [lindex $head $column]
+        set pivot [lindex $head $column]
         for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            set factor [expr {[lindex $augmented($row) $column] / $lead}]
+            set factor [expr {[lindex $augmented($row) $column] / $pivot}]
             set augmented($row) [lmap value $augmented($row) top $head {expr {$value - $factor * $top}}]
         }
     }

@@ -74,7 +74,7 @@ proc measure::column {table name} {
 }
 
 # ----------------------------------------------------------------------------
-# Time-domain helpers
+# Time-domain procedures
 # ----------------------------------------------------------------------------
 
 proc measure::check_record {times values} {

@@ -133,7 +133,7 @@ proc ::trim::run {instrument corners} {
 }
 
 # ----------------------------------------------------------------------------
-# Helpers
+# Instrument steps
 # ----------------------------------------------------------------------------
 
 proc ::trim::apply_conditions {instrument conditions} {
