@@ -42,4 +42,10 @@ if error4 > worst
 end
 let vds_error_pct = 100 * worst
 print vds_error_pct
+
+* drain equaliser
+let equaliser_error = 1e3 * (v(xcore.xloops.rep_d) - v(xcore.xloops.d1))
+print v(vbat) v(xcore.xloops.d1) equaliser_error v(xcore.rep_g) i(vmacro)
+let equaliser_error_mv = vecmax(abs(equaliser_error))
+print equaliser_error_mv
 .endc

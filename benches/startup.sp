@@ -43,9 +43,11 @@ rrf   rf_in  0 50
 .tran 2n 15u
 
 .control
-save v(xcore.drive) v(xcore.xloops.g1) v(xcore.xloops.g2) v(xcore.xloops.g3) v(xcore.xloops.g4) v(pd) i(vbat)
+save v(xcore.drive) v(xcore.xloops.g1) v(xcore.xloops.g2) v(xcore.xloops.g3) v(xcore.xloops.g4)
++ v(xcore.rep_g) v(xcore.xloops.rep_d) v(xcore.xloops.d1) v(pd) i(vbat)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(xcore.drive) v(xcore.xloops.g1) v(xcore.xloops.g2) v(xcore.xloops.g3) v(xcore.xloops.g4) v(pd) i(vbat)
+wrdata startup.txt v(xcore.drive) v(xcore.xloops.g1) v(xcore.xloops.g2) v(xcore.xloops.g3) v(xcore.xloops.g4)
++ v(xcore.rep_g) v(xcore.xloops.rep_d) v(xcore.xloops.d1) v(pd) i(vbat)
 .endc

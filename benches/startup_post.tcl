@@ -31,3 +31,9 @@ foreach {name node} {drive v(xcore.drive) g1 v(xcore.xloops.g1) g2 v(xcore.xloop
     set worst [expr {max($worst, $settle)}]
 }
 puts "settle_gates_us = [format %.4f [expr {$worst * 1e6}]]"
+
+# battery current during the release
+set battery [measure::column $table i(vbat)]
+set peak [measure::peak $times $battery $t_enable [lindex $times end]]
+puts "ibat_release_peak_ma = [format %.3f [expr {$peak * 1e3}]]"
+puts "ibat_final_ma = [format %.4f [expr {abs([lindex $battery end]) * 1e3}]]"

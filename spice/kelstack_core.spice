@@ -12,8 +12,9 @@
 * Core with its two loops open
 * ----------------------------------------------------------------------------
 * kelstack_loops brings out both ends of the driver's feedback (drive, fb) and
-* of the replica loop (rep_g from the mirror, rep_gate at the replica), so the
-* loop benches can insert their probes; kelstack_core closes both.
+* of the drain equaliser (rep_g from the OTA, rep_gate at the replica and the
+* g1 feed), so the loop benches can insert their probes; kelstack_core closes
+* both.
 
 .subckt kelstack_loops rf_in rf_drain vbat vdd vss iref pd trim3 trim2 trim1 trim0
 + drive fb rep_g rep_gate
@@ -24,8 +25,8 @@ xstack  rf_drain d3 d2 d1 g1 g2 g3 g4 rep_d rep_gate vss dnw2 dnw3 dnw4 pa_stack
 
 * bias
 xladder vbat g2 g3 g4 pd vdd vss                              pa_ladder
-xdac    iref idac trim3 trim2 trim1 trim0 pd vdd vss          pa_trim_dac
-xmirror idac rep_d rep_g g1 g2 pd vdd vss                     pa_mirror
+xdac    iref rep_d trim3 trim2 trim1 trim0 pd vdd vss         pa_trim_dac
+xmirror rep_d d1 rep_g rep_gate g1 pd vdd vss                 pa_mirror
 
 * estimated wiring and junctions
 xloads  rf_drain d3 d2 d1 g1 g2 g3 g4 drive dnw2 dnw3 dnw4 vss pa_wire_loads

@@ -44,8 +44,10 @@ xsd2 vss dnw2 sky130_fd_pr__model__parasitic__diode_ps2dn area={dnw_area}  perim
 xsd3 vss dnw3 sky130_fd_pr__model__parasitic__diode_ps2dn area={dnw_area}  perim={dnw_perim}
 xsd4 vss dnw4 sky130_fd_pr__model__parasitic__diode_ps2dn area={dnw_area4} perim={dnw_perim4}
 
-* wiring between the cells, to ground
+* wiring between the cells, to ground; d1 also carries the equaliser's
+* filter resistor
 cw_drain rf_drain vss 30f
+cw_d1    d1       vss 15f
 cw_g1    g1       vss 30f
 cw_g2    g2       vss 10f
 cw_g3    g3       vss 10f

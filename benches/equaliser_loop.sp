@@ -1,9 +1,11 @@
-kelstack mirror loop bench: loop gain of the replica drain follower
+kelstack equaliser loop bench: loop gain of the replica's drain equaliser
 * ----------------------------------------------------------------------------
-* mirror_loop.sp  loop gain of the bias mirror's replica loop
+* equaliser_loop.sp  loop gain of the drain equaliser
 * ----------------------------------------------------------------------------
-* The loop is broken between the mirror's rep_g output and the replica's gate
-* by a two-injection probe, with the whole core biased around it. The phase
+* The loop is broken at the OTA's output, between rep_g and the net that
+* feeds both the replica's gate and g1, by a two-injection probe, with the
+* whole core biased around it. Both paths back to the OTA (through the
+* replica's drain, and through M1, d1 and the filter) are inside the loop. The phase
 * is read wrapped to +-180 degrees: unwrapped, it jumps a whole turn where the
 * two injections nearly cancel. phase_dc shows that the loop starts at 0.
 
