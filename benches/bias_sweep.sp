@@ -18,6 +18,11 @@ xoff  rf_drain vbat_board rf_out pa_offcore
 rload rf_out 0 50
 rrf   rf_in  0 50
 
+* The sweep starts from the equaliser's dead state, with M1 hard on, d1 near
+* ground and the replica's drain at ground. The row then fails if that state
+* holds at any battery.
+.nodeset v(xcore.rep_g)=1.3 v(xcore.xloops.g1)=1.3 v(xcore.xloops.rep_d)=0 v(xcore.xloops.d1)=0.15
+
 .control
 dc vbat 2.4 3.6 0.6
 let share = v(vbat) / 4

@@ -38,7 +38,7 @@ The signal and bias paths are shown below.
                               |           | g2 g3 g4               |
                               |           v  v  v                  |
    iref --[pa_trim_dac]--[pa_mirror]--Rfeed--+  [pa_stack: M1..M4, C2..C4, replica of M1]
-            trim[3:0]   pd        rep_g, rep_d, tap2     M2..M4: p-well on source,
+            trim[3:0]   pd        rep_g, rep_d, d1       M2..M4: p-well on source,
                                                           deep n-well --20k-- own drain
    clk, rst_n, en, trim_we, trim_d[3:0] --[kelstack_ctrl]--> pd, trim[3:0], ready
 

@@ -11,8 +11,11 @@ string that stays on in power-down, and a string 30 times stiffer that
 power-down disconnects at every tap it shares. Each upper gate carries a
 cap_mim_m3_1 capacitor sized from the stacking equation with gate-drain
 capacitance, so that the four drain swings divide the output and add in
-phase. A replica mirror with a 4-bit trim DAC sets the quiescent current from
-a 10 uA reference. The choke and the low-pass L-match (Q = 12 each) are board
+phase. A replica of M1 with a 4-bit trim DAC sets the quiescent current from
+a 10 uA reference. The DAC drives the replica's drain, and an OTA on the core
+rail holds that drain at the filtered mean of M1's drain by driving the
+replica's gate, which also feeds M1's gate through a resistor, so the replica
+copies M1 at the same drain voltage over the whole battery range. The choke and the low-pass L-match (Q = 12 each) are board
 parts outside the drawn core. A small control block, kelstack_ctrl,
 synchronises the enable, sequences power-up and holds the trim code. The
 stack, the ladder and the DAC are drawn in Magic and signed off extracted,
@@ -33,10 +36,37 @@ The signal path and the bias paths are shown below.
                             |           | g2 g3 g4               |
                             |           v  v  v                  |
  iref --[pa_trim_dac]--[pa_mirror]--Rfeed--+  [pa_stack: M1..M4, C2..C4, replica of M1]
-          trim[3:0]   pd        rep_g, rep_d, tap2     M2..M4: p-well on source,
+          trim[3:0]   pd        rep_g, rep_d, d1       M2..M4: p-well on source,
                                                         deep n-well --20k-- own drain
  clk, rst_n, en, trim_we, trim_d[3:0] --[kelstack_ctrl]--> pd, trim[3:0], ready
 ```
+
+The bottom-gate bias (pa_mirror, the DAC and the replica in pa_stack) is
+shown below. The DAC's output is the replica's drain, rep_d, and the OTA
+drives rep_g until rep_d equals d1 seen through a 200 ns low-pass filter.
+
+```
+ iref --[pa_trim_dac]------ rep_d --+-----------> replica drain (pa_stack)
+           trim[3:0]                |
+                                    +--(+)
+                                        [OTA]--- rep_g --+--> replica gate (pa_stack)
+ d1 --[200 kohm, 1 pF low-pass]--------(-)               |
+                                                         +--Rfeed 15 kohm--> g1
+                                        pd: OTA and DAC off, rep_g, rep_d and g1 to ground
+```
+
+The mirror's ports are listed in the following table. kelstack_core ties
+rep_g to rep_gate; the equaliser's loop bench opens them to insert its probe.
+
+| Port | Direction | Description |
+|---|---|---|
+| rep_d | inout | replica's drain and the DAC's output, the OTA's + input |
+| d1 | input | M1's drain, into the 200 ns low-pass ahead of the OTA's - input |
+| rep_g | output | OTA output |
+| rep_gate | input | replica's gate net, the input of the 15 kohm feed to g1 |
+| g1 | inout | bottom gate, clamped to ground in power-down |
+| pd | input | power-down, active high: OTA bias off, rep_g, rep_d and g1 to ground |
+| vdd, vss | supply | core rail and ground |
 
 ## 2. Control block
 
@@ -168,9 +198,10 @@ the number of runs of each in a whole sign-off.
 | powerdown | tt | 6.3 s | 5 | power-down entered from the active state: battery current, ladder and stack apart, tap voltages, M1's drain-gate voltage, stack stress |
 | sparam | tt | 6.2 s | 5 | gain at 2.44 GHz by stage and least Rollett K |
 | driver_loop | tt | 6.4 s | 5 | driver feedback loop gain through a Tian probe |
-| mirror_loop | tt | 6.5 s | 10 (5 with a planted fault) | replica loop gain through a two-injection probe |
-| startup | tt | 9.4 s | 5 | supply ramp and pd release: settling of the driver and every gate bias |
-| bias_sweep | tt | 7.1 s (3 temperatures) | 3 | quiescent Vds of M1 to M4 from 2.4 to 3.6 V |
+| equaliser_loop | tt | 7.5 s | 10 (5 with a planted fault) | drain equaliser loop gain through a two-injection probe at the OTA's output |
+| equaliser_sweep | ss_cold | 3.9 s | 2 | equaliser offset with d1 forced from 0.4 to 1.1 V |
+| startup | tt | 11.3 s | 5 | supply ramp and pd release: settling of the driver and every gate bias, battery current during the release |
+| bias_sweep | tt | 7.2 s (3 temperatures) | 15 | quiescent Vds of M1 to M4 and rep_d - d1 from 2.4 to 3.6 V, started from the equaliser's dead state |
 | logic | none | 1 s | 2 (1 with a planted fault) | Icarus testbench of kelstack_ctrl against its reference model |
 | flow | none | 91 s (78 s wall, 2 cores) | 1 | stock OpenROAD flow of kelstack_ctrl on sky130hd: slack at slow and fast, violations |
 
