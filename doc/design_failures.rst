@@ -272,3 +272,44 @@ bench at tt and 3.0 V from 72 to 117 s, because each small kit device costs
 about as much to evaluate as a wide core device. Single inv_1 cells
 (12 transistors) give 92 s, with the output power within 0.01 dB of the
 buffered run.
+
+25. A diode-loaded OTA had a dead state below 0.35 V of input
+==============================================================
+
+The equaliser's first OTA had its low-threshold PMOS pair loaded by
+low-threshold NMOS diodes, whose drains sit at 0.37 to 0.51 V. With both
+inputs below about 0.35 V the pair's drains are above its tail, no current
+reaches the diodes and the output floats. The bias sweep at ff, 85 C and
+2.4 V found that state as its operating point: rep_g at 1.25 V, M1 hard on,
+d1 at 0.18 V, rep_d at ground and 45 mA from the battery. The pair now folds
+into NMOS sinks at 0.1 to 0.2 V through cascodes, with its well on vdd, so it
+still steers current with both inputs at ground. The bias sweep starts from
+that dead state at every corner and reaches the biased state.
+
+26. A 5-transistor OTA could not drive rep_g above its inputs
+=============================================================
+
+Before the diode-loaded version, a plain PMOS-input OTA with an NMOS mirror
+load drove rep_g from the drain of its input pair. rep_g must sit at 0.45 to
+0.85 V while the inputs run down to 0.44 V, so the pair's drain rose above
+its source at low battery and the loop error reached 130 mV at tt, 85 C and
+2.4 V. The output now comes from a separate branch (note 25).
+
+27. A long standard PMOS hit a broken model bin
+===============================================
+
+The OTA's first bias and tail devices were pfet_01v8 with W 2 per finger and
+L 2. That bin stops ngspice with a negative saturation velocity at 25 C, and
+the standard PMOS also needs 1.2 V of Vsg at 2 uA. Both are pfet_01v8_lvt
+with W 4 and L 2 in one finger.
+
+28. Hand-run decks read the DAC 58 % high
+=========================================
+
+A deck copied out of a sign-off run folder and run by hand read the DAC's
+code-8 current as 316 uA at tt instead of 201 uA. The sign-off writes a
+start-up file with ngbehavior=hsa, under which the models are binned by the
+width of one finger. Without it, ngspice bins the merged DAC units (68
+fingers of 1 um as one device of 68 um) and the reference device (5 um)
+into different width bins. Hand-run decks now use the same start-up file.
+The sign-off's own runs were not affected.

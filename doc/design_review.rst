@@ -8,7 +8,11 @@ kelstack design review findings
 The plan was reviewed against the specification before any design work, and
 again later by reading alone. Its second revision (floating deep n-wells,
 drive and settled bias) had one more review of the same kind, whose findings
-are R13 to R15. Each finding below gives the failing case, its
+are R13 to R15. Its third revision (drain equaliser, second power setting,
+whole core drawn) was reviewed once more against the specification, the plan
+and the landed netlists and sign-off logs, with findings R16 to R22. R19 to
+R21 concern parts not built yet; they give the fix that the plan takes and
+the run that will cover it. Each finding below gives the failing case, its
 severity, the fix taken and the test or run that covers it. A state of
 "covered" means that the named test or run exists and is part of CI; "open"
 means that the case is on the pending list (signoff/pending). Figures are
@@ -175,3 +179,81 @@ from schematic simulations; none comes from the model or a layout.
      - project rows settled_compression, settled_function (and their 2.4 and
        3.6 V rows) and bias_settle; the 2 us comparison per corner, outside
        CI, recorded in the long-run comparison. Covered.
+   * - R16
+     - A pass device under the follower cannot lift the replica's drain to
+       d1: the follower pins idac near 0.98 V at ff, 25 C and 3.6 V, while
+       quiescent d1 reaches about 1.0 V at ff_hot, so rep_d stays 20 to
+       50 mV off and the trimmed current drifts 7.8 to 9 %.
+     - serious
+     - One loop. The M2 replica and the follower are gone; the DAC drives
+       rep_d, and a folded-cascode OTA on vdd compares rep_d with d1 through
+       a 200 kohm, 1 pF low-pass and drives rep_g.
+     - bias_sweep bench: row equaliser_error (|rep_d - d1| at most 5 mV from
+       2.4 to 3.6 V at -40, 25 and 85 C, every corner); trim bench, row
+       iq_trimmed over 180 samples. Covered for the one power setting built.
+   * - R17
+     - An OTA range of 0.5 to 1.0 V misses quiescent d1 at both ends (0.44 V
+       at ss_cold and 2.4 V, 1.0 to 1.03 V at ff_hot and 3.6 V); an NMOS
+       pair on 1.62 V needs about 0.7 V of common mode.
+     - serious
+     - A low-threshold PMOS input pair in weak inversion folded into NMOS
+       sinks at 0.1 to 0.2 V, so the inputs work from ground to 1.1 V on a
+       1.62 V rail.
+     - equaliser_sweep bench at ss_cold and ff_hot: row equaliser_offset
+       (offset at most 5 mV with d1 forced from 0.4 to 1.1 V); row
+       equaliser_error at ss_cold and 2.4 V. Covered.
+   * - R18
+     - A pass device held off in power-down leaves a second stable state at
+       the release at ff_cold: rep_g and g1 high, M1 hard on, d1 at 0.1 to
+       0.3 V and the loop dead below the OTA's range.
+     - serious
+     - The single loop of R16, with an OTA whose pair still conducts into
+       its folds with both inputs at ground (its well is on vdd, which raises
+       its threshold there). A first OTA with diode loads at 0.4 V had that
+       dead state below 0.35 V of input and was dropped (design failure
+       notes, section 25).
+     - startup bench at every corner, ff_cold and ff_hot with low resistors
+       and capacitors: rows bias_settle and startup_settle, and the largest
+       battery current during the release (ibat_release_peak_ma). The
+       bias_sweep bench starts its DC sweep from the dead state at every
+       corner and temperature; row equaliser_error fails if it holds.
+       Covered.
+   * - R19
+     - The low setting's first targets contradicted each other: at tt it
+       needs at least 28.6 mW of DC power for 6.0 dBm, above a half-power
+       limit, and its PAE is at most 12.5 % against 15 %.
+     - moderate
+     - The low setting's rows follow from the high setting's figures: at
+       least 4.0 dBm at every corner, DC power at most 32 mW at tt, PAE a
+       stretch row of 12.5 % at tt, compared with the high setting's PAE at
+       equal output.
+     - compression bench in the low setting at every corner (DC power, PAE)
+       and the datasheet's comparison of both settings. Open: the second
+       power setting is not built (signoff/pending).
+   * - R20
+     - A driver half switched by its header alone leaves its NMOS biased, so
+       the core current falls only to about 0.69 of the whole (3.9 mA
+       instead of 2.85 mA at tt).
+     - moderate
+     - Each half of the driver is switched at both rails, or its input is
+       held at ground.
+     - compression bench prints the driver's core current in each setting.
+       Open: the second power setting is not built (signoff/pending).
+   * - R21
+     - The assembled core's extraction would lose the deep n-well junctions,
+       which live in pa_wire_loads beside the estimated wire capacitors.
+     - moderate
+     - The junctions move into a SPICE file of their own above every drawn
+       level, and only the wire capacitors are dropped.
+     - the assembly's row prints the upper-source node capacitance against
+       the leaf-level run. Open: pa_driver, pa_mirror and the assembly are
+       not drawn (signoff/pending).
+   * - R22
+     - The CI recount for the third revision reaches about 223
+       CPU-minutes, or 31 minutes on 8 cores, before the extracted driver
+       and mirror slow the large-signal runs.
+     - moderate
+     - CI is held at 30 minutes by halving the model bench, not by cutting a
+       corner, a sample or a settled carrier.
+     - README bench table with each bench's CPU time and the whole
+       .ci/run's wall and CPU time. Covered for this revision.
