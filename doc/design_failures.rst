@@ -295,13 +295,15 @@ load drove rep_g from the drain of its input pair. rep_g must sit at 0.45 to
 its source at low battery and the loop error reached 130 mV at tt, 85 C and
 2.4 V. The output now comes from a separate branch (note 25).
 
-27. A long standard PMOS hit a broken model bin
-===============================================
+27. A standard PMOS bias left no headroom on 1.62 V
+===================================================
 
-The OTA's first bias and tail devices were pfet_01v8 with W 2 per finger and
-L 2. That bin stops ngspice with a negative saturation velocity at 25 C, and
-the standard PMOS also needs 1.2 V of Vsg at 2 uA. Both are pfet_01v8_lvt
-with W 4 and L 2 in one finger.
+The OTA's first bias diode and tail were pfet_01v8 with L 2. At 2 uA that
+device needs 1.15 V of Vsg at tt, which leaves under 0.3 V for the bias
+resistor at ss, -40 C on a 1.62 V rail. Both are now pfet_01v8_lvt with W 4
+and L 2 (Vsg 0.65 V at tt, 0.83 V at ss, -40 C). A hand-run deck without the
+sign-off's start-up file also stopped on that device with a negative
+saturation velocity, from the width binning of note 28.
 
 28. Hand-run decks read the DAC 58 % high
 =========================================
