@@ -32,7 +32,7 @@ C {lab_pin.sym} 670 -470 0 0 {name=l6 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 670 -410 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 630 -440 0 0 {name=l8 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 670 -440 0 0 {name=l9 sig_type=std_logic lab=vdd}
-T {tail 2 uA, 1:1 with MPBI; low Vt, since a standard PMOS needs 1.2 V of Vsg at 2 uA} 690 -460 0 0 0.2 0.2 {}
+T {tail 2 uA, 1:1 with MPBI; low Vt, since a standard PMOS needs 1.15 V of Vsg at 2 uA} 690 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -300 0 0 {name=MPA L=0.35 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -330 0 0 {name=l10 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 520 -270 0 0 {name=l11 sig_type=std_logic lab=fold_a}
