@@ -171,7 +171,7 @@ typical: deps netlists layout $(MERGED) $(OSDI) $(COSIM)
 
 CROSSINGS       := ss_cold_high_rails ff_hot_low_rails ss_hot_passives_low \
                    ss_cold_passives_low ff_cold_passives_high ff_hot_passives_high
-CROSS_BENCHES   := driver_loop mirror_loop sparam startup powerdown bias_sweep trim
+CROSS_BENCHES   := driver_loop equaliser_loop equaliser_sweep sparam startup powerdown bias_sweep trim
 
 crossings: deps netlists layout $(MERGED) $(COSIM)
 	@mkdir -p build/crossings
