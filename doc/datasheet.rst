@@ -22,7 +22,11 @@ gate-drain capacitance (Design Techniques for High Data Rates in Microwave
 and Millimeter-Wave Transmitters, section 3.2.2, eq. 3.5), so the four drain
 swings divide the output and add in phase. A replica of M1, placed inside
 M1's array, sets the bottom gate from a 10 uA reference through a 4-bit
-binary-weighted trim DAC. A small control block (kelstack_ctrl) synchronises
+binary-weighted trim DAC. The DAC drives the replica's drain, and an OTA on
+the core rail holds that drain at M1's drain, seen through a 200 ns
+low-pass filter, by driving the replica's gate, which feeds M1's gate
+through a resistor. The replica then copies M1 at its own drain voltage over
+the whole battery range. A small control block (kelstack_ctrl) synchronises
 the enable, sequences power-up and holds the trim code. The choke and the
 low-pass L-match (Q = 12 each) are board parts outside the drawn core.
 
@@ -69,7 +73,7 @@ The blocks are listed in the following table.
      - vdd
      - extracted layout
    * - pa_mirror
-     - replica drain follower, bottom-gate feed resistor, power-down clamp
+     - drain-equaliser OTA, d1 low-pass filter, bottom-gate feed resistor, power-down clamps
      - vdd
      - schematic
    * - kelstack_ctrl
@@ -123,6 +127,40 @@ trim[3:0] inputs are driven by kelstack_ctrl through standard-cell buffers.
      - input
      - vdd
      - trim code, binary, code 8 nominal
+
+The bias mirror's ports are listed in the following table. kelstack_core
+ties rep_g to rep_gate, and the equaliser's loop bench opens them there to
+insert its probe.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Description
+   * - rep_d
+     - inout
+     - replica's drain and the DAC's output, the OTA's non-inverting input
+   * - d1
+     - input
+     - M1's drain, into the 200 kohm and 1 pF low-pass ahead of the OTA's
+       inverting input
+   * - rep_g
+     - output
+     - OTA output
+   * - rep_gate
+     - input
+     - replica's gate net, the input of the 15 kohm feed to g1
+   * - g1
+     - inout
+     - bottom gate, clamped to ground in power-down
+   * - pd
+     - input
+     - power-down, active high: OTA bias off, rep_g, rep_d and g1 to ground
+   * - vdd, vss
+     - supply
+     - core rail and ground
 
 The control block's ports are listed in the following table. They are on
 the core rail (vdd) and are driven and read by the chip's logic.
