@@ -8,18 +8,17 @@ source [file join $root tools measure.tcl]
 source [file join $root tools runs.tcl]
 source [file join $root tools envelope_fit.tcl]
 
-set f0        2.44e9
-set cycles    450
-set long      900
-set measured  20
-set spacing   150
-set source    50.0
-set code      8
-set levels    {-24 -14 -9 -6 -3 -1 1 3}
-set supplies  {2.4 3.0 3.6}
-set extra     {-6 -1 3}
-set codes     {0 15}
-set osdi      [file join $root build model kelstack_env.osdi]
+set f0            2.44e9
+set cycles        450
+set measured      20
+set spacing       150
+set source        50.0
+set code          8
+set levels        {-24 -14 -9 -6 -3 -1 1 3}
+set supplies      {2.4 3.6}
+set supply_drives {-1 -6}
+set codes         {0 15}
+set osdi          [file join $root build model kelstack_env.osdi]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VBAT} {
     if {![info exists env($name)]} {
@@ -45,18 +44,18 @@ set envelope_fit::code_ref $code
 # Transistor runs
 # ----------------------------------------------------------------------------
 
-set others {}
-foreach supply $supplies {
-    if {abs($supply - $vbat) > 1e-6} {
-        lappend others $supply
-    }
-}
 set points {}
 foreach drive $levels {
     lappend points [list $drive $vbat $code]
 }
-foreach supply [lrange $others 0 1] {
-    foreach drive $extra {
+
+# One drive at each other battery. -1 dBm at 2.4 V sits on the saturated top
+# and sets the knee, and -6 dBm at 3.6 V sits on the bend and ties the Rapp
+# corner to the ceiling. -1 dBm at both left the smoothness and the bias
+# exponent loosely fitted, and 3 dBm at 2.4 V needs twice the carrier for g3
+# to settle at ss_cold.
+foreach supply $supplies drive $supply_drives {
+    if {abs($supply - $vbat) > 1e-6} {
         lappend points [list $drive $supply $code]
     }
 }
@@ -66,18 +65,16 @@ foreach trim $codes {
 
 set names {}
 set index 0
+
+# KLU gives the same waveforms as ngspice's default solver to the printed
+# digits and takes about a third less time on these decks.
 foreach point $points {
     lassign $point drive supply trim
     set name point$index
-    set options [dict create folder $folder f0 $f0 cycles $cycles code $trim source $source saved $saved]
-
-    # At 2.4 V and ss_cold g3 still creeps by a few tenths of a millivolt
-    # every 150 cycles at the end of 450, which the settling estimate can't
-    # tell from a drift (a 2 us run ends 1 mV above it), so the battery
-    # points run twice as long.
+    set options [dict create folder $folder f0 $f0 cycles $cycles code $trim source $source saved $saved \
+        solver klu]
     if {abs($supply - $vbat) > 1e-6} {
         dict set options vbat $supply
-        dict set options cycles $long
     }
     runs::write_deck $name "kelstack model run $name at $drive dBm, $supply V, code $trim" $drive $options
     lappend names $name

@@ -569,14 +569,17 @@ amplitude, the output amplitude and phase are
 
 G(A) follows the gain expansion of the class-AB stack before the Rapp term
 compresses it. The model bench (``model``) fits these parameters at each
-corner to 16 transistor-level runs of the whole amplifier (eight drives at
-3.0 V and code 8, three at 2.4 V and three at 3.6 V, and codes 0 and 15 at
+corner to 12 transistor-level runs of the whole amplifier (eight drives at
+3.0 V and code 8, -1 dBm at 2.4 V, -6 dBm at 3.6 V, and codes 0 and 15 at
 -24 dBm), runs the fitted model in ngspice at the same points, and compares
 its output power at 3 dB compression with the transistors'. Every one of
 its runs must be settled within 20 mV (row settled_model).
 
 The agreement at every corner is given in the following table (model bench
-of the sign-off run, stack, ladder and DAC extracted).
+of the sign-off run, stack, ladder and DAC extracted). That run was made
+while the bench still ran three drives at each of 2.4 and 3.6 V, 16 runs in
+all. The 12-run bench's figures at every corner, within 0.06 dB of the
+transistors, are in the envelope model records, section 2.
 
 .. list-table::
    :header-rows: 1
@@ -634,8 +637,9 @@ alpha 7660 deg/V^2 and beta 195 /V^2.
 The model's AM-AM and AM-PM at tt are plotted against the transistors
 below. The planted fault driver_c2_side_typo (the driver's coupling
 capacitor typed 30 x 3 um instead of 30 x 30 um) moves the model's output
-power at 3 dB compression at tt from 12.1 to about 2.9 dBm, which the row
-model_pout_3db (9.5 dBm) catches.
+power at 3 dB compression at tt from 12.1 to about 3 dBm (2.9 dBm in the
+sign-off run, 3.1 dBm with the 12-run bench), which the row model_pout_3db
+(9.5 dBm) catches.
 
 .. image:: plot_model.png
 
@@ -661,7 +665,7 @@ figures beside them.
      - Output
    * - GFSK power
      - 0.00 dBm
-     - 12.40 dBm
+     - 12.44 dBm
    * - GFSK rms phase error
      - 0.000 deg
      - 0.001 deg
@@ -670,19 +674,19 @@ figures beside them.
      - -21.6 dB
    * - GFSK ACPR, 2 MHz offset
      - -65.3 dB
-     - -65.1 dB
+     - -65.2 dB
    * - OFDM peak-to-average ratio
      - 9.66 dB
-     - 4.32 dB
+     - 4.24 dB
    * - OFDM average power
-     - -13.50 dBm
-     - 7.84 dBm
+     - -13.28 dBm
+     - 7.98 dBm
    * - OFDM EVM
      - 0.0 %
-     - 13.9 %
+     - 14.0 %
    * - OFDM ACPR, 1 MHz offset
      - -71.2 dB
-     - -27.7 dB
+     - -27.5 dB
 
 The GFSK record has a constant envelope, so the memoryless model passes it
 with a fixed gain and phase, and its spectrum is the source's. The OFDM

@@ -42,8 +42,8 @@ With A the input amplitude, the output amplitude and phase are
 
 The stack is biased in deep class AB (2 mA quiescent), so its gain rises by
 3.4 dB from -24 to -14 dBm of drive before it compresses. A Rapp curve alone
-can't follow that rise (fitted to the 16 runs of section 2, it left 0.77 dB
-rms and turned into a hard limiter), so G(A) moves from the quiescent gain
+can't follow that rise (fitted to the 16 runs that the bench then made, it
+left 0.77 dB rms and turned into a hard limiter), so G(A) moves from the quiescent gain
 toward a large-signal gain as the drive grows, and the Rapp term then
 saturates it.
 The saturated output follows the headroom above v_knee, which stands for the
@@ -55,18 +55,27 @@ the battery, and the AM-PM grows with the input amplitude (Saleh form).
 
 The model bench (benches/model.tcl) runs the whole amplifier as the
 compression bench does: 450 carrier cycles from the powered-up operating
-point (900 at 2.4 and 3.6 V), measured over the last 20. It makes 16
-transistor runs at each corner, at most 8 at once, at the points listed in
-the following table.
+point, measured over the last 20. It makes 12 transistor runs at each
+corner, at most 8 at once, at the points listed in the following table.
 
 =================================== ============== =========
 Drive (dBm)                          Battery (V)    Code
 =================================== ============== =========
 -24, -14, -9, -6, -3, -1, 1, 3       3.0            8
--6, -1, 3                            2.4            8
--6, -1, 3                            3.6            8
+-1                                   2.4            8
+-6                                   3.6            8
 -24                                  3.0            0 and 15
 =================================== ============== =========
+
+The run at -1 dBm and 2.4 V lies on the saturated top of its curve and sets
+the knee. The run at -6 dBm and 3.6 V lies on the bend, and with the main
+drives it fixes the smoothness of the Rapp term against the ceiling. The
+fit fails unless the sweep holds every main drive, six or more of them, and
+two or more points at another battery and at another code, so that each
+group of parameters has a point more than it fits. The decks use ngspice's
+KLU solver. The ten runs at 3.0 V gave the same output powers and phases
+with KLU as with the default solver to the printed digits, at tt and
+ss_cold.
 
 The AM-AM parameters are fitted in dB by Levenberg-Marquardt (at most 200
 steps from each of three fixed starts). The phase terms are linear for a
@@ -78,37 +87,36 @@ the transistors'.
 
 The figures at tt, 3.0 V, are listed in the following table. They come from
 ``signoff sim signoff/kelstack.toml model --corner tt``, with the stack,
-ladder and DAC extracted and the driver and mirror as schematics.
+ladder and DAC extracted and the driver and mirror as schematics. The
+``make envelope`` run of section 3 gave the same figures.
 
 ================================================ ============ ==========
 Figure                                           Transistors  Model
 ================================================ ============ ==========
-Output power at 3 dB compression (dBm)           12.132       12.145
-Error of the model (row model_agreement, dB)                  0.013
-Drive at 3 dB compression (dBm)                  -3.98        -3.83
-Small-signal gain at -24 dBm (dB)                19.12        18.98
-AM-PM at compression against -24 dBm (deg)       30.4         32.0
-Gate bias still to settle, worst run (mV)        2.42
-Fit error over the 16 runs, rms                               0.067 dB, 1.78 deg
+Output power at 3 dB compression (dBm)           12.161       12.211
+Error of the model (row model_agreement, dB)                  0.050
+Drive at 3 dB compression (dBm)                  -3.82        -3.62
+Small-signal gain at -24 dBm (dB)                18.98        18.83
+AM-PM at compression against -24 dBm (deg)       31.1         32.9
+Gate bias still to settle, worst run (mV)        2.22
+Fit error over the 12 runs, rms                               0.062 dB, 1.69 deg
 ================================================ ============ ==========
 
-The transistors' drive and gain at compression are those of the compression
-bench (``signoff sim signoff/kelstack.toml compression --corner tt``), whose
-eight runs are the same as the model bench's main ones and give the same
-output powers. The transistors' AM-PM at compression is interpolated from
-their phases at -6 and -3 dBm. The fitted parameters at tt are listed in the
-following table.
+The transistors' drive, gain and AM-PM at compression are taken from the
+bench's eight main runs by the compression bench's procedure, and their
+AM-PM is interpolated between their phases at -6 and -3 dBm. The fitted
+parameters at tt are listed in the following table.
 
 ============ ============ ============ ============
 Parameter    Value        Parameter    Value
 ============ ============ ============ ============
-gain_small   6.821        phi_small    166.06 deg
-gain_large   59.79        phi_code     0.774 deg
-a_expand     0.0871 V     phi_vbat     3.40 deg/V
-n_code       1.506        alpha        7660 deg/V^2
-a_sat        1.359 V      beta         195.1 /V^2
-smooth       0.632
-v_knee       1.238 V
+gain_small   6.715        phi_small    164.32 deg
+gain_large   42.61        phi_code     0.789 deg
+a_expand     0.0755 V     phi_vbat     2.07 deg/V
+n_code       1.472        alpha        10150 deg/V^2
+a_sat        1.359 V      beta         253.9 /V^2
+smooth       0.726
+v_knee       1.253 V
 ============ ============ ============ ============
 
 gain_large is never reached, because the Rapp term compresses the gain well
@@ -123,26 +131,61 @@ are listed in the following table.
 Corner    Transistors   Model         Error      Gate offset     Fit rms
           (dBm)         (dBm)         (dB)       (mV)            (dB, deg)
 ========= ============= ============= ========== =============== ==========
-tt        12.132        12.145        0.013      2.42            0.067, 1.8
-ss_hot    11.289        11.276        0.013      5.02            0.097, 2.6
-ss_cold   12.672        12.636        0.037      3.27            0.091, 2.6
-ff_cold   12.644        12.674        0.030      1.89            0.060, 0.9
-ff_hot    11.895        11.917        0.022      2.10            0.079, 0.8
+tt        12.161        12.211        0.050      2.22            0.062, 1.7
+ss_hot    11.302        11.332        0.030      4.39            0.073, 2.6
+ss_cold   12.673        12.716        0.043      3.16            0.049, 2.8
+ff_cold   12.689        12.741        0.052      3.75            0.057, 0.8
+ff_hot    11.950        11.969        0.020      4.56            0.077, 0.8
 ========= ============= ============= ========== =============== ==========
 
-The tt and ss_cold figures come from later runs than the others, made after
-the runs at 2.4 and 3.6 V were lengthened to 900 cycles; the other three
-corners were run with 450 cycles at every point. With 450 cycles the
-run at 3 dBm and 2.4 V ended with g3 still creeping by a few tenths of a
-millivolt between the settling windows, which the estimate bounds at 99
-steps and read as 75.7 mV (error 0.041 dB). A 2 us run of the same deck
-showed g3 only 1.0 mV above its value at 450 cycles, and with 900 cycles the
-estimate reads 3.27 mV.
+Until the runs were cut to 12, the bench ran three drives (-6, -1 and
+3 dBm) at each of 2.4 and 3.6 V, for 900 cycles, since 3 dBm at 2.4 V left
+g3 creeping at ss_cold (design failure notes, note 21). On the same tree
+and machine it read the following at the two corners it was run at. The
+ss_cold run missed the row settled_model on g1's slow tail in a 900-cycle
+run (design failure notes, note 25).
 
-One model bench run at tt took 521 s of CPU (16 transistor runs of about
-33 s each, the fit and the model run) and 3.3 minutes of wall time, with 450
-cycles at every point. With 900 cycles at 2.4 and 3.6 V the run at ss_cold
-took 614 s of CPU and 3.2 minutes of wall time.
+========= ============= ============= ========== =============== ==========
+Corner    Transistors   Model         Error      Gate offset     Fit rms
+          (dBm)         (dBm)         (dB)       (mV)            (dB, deg)
+========= ============= ============= ========== =============== ==========
+tt        12.161        12.184        0.023      3.79            0.067, 1.8
+ss_cold   12.673        12.640        0.033      28.6            0.085, 2.5
+========= ============= ============= ========== =============== ==========
+
+Every parameter stays fixed by the data with one drive at each other
+battery. The linearised standard errors,
+from each fit's Jacobian at its solution and its own rms residual, are
+listed in the following table for the 16-run and 12-run fits at tt.
+
+=========== ==================== ====================
+Parameter   16 runs              12 runs
+=========== ==================== ====================
+v_knee      1.234 +- 0.025 V     1.253 +- 0.044 V
+n_code      1.53 +- 0.22         1.47 +- 0.15
+smooth      0.63 +- 0.23         0.73 +- 0.35
+phi_code    0.79 +- 0.20 deg     0.79 +- 0.21 deg
+phi_vbat    3.4 +- 1.5 deg/V     2.1 +- 2.7 deg/V
+alpha       8000 +- 1800 deg/V^2 10150 +- 2800 deg/V^2
+beta        200 +- 44 /V^2       254 +- 67 /V^2
+=========== ==================== ====================
+
+The battery phase slope is the loosest. The model's phase lies 1.7 deg
+above both battery runs at tt, no more than its error at the main drives,
+and one drive at each battery leaves the slope's standard error above the
+slope itself. At ss_cold the same errors are 0.031 V on v_knee, 0.028 on
+n_code, 0.16 on smooth and 4.7 deg/V on phi_vbat (2.1 deg/V with 16 runs).
+The 12-run fit, evaluated at the battery runs of the 16-run bench that it
+no longer makes (-6 and 3 dBm at 2.4 V, -1 and 3 dBm at 3.6 V), missed
+their output power by at most 0.11 dB at tt and 0.24 dB at ss_cold, and
+their phase by at most 3.8 deg.
+
+One model bench run at ss_cold took 351 s of CPU (user plus system, all
+processes, under ``/usr/bin/time``) and 1.9 minutes of wall time, against
+749 s and 3.2 minutes for the 16-run bench run on the same tree just
+before. At tt it took 353 s against 745 s. Two other workers shared the
+machine's eight cores during these runs, so single figures vary by about
+a fifth from run to run.
 
 3. Long records
 ===============
@@ -179,31 +222,31 @@ are the model's, not the transistors'.
 ============================================ ============ ============
 Figure                                        Input        Output
 ============================================ ============ ============
-GFSK power (dBm)                             0.00         12.40
+GFSK power (dBm)                             0.00         12.44
 GFSK rms phase error (deg)                   0.000        0.001
 GFSK ACPR, 1 MHz offset (dB)                 -21.6        -21.6
-GFSK ACPR, 2 MHz offset (dB)                 -65.3        -65.1
-OFDM peak-to-average ratio (dB)              9.66         4.32
-OFDM average power (dBm)                     -13.50       7.84
-OFDM peak drive (dBm)                        -3.83
-OFDM EVM (%)                                 0.000        13.9
-OFDM ACPR, 1 MHz offset (dB)                 -71.2        -27.7
+GFSK ACPR, 2 MHz offset (dB)                 -65.3        -65.2
+OFDM peak-to-average ratio (dB)              9.66         4.24
+OFDM average power (dBm)                     -13.28       7.98
+OFDM peak drive (dBm)                        -3.62
+OFDM EVM (%)                                 0.000        14.0
+OFDM ACPR, 1 MHz offset (dB)                 -71.2        -27.5
 ============================================ ============ ============
 
 The GFSK record has a constant envelope, so the memoryless model gives it a
 fixed gain and phase, and its spectrum and phase are those of the source.
-Its output at 0 dBm drive is 3.8 dB of drive beyond compression. The OFDM
-record's average drive (-13.5 dBm) lies where the model's gain is still
+Its output at 0 dBm drive is 3.6 dB of drive beyond compression. The OFDM
+record's average drive (-13.3 dBm) lies where the model's gain is still
 expanding, and its peaks reach compression. Over the record the model's gain
-runs from 16.7 dB for the weakest samples to 22.6 dB near -15 dBm and back
-to 16.0 dB at the peaks, while its phase turns by 35 degrees. These set the
-13.9 % EVM and the -27.7 dB ACPR, and the output's peak-to-average ratio
-falls from 9.7 to 4.3 dB.
+runs from 16.5 dB for the weakest samples to 22.5 dB near -15 dBm and back
+to 15.9 dB at the peaks, while its phase turns by 37 degrees. These set the
+14.0 % EVM and the -27.5 dB ACPR, and the output's peak-to-average ratio
+falls from 9.7 to 4.2 dB.
 
 One run of ``tools/envelope_records.tcl`` on both records took 170 s of CPU,
 both ngspice runs and the Tcl measurements included. The whole of
-``make envelope``, with the netlists and extractions already built, took
-740 s of CPU and 3.2 minutes of wall time.
+``make envelope`` with the 12-run model bench, with the netlists and
+extractions already built, took 530 s of CPU and 2.7 minutes of wall time.
 
 4. Limits of the model
 ======================
@@ -214,4 +257,4 @@ the bandwidth of the match are not in it, so ACPR and EVM from the model
 leave out any effect of the envelope's rate. The fit spans -24 to 3 dBm of
 drive, 2.4 to 3.6 V and codes 0 to 15 at one temperature per corner, and the
 curves outside that span are extrapolated. Below -24 dBm the model's gain
-falls to 16.7 dB, which no transistor run of the fit checks.
+falls to 16.5 dB, which no transistor run of the fit checks.

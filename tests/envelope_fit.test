@@ -87,6 +87,20 @@ test fit-2 {a sweep with its phases turned over fits every phase term with the o
         [near [dict get $fitted phi_code] -0.8 0.01] [near [dict get $fitted phi_vbat] -3.0 0.05]
 } -result {1 1 1 1}
 
+test fit-3 {one drive at each other battery gives back the knee and every slope} -body {
+    set points {}
+    foreach point [envelope_fit::read_sweep [file join $cases model_sweep_synthetic.txt]] {
+        lassign $point drive vbat
+        if {$vbat == 3.0 || ($vbat == 2.4 && $drive == -1) || ($vbat == 3.6 && $drive == -6)} {
+            lappend points $point
+        }
+    }
+    set fitted [envelope_fit::fit $points $levels]
+    list [llength $points] [near [dict get $fitted v_knee] 0.7 0.02] [near [dict get $fitted phi_vbat] 3.0 0.05] \
+        [near [dict get $fitted n_code] 1.5 0.05] [near [dict get $fitted phi_code] 0.8 0.01] \
+        [relative [dict get $fitted a_sat] 1.3 0.02] [expr {[dict get $fitted rms_db] < 0.01}]
+} -result {12 1 1 1 1 1 1}
+
 test card-1 {the model card carries every parameter and the reference} -body {
     set line [envelope_fit::card envelope $truth]
     list [string match ".model envelope kelstack_env gain_small=9 *" $line] \
@@ -105,9 +119,9 @@ test sweep-2 {a value that is not a number fails} -body {
     envelope_fit::read_sweep [file join $cases model_sweep_not_number.txt]
 } -returnCodes error -match glob -result {*row 5, phase_deg: 'nan' is not a finite number*}
 
-test sweep-3 {too few points fail} -body {
-    envelope_fit::fit [envelope_fit::read_sweep [file join $cases model_sweep_short.txt]] $levels
-} -returnCodes error -match glob -result {*holds 8 points, and the fit of 12 parameters needs 14*}
+test sweep-3 {five main drives fail} -body {
+    envelope_fit::fit [envelope_fit::read_sweep [file join $cases model_sweep_short.txt]] {-24 -9 -3 1 3}
+} -returnCodes error -match glob -result {*need six or more drives at 3.0 V, code 8, and the sweep holds 5}
 
 test sweep-4 {a row with a column missing fails} -body {
     envelope_fit::read_sweep [file join $cases model_sweep_columns.txt]
@@ -127,5 +141,31 @@ test sweep-6 {no point at another battery fails} -body {
     lappend points {-24 3.0 4 -5 20} {-24 3.0 12 -3 20} {-14 3.0 4 7 20} {-14 3.0 12 8 20}
     envelope_fit::fit $points $levels
 } -returnCodes error -match glob -result {*another battery*}
+
+test sweep-7 {a single point at another battery fails} -body {
+    set points {}
+    foreach point [envelope_fit::read_sweep [file join $cases model_sweep_synthetic.txt]] {
+        lassign $point drive vbat
+        if {$vbat == 3.0 || ($vbat == 2.4 && $drive == -1)} {
+            lappend points $point
+        }
+    }
+    envelope_fit::fit $points $levels
+} -returnCodes error -match glob -result {*two or more points at another battery, and the sweep holds 1}
+
+test sweep-8 {a single point at another code fails, code 0 or code 15} -body {
+    set result {}
+    foreach dropped {0 15} {
+        set points {}
+        foreach point [envelope_fit::read_sweep [file join $cases model_sweep_synthetic.txt]] {
+            if {[lindex $point 2] != $dropped} {
+                lappend points $point
+            }
+        }
+        catch {envelope_fit::fit $points $levels} message
+        lappend result [string match {*two or more points at another code, and the sweep holds 1} $message]
+    }
+    set result
+} -result {1 1}
 
 cleanupTests

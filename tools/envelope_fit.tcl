@@ -116,14 +116,13 @@ proc envelope_fit::write_sweep {path points} {
 }
 
 # Fails unless the sweep holds every main level at the reference battery and
-# code, two or more points at another battery and one or more at another code
+# code, and one point more than each group of parameters needs: six or more
+# main drives for the five of the AM-AM curve, and two or more points at
+# another battery (knee, battery phase slope) and at another code (bias
+# exponent, code phase slope)
 proc envelope_fit::check_sweep {points levels} {
     variable vbat_ref
     variable code_ref
-    variable names
-    if {[llength $points] < [llength $names] + 2} {
-        fail "the sweep holds [llength $points] points, and the fit of [llength $names] parameters needs [expr {[llength $names] + 2}] or more"
-    }
     set supplies 0
     set codes 0
     set found {}
@@ -151,11 +150,15 @@ proc envelope_fit::check_sweep {points levels} {
             fail "the sweep at $vbat_ref V, code [expr {int($code_ref)}] has no point at $level dBm"
         }
     }
-    if {$supplies < 2} {
-        fail "the sweep holds $supplies points at another battery, and the knee needs two or more"
+    set drives [llength [lsort -unique -real $found]]
+    if {$drives < 6} {
+        fail "the five parameters of the AM-AM curve need six or more drives at $vbat_ref V, code [expr {int($code_ref)}], and the sweep holds $drives"
     }
-    if {$codes < 1} {
-        fail "the sweep holds no point at another code, and the bias exponent needs one or more"
+    if {$supplies < 2} {
+        fail "the knee and the battery phase slope need two or more points at another battery, and the sweep holds $supplies"
+    }
+    if {$codes < 2} {
+        fail "the bias exponent and the code phase slope need two or more points at another code, and the sweep holds $codes"
     }
 }
 

@@ -15,7 +15,9 @@ namespace eval runs {
 # Decks
 # ----------------------------------------------------------------------------
 # options is a dict: folder, f0, cycles, code, source (ohm), saved (vectors)
-# and, only where the run leaves the corner's battery, vbat.
+# and, only where the run leaves the corner's battery, vbat. An optional
+# solver (klu or sparse) picks ngspice's linear solver; without it the deck
+# keeps ngspice's default.
 
 proc runs::write_deck {name title drive options} {
     global env
@@ -24,6 +26,9 @@ proc runs::write_deck {name title drive options} {
         if {![dict exists $options $key]} {
             error "a carrier deck needs $key"
         }
+    }
+    if {[dict exists $options solver] && [dict get $options solver] ni {klu sparse}} {
+        error "a carrier deck's solver is klu or sparse, not '[dict get $options solver]'"
     }
     dict with options {}
     set deck [file join $folder $name.sp]
@@ -43,6 +48,9 @@ proc runs::write_deck {name title drive options} {
     puts $stream "rload rf_out 0 50"
     puts $stream "vrf rf_source 0 dc 0 sin(0 [measure::source_peak $drive $source] $f0 0)"
     puts $stream "rrf rf_source rf_in 50"
+    if {[dict exists $options solver]} {
+        puts $stream ".option $solver"
+    }
     puts $stream ".control"
     puts $stream "save [join $saved { }]"
     puts $stream "tran 1p [expr {$cycles / $f0}] 0 [expr {1.0 / ($f0 * 100)}]"

@@ -163,7 +163,7 @@ the number of runs of each in a whole sign-off.
 |---|---|---|---|---|
 | function | tt, 3.0 V | 113 s | 31 (24 of them mismatch samples) | kelstack_ctrl in the loop through d_cosim: reset, trim write with the clock stopped, power-up from pd, then 450 cycles of the 0 dBm drive: output power, stack stress, swings and phases, pd release, ready and the code read back |
 | compression | ss_cold, 3.0 V | 277 s (9 simulations, 31 s each) | 7 | eight drive levels side by side and one at saturation: 3 dB point, PAE, DC power, H2, stress, swings and phases |
-| model | ss_cold, 3.0 V | 614 s (16 simulations) | 6 (1 with a planted fault) | 16 transistor runs at 2.4, 3.0 and 3.6 V and codes 0, 8 and 15, the model's fit, the fitted model in ngspice, and its 3 dB point against the transistors' |
+| model | ss_cold, 3.0 V | 351 s (12 simulations) | 6 (1 with a planted fault) | 12 transistor runs at 2.4, 3.0 and 3.6 V and codes 0, 8 and 15, the model's fit, the fitted model in ngspice, and its 3 dB point against the transistors' |
 | trim | tt, 3 batteries, 12 samples | 271 s (36 runs) | 180 | production trim search at 3.0 V, 25 C and 1.80 V, then the trimmed and code-8 currents |
 | powerdown | tt | 6.3 s | 5 | power-down entered from the active state: battery current, ladder and stack apart, tap voltages, M1's drain-gate voltage, stack stress |
 | sparam | tt | 6.2 s | 5 | gain at 2.44 GHz by stage and least Rollett K |
