@@ -1,32 +1,50 @@
 * ----------------------------------------------------------------------------
-* pa_wire_loads.spice  estimated wiring and deep n-well junctions
+* pa_wire_loads.spice  estimated wiring and deep n-well junction diodes
 * ----------------------------------------------------------------------------
 * Each upper device sits in its own p-well on its source, over a deep n-well
-* tied to its drain through 20 kohm inside pa_stack. At RF the deep n-well
-* floats, so pw2dn (source to dnw) and ps2dn (dnw to substrate) sit in series
-* from the source to ground. The junctions stay here with the drawn well
-* areas. Wiring inside the drawn stack, ladder and DAC comes from their
-* extraction, so only the wiring between the cells is estimated here.
-* M1 sits in the substrate with its source, so it has no deep n-well.
+* tied to its drain through 20 kohm inside pa_stack. The well junctions stay
+* here as the kit's pw2dn and ps2dn diodes with the drawn well areas, for
+* their leakage and forward conduction. Wiring inside the drawn stack, ladder
+* and DAC comes from their extraction, so only the wiring between the cells
+* is estimated here. M1 sits in the substrate with its source, so it has no
+* deep n-well.
 
 * ----------------------------------------------------------------------------
-* p-well to deep n-well junction
+* Junction models without capacitance
 * ----------------------------------------------------------------------------
-* The kit's pw2dn model without its series resistance. Scaled by a real
-* junction area that resistance falls below a milliohm, and across a device
-* whose source is held only by leakage (M1 off in power-down) ngspice then
-* finds no operating point. Every other value is the kit's, corner
-* parameters included.
+* Both diodes carry the kit's DC current and breakdown but no capacitance.
+* Magic's extraction of pa_stack already holds both junctions of each well as
+* linear capacitors, so with the kit's capacitance here they counted twice.
+* Magic's single 120 aF/um2 is less than half of the kit's p-well junction
+* at its bias, a small optimism sized in the verification records.
+* A run of pa_stack from its schematic then has no well capacitance at all.
+
+* p-well to deep n-well: the kit's pw2dn without its series resistance.
+* Scaled by a real junction area that resistance falls below a milliohm, and
+* across a device whose source is held only by leakage (M1 off in
+* power-down) ngspice then finds no operating point.
 
 .model pa_pw2dn d
 + level = 3     tlevc = 1      area = 1e12
-+ cj    = {sw_pw_dnw_cj*1e-12}                    mj   = 0.33982  pb   = 0.58758
-+ cjsw  = {3.743e-010*1e-6*sw_func_pw_dnw_cj}      mjsw = 0.23357  php = 0.5348
++ cj    = 0                                      mj   = 0.33982  pb   = 0.58758
++ cjsw  = 0                                      mjsw = 0.23357  php = 0.5348
 + cta   = 0.0016157  ctp = 0.0008   tpb = 0.0025003  tphp = 0.001675
 + js    = 1.4693e-017  jsw = 7.41e-018  n = 1.0791
 + ik    = {2.08e-009/1e-12}  ikr = 0
 + bv    = {16.38/(1+0.3*(sw_func_pw_dnw_cj-1))}  ibv = 0.00106
 + trs   = 0  eg = 1.17  xti = 3.0  tref = 30  tcv = 0  gap1 = 0.000473  gap2 = 1110
+
+* deep n-well to substrate: the kit's ps2dn
+
+.model pa_ps2dn d
++ level = 3     tlevc = 1      area = 1e12
++ cj    = 0     mj   = 0.49     pb   = 0.5348
++ cjsw  = 0     mjsw = 0.20024  php  = 0.5348
++ cta   = 0.0016157  ctp = 0.0008   tpb = 0.0025003  tphp = 0.001675
++ js    = 6.1049e-017  jsw = 8.1115e-016  n = 1.0791
++ rs    = {900*1e-12}  ik = {2.08e-009/1e-12}  ikr = 0
++ bv    = {16.95/(1+0.2*(sw_func_dnw_sub_cj-1))}  ibv = 0.00106
++ trs   = 0  eg = 1.17  xti = 1.0  tref = 30  tcv = 0  gap1 = 0.000473  gap2 = 1110
 
 .subckt pa_wire_loads rf_drain d3 d2 d1 g1 g2 g3 g4 drive dnw2 dnw3 dnw4 vss
 
@@ -40,9 +58,9 @@
 dpw2 d1  dnw2 pa_pw2dn area={well_area}  pj={well_perim}
 dpw3 d2  dnw3 pa_pw2dn area={well_area}  pj={well_perim}
 dpw4 d3  dnw4 pa_pw2dn area={well_area4} pj={well_perim4}
-xsd2 vss dnw2 sky130_fd_pr__model__parasitic__diode_ps2dn area={dnw_area}  perim={dnw_perim}
-xsd3 vss dnw3 sky130_fd_pr__model__parasitic__diode_ps2dn area={dnw_area}  perim={dnw_perim}
-xsd4 vss dnw4 sky130_fd_pr__model__parasitic__diode_ps2dn area={dnw_area4} perim={dnw_perim4}
+dsd2 vss dnw2 pa_ps2dn area={dnw_area}  pj={dnw_perim}
+dsd3 vss dnw3 pa_ps2dn area={dnw_area}  pj={dnw_perim}
+dsd4 vss dnw4 pa_ps2dn area={dnw_area4} pj={dnw_perim4}
 
 * wiring between the cells, to ground; d1 also carries the equaliser's
 * filter resistor
