@@ -188,6 +188,17 @@ runs therefore count those junctions twice. Nothing in the sign-off can drop
 the extracted well capacitors, so the extracted figures keep this extra
 capacitance, which makes them pessimistic.
 
+Measured later on the compression and sparam benches at tt and ss_hot, and
+at ff_cold and 3.6 V, the double count was not a pessimism alone. It cost
+0.7 to 1.2 dB of gain and 1.0 to 1.7 points of PAE, but it raised the least
+Rollett K by about 2 and read the peak stress at saturation at ff_cold 38 mV
+low (1.936 against 1.974 V), all on the extracted stack. The cause is two
+models of each junction on the same nets, and of the two only the wire
+loads' diodes can be changed by the project. The diodes now keep the kit's
+DC current and breakdown without capacitance, so the extraction alone
+counts each junction once. The figures are in the verification records,
+section 4.
+
 
 17. Trim runs stopped at the pd release on the all-schematic netlist
 ====================================================================

@@ -3,8 +3,10 @@ kelstack verification records
 =============================
 
 These records hold the runs that CI does not make (the crossings and the
-2 us carrier) and the mismatch figures of the whole sign-off run, each with
-the command that made it.
+2 us carrier), the mismatch figures of the whole sign-off run, and three
+studies on the extracted stack, ladder and DAC (the deep n-well junctions,
+the C_k tolerance and a second-harmonic trap), each with the command that
+made it.
 
 1. Crossings
 ============
@@ -201,3 +203,609 @@ results are given in the following table.
 Every corner agrees within the plan's 0.2 dB and 20 mV, so the 450-cycle
 runs of CI stand. The offset that each 450-cycle run estimates for itself
 (the last column) is of the size of the difference that the 2 us run shows.
+
+4. Deep n-well junctions on the extracted stack
+===============================================
+
+Magic's extraction of pa_stack holds the wells of M2 to M4 as linear
+capacitors, one from each p-well to its deep n-well and one from each deep
+n-well to the substrate, at a single 120 aF/um2 of drawn well. The wire
+loads also carried the kit's pw2dn and ps2dn diodes on the same nets, with
+the drawn areas and their own capacitance, so each well junction was
+counted twice (design failure notes, note 16).
+
+4.1 Capacitances
+----------------
+
+The extracted capacitors and the diodes' capacitance are compared in the
+following table. The extracted values are those of the merged extraction
+that ``make build/extracted/pa_stack_merged.spice`` writes. The diodes'
+values come from an AC run at 2.44 GHz of the six diodes alone, in ngspice
+with ``set ngbehavior=hsa`` and the sign-off's header of the corner named,
+at 0 V and at the quiescent bias of tt and 3.0 V (d1 0.72 V, d2 1.58 V,
+d3 2.29 V and rf_drain 3.00 V, read at the start of the compression
+bench's first run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Junction
+     - Extracted (fF)
+     - Diode at 0 V, tt (fF)
+     - Diode at 0 V, ss_hot (fF)
+     - Diode at the quiescent bias, tt (fF)
+   * - M2 p-well to deep n-well (d1 to dnw2)
+     - 48.6
+     - 167.1
+     - 220.4
+     - 125.0
+   * - M3 p-well to deep n-well (d2 to dnw3)
+     - 48.6
+     - 167.1
+     - 220.4
+     - 129.5
+   * - M4 p-well to deep n-well (d3 to dnw4)
+     - 68.2
+     - 232.6
+     - 307.0
+     - 179.9
+   * - M2 deep n-well to substrate
+     - 66.2
+     - 110.2
+     - 139.8
+     - 74.4
+   * - M3 deep n-well to substrate
+     - 66.0
+     - 110.2
+     - 139.8
+     - 68.8
+   * - M4 deep n-well to substrate
+     - 88.7
+     - 135.5
+     - 172.1
+     - 78.1
+
+At the quiescent bias the kit's p-well junction is 2.6 to 2.7 times the
+extracted capacitor, and its deep n-well junction 0.9 to 1.1 times.
+
+4.2 Figures with and without the diodes' capacitance
+----------------------------------------------------
+
+The benches were run on three forms of the same netlist. In the first the
+junctions are counted twice, as in the wire loads before this change. In the
+second the diodes keep their DC current and breakdown but have no
+capacitance, so the extracted capacitors alone count the junctions (the wire
+loads now committed). In the third the six well capacitors are removed from
+a copy of the merged extraction and the diodes keep their capacitance. This
+last form is no sign-off netlist, but it shows the kit's junction model
+alone as a reference. The compression bench's figures are given in the
+following table, from ``signoff sim signoff/kelstack.toml compression
+--corner CORNER --at vbat=3.0 --samples 0`` at tt and ss_hot, with the
+stack, ladder and DAC extracted and the driver and mirror from their
+schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure
+     - tt, counted twice
+     - tt, extracted alone
+     - tt, diodes alone
+     - ss_hot, counted twice
+     - ss_hot, extracted alone
+     - ss_hot, diodes alone
+   * - pout_3db_dbm
+     - 12.16
+     - 12.19
+     - 12.18
+     - 11.30
+     - 11.37
+     - 11.35
+   * - pae_3db_pct
+     - 28.06
+     - 29.07
+     - 28.77
+     - 26.44
+     - 28.09
+     - 27.49
+   * - gain_small_db
+     - 18.98
+     - 19.64
+     - 19.46
+     - 14.95
+     - 15.86
+     - 15.51
+   * - h2_dbc
+     - -26.87
+     - -26.32
+     - -26.59
+     - -23.90
+     - -23.31
+     - -23.63
+   * - vds_phase_spread_deg
+     - 23.27
+     - 19.12
+     - 20.40
+     - 29.83
+     - 24.02
+     - 26.43
+   * - swing_spread_pct
+     - 25.91
+     - 26.97
+     - 27.31
+     - 25.95
+     - 25.08
+     - 25.63
+   * - gate_offset_mv
+     - 2.22
+     - 2.21
+     - 2.16
+     - 4.82
+     - 4.38
+     - 4.17
+
+The sparam bench's figures at each corner's own battery (3.0 V at tt, 2.4 V
+at ss_hot) are given in the following table, from ``signoff sim
+signoff/kelstack.toml sparam --corner CORNER --samples 0`` on the same three
+netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure
+     - tt, counted twice
+     - tt, extracted alone
+     - tt, diodes alone
+     - ss_hot, counted twice
+     - ss_hot, extracted alone
+     - ss_hot, diodes alone
+   * - gain_db
+     - 17.59
+     - 18.49
+     - 18.24
+     - 13.68
+     - 14.92
+     - 14.39
+   * - k_min
+     - 14.93
+     - 13.18
+     - 13.03
+     - 12.85
+     - 10.32
+     - 10.82
+
+The stress at the fast cold corner is given in the following table, from
+``signoff sim signoff/kelstack.toml compression --corner ff_cold --at
+vbat=3.6 --samples 0`` on the same three netlists. The worst pair was M3's
+drain and source in all three.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Counted twice
+     - Extracted alone
+     - Diodes alone
+   * - vpeak_sat_v
+     - 1.936
+     - 1.974
+     - 1.972
+   * - m1_vdg_sat_v
+     - 1.344
+     - 1.336
+     - 1.336
+   * - pout_3db_dbm
+     - 15.27
+     - 15.30
+     - 15.29
+   * - h2_dbc
+     - -30.30
+     - -28.89
+     - -29.05
+
+4.3 Choice for sign-off
+-----------------------
+
+The double count is not a pessimism that the sign-off can keep. It costs
+0.7 to 1.2 dB of gain and 1.0 to 1.7 points of PAE, but it raises the least
+Rollett K by 1.8 to 2.5, lowers H2 by 0.5 to 1.4 dB, and at ff_cold and
+3.6 V it reads the peak terminal-pair voltage at saturation 38 mV low
+(1.936 against 1.974 V). The diodes in the wire loads therefore keep the
+kit's DC current and breakdown and lose their capacitance, and the
+extraction alone counts each junction once. Against the diodes-alone
+reference this leaves a small optimism, because Magic's 120 aF/um2 is below
+the kit's p-well junction. The gain reads up to 0.53 dB high (sparam,
+ss_hot), the PAE up to 0.60 points high and the phase spread up to 2.4 deg
+low, while the least K reads within 0.5 of the reference and the stress
+1.2 mV above it.
+
+With the committed wire loads the stress rows at ff_cold and 3.6 V hold with
+less margin. The function bench gives 1.978 V at the 0 dBm rated drive on
+the nominal sample and 1.971 to 1.984 V over its 12 mismatch samples
+(``signoff sim signoff/kelstack.toml function --corner ff_cold --at
+vbat=3.6``), against 1.925 to 1.943 V in the whole sign-off run. The
+power-down battery current at ff_hot and 3.6 V reads 1.61 uA, as in the
+whole run, every gate settles within 0.29 us of the pd release at tt, and
+one trim run at ff_hot and 3.6 V chose code 8 (powerdown, startup and trim
+benches, each with ``--samples 0``).
+
+The whole sign-off was not rerun, so the README, the datasheet and the
+pending list still give the figures of the run with the junctions counted
+twice. The three netlists were compared at tt and ss_hot at 3.0 V and at
+ff_cold at 3.6 V only. The model bench, the trim bench's samples and the
+other corners of the function bench were not run with the committed wire
+loads.
+
+5. C_k at plus and minus 20 % at the fast cold corner
+=====================================================
+
+The stress test of design review finding R2 was repeated on the extracted
+stack with the committed wire loads. C2, C3 and C4 were scaled together by
+1.2 and by 0.8 in a copy of the tree. Each cap_mim_m3_1 of the merged
+extraction was given the side sqrt(k) (w + dw) - dw, where dw is the kit's
+edge bias at the low-capacitance corner (0.055 um), so that each
+capacitance scales by exactly k at ff_cold. The schematic netlist's three
+capacitors were resized the same way, because the sign-off compares the
+extraction with the schematic. The sides and the capacitances at ff_cold are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 36 36
+
+   * - Capacitor
+     - Devices
+     - Side, 0.8, nominal and 1.2 (um)
+     - Capacitance at ff_cold, 0.8, nominal and 1.2 (fF)
+   * - C2
+     - 4
+     - 15.593, 17.44, 19.110
+     - 1743, 2179, 2615
+   * - C3
+     - 2
+     - 5.021, 5.62, 6.162
+     - 91.7, 114.7, 137.6
+   * - C4
+     - 2
+     - 4.395, 4.92, 5.395
+     - 70.5, 88.1, 105.7
+
+The compression bench was run in each copy with ``signoff sim
+signoff/kelstack.toml compression --corner ff_cold --at vbat=3.6 --samples
+0``, with the stack, ladder and DAC extracted and the driver and mirror from
+their schematics. Its figures at saturation are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - C_k x 0.8
+     - Nominal
+     - C_k x 1.2
+   * - Drive at saturation (dBm)
+     - -0.65
+     - -0.32
+     - -0.14
+   * - vpeak_sat_v (worst pair M3 drain to source in all three)
+     - 1.893
+     - 1.974
+     - 2.029
+   * - m1_vdg_sat_v
+     - 1.332
+     - 1.336
+     - 1.338
+   * - swing_spread_pct
+     - 47.16
+     - 28.03
+     - 25.30
+   * - m1_vds_fund_v
+     - 0.776
+     - 0.763
+     - 0.750
+   * - m2_vds_fund_v
+     - 0.980
+     - 0.976
+     - 0.971
+   * - m3_vds_fund_v
+     - 0.762
+     - 0.858
+     - 0.927
+   * - m4_vds_fund_v
+     - 0.611
+     - 0.742
+     - 0.842
+   * - vds_phase_spread_deg
+     - 15.90
+     - 14.73
+     - 14.81
+   * - gate_offset_mv
+     - 3.75
+     - 2.99
+     - 3.06
+
+Scaled together, the C_k move the swing between the upper devices and
+leave M1 and M2 almost where they are. At 1.2 times the peak terminal-pair
+voltage at saturation reaches 2.029 V across M3's drain and source, 29 mV
+over the 2.0 V limit of vpeak_sat, while M1's drain-gate peak stays at
+1.34 V. At 0.8 times the stress falls to 1.893 V, but M4's swing falls to
+0.61 V and the swing spread rises to 47 %. The 1.2 case lies beyond the
+kit's own spread of the MIM capacitance, since the low-capacitance corner
+sits 11 % below nominal, so 1.2 times the ff_cold value is 1.03 to 1.06
+times the nominal one. The first cut's figures for this test in the design
+review findings (R2, 1.935 and 1.865 V) do not hold for the extracted stack.
+
+Only ff_cold at 3.6 V was run, on the nominal sample, with the three
+capacitors scaled together. The function bench's rated-drive stress, the
+other corners and each capacitor scaled alone were not run. The scaled
+netlists were scratch copies and are not kept.
+
+6. Second-harmonic trap off the core
+====================================
+
+A series L-C from rf_drain to ground, resonant at 4.88 GHz, was added to a
+copy of the off-core network. Its loss is a series resistance of
+2 pi 4.88 GHz L / 12, so that its Q is 12 at its own frequency and it draws
+no DC. At 2.44 GHz the trap reads -3 w0 L, a capacitance of 1/(3 w0^2 L),
+which the L-match's shunt capacitor gives up so that the fundamental match
+stays. Below 3.15 nH that capacitance exceeds the whole 0.45 pF shunt
+capacitor, so no trap from 1 to 3 nH keeps the match without a change to
+the L-match itself, and three values from 3.3 to 4.26 nH were tried.
+
+6.1 Elements
+------------
+
+For each trap the shunt capacitor was set so that the admittance of the
+off-core network at rf_drain keeps its imaginary part at 2.44 GHz. The
+elements and the network's impedance at rf_drain are given in the following
+table, from an AC run of the off-core network alone into 50 ohm in ngspice
+with ``set ngbehavior=hsa``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 11 11 11 19 19 19
+
+   * - Trap L
+     - Trap C
+     - Series R
+     - Shunt C
+     - Impedance, 2.44 GHz (ohm)
+     - Impedance, 4.88 GHz (ohm)
+     - Power to the load, 2.44 GHz
+   * - none
+     -
+     -
+     - 0.45 pF
+     - 98.7 + j50.0
+     - 79.0 - j99.3
+     - 80.7 %
+   * - 3.3 nH
+     - 0.322 pF
+     - 8.43 ohm
+     - 0.0186 pF
+     - 100.0 + j51.8
+     - 8.2 + j0.5
+     - 82.6 %
+   * - 3.6 nH
+     - 0.295 pF
+     - 9.20 ohm
+     - 0.0545 pF
+     - 99.9 + j51.7
+     - 8.9 + j0.5
+     - 82.5 %
+   * - 4.26 nH
+     - 0.250 pF
+     - 10.89 ohm
+     - 0.1158 pF
+     - 99.7 + j51.4
+     - 10.5 + j0.4
+     - 82.2 %
+
+The trap passes the fundamental with slightly less loss than the shunt
+capacitor it replaces, because at 2.44 GHz its Q is 18 (a reactance of
+3 w0 L over a resistance of w0 L / 6) against the capacitor's 12.
+
+6.2 Stability and choice of L
+-----------------------------
+
+The least Rollett K and the gain at every corner at 3.0 V are given in the
+following table, from ``signoff sim signoff/kelstack.toml sparam --corner
+CORNER --at vbat=3.0 --samples 0`` in a copy of the tree for each trap, with
+the stack, ladder and DAC extracted and the driver and mirror from their
+schematics. The least K fell near 1.2 GHz without the trap and near 1.3 GHz
+with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - No trap, K and gain (dB)
+     - 3.3 nH, K and gain (dB)
+     - 3.6 nH, K and gain (dB)
+     - 4.26 nH, K and gain (dB)
+   * - tt
+     - 13.18, 18.49
+     - 10.07, 18.69
+     - 10.34, 18.68
+     - 10.80, 18.65
+   * - ss_hot
+     - 10.46, 15.12
+     - 6.76, 15.32
+     - 7.08, 15.31
+     - 7.65, 15.28
+   * - ss_cold
+     - 10.54, 16.85
+     - 7.29, 17.05
+     - 7.58, 17.03
+     - 8.08, 17.00
+   * - ff_cold
+     - 17.44, 20.02
+     - 14.04, 20.22
+     - 14.35, 20.20
+     - 14.86, 20.17
+   * - ff_hot
+     - 19.43, 14.99
+     - 15.88, 15.18
+     - 16.19, 15.17
+     - 16.73, 15.14
+
+At each corner's own battery, the condition of the sign-off's rows, the
+4.26 nH trap gives a least gain of 15.08 dB and a least K of 7.70, both at
+ss_hot and 2.4 V. The compression bench at tt and ss_cold, 3.0 V, is given
+for the three traps in the following table, from ``signoff sim
+signoff/kelstack.toml compression --corner CORNER --at vbat=3.0 --samples
+0`` in the same copies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - No trap
+     - 3.3 nH
+     - 3.6 nH
+     - 4.26 nH
+   * - h2_dbc, tt
+     - -26.32
+     - -41.46
+     - -40.56
+     - -39.70
+   * - pout_3db_dbm, tt
+     - 12.19
+     - 12.54
+     - 12.53
+     - 12.47
+   * - pae_3db_pct, tt
+     - 29.07
+     - 31.56
+     - 31.52
+     - 31.05
+   * - vpeak_sat_v, tt
+     - 1.445
+     - 1.501
+     - 1.414
+     - 1.423
+   * - gate_offset_mv, tt
+     - 2.21
+     - 4.24
+     - 1.94
+     - 3.21
+   * - gate_offset_mv, ss_cold
+     - 3.40
+     - 116.53
+     - 118.77
+     - 123.27
+
+The 4.26 nH trap keeps the most of the shunt capacitor, the highest least K
+of the three and, with 3.6 nH, the lowest stress at tt, so it was run at
+every corner.
+
+6.3 Results with 4.26 nH
+------------------------
+
+The figures with the 4.26 nH trap and without a trap are given in the
+following table, from ``signoff sim signoff/kelstack.toml compression
+--corner CORNER --at vbat=VBAT --samples 0`` and the sparam runs of
+section 6.2, with the stack, ladder and DAC extracted and the driver and
+mirror from their schematics. Each cell gives the figure without the trap
+first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner and battery
+     - h2_dbc
+     - pout_3db_dbm
+     - pae_3db_pct
+     - gain_db (sparam)
+     - k_min
+     - gate_offset_mv
+   * - tt, 3.0 V
+     - -26.32, -39.70
+     - 12.19, 12.47
+     - 29.07, 31.05
+     - 18.49, 18.65
+     - 13.18, 10.80
+     - 2.21, 3.21
+   * - ss_hot, 3.0 V
+     - -23.31, -37.96
+     - 11.37, 11.67
+     - 28.09, 29.98
+     - 15.12, 15.28
+     - 10.46, 7.65
+     - 4.38, 5.10
+   * - ss_cold, 3.0 V
+     - -24.40, -38.11
+     - 12.71, 13.01
+     - 35.82, 38.40
+     - 16.85, 17.00
+     - 10.54, 8.08
+     - 3.40, 123.27
+   * - ff_cold, 3.0 V
+     - -29.25, -40.45
+     - 12.70, 12.90
+     - 26.33, 27.95
+     - 20.02, 20.17
+     - 17.44, 14.86
+     - 3.16, 3.84
+   * - ff_hot, 3.0 V
+     - -29.10, -41.46
+     - 11.96, 12.19
+     - 22.76, 24.22
+     - 14.99, 15.14
+     - 19.43, 16.73
+     - 4.10, 4.40
+   * - ss_hot, 2.4 V
+     - -23.85, -38.84
+     - 7.48, 7.74
+     -
+     -
+     -
+     - 3.78, 4.04
+
+At ff_cold and 3.6 V the peak terminal-pair voltage at saturation reads
+1.974 V without the trap and 1.909 V with it, H2 -28.89 and -39.72 dBc, and
+the gate offset 2.99 and 3.17 mV.
+
+The trap meets the H2 stretch row at every corner (-38.0 to -41.5 dBc at
+3.0 V) and the typical PAE stretch row (31.05 % at tt). It raises the output
+power at 3 dB compression by 0.20 to 0.30 dB and the PAE by 1.5 to 2.6
+points, lowers the stress at ff_cold and 3.6 V, and keeps the least K at
+7.65 or more, where the first cut's trap (attempts on open rows, section 2)
+had brought it to -1.80 at ss_hot. At ff_hot and 3.0 V the stress rises from
+1.455 to 1.534 V, a condition that no row limits. Every limit row of output
+power, PAE, stress and gain holds at every corner.
+
+The bias does not settle within the bench's 450 cycles at ss_cold, where the
+row settled_compression reads 123.27 mV on g3 at 1 dBm of drive against its
+20 mV. The 20-cycle mean of g3 dips by about 18 mV in the first 80 ns and
+then climbs by about 0.2 mV every 20 cycles to the end of the run. The
+bench's estimate takes each step between its three means as one step of a
+geometric series. With the trap the later step is the larger and the ratio
+is bounded at 0.99, while without it g3 climbs alike but the later step is
+the smaller, and the row reads 3.40 mV. The same row reads 116.53 and
+118.77 mV with 3.3 and 3.6 nH. A scratch run of the 4.26 nH trap at ss_cold
+with the bench's carrier doubled to 900 cycles settled g3 to 0.16 mV but
+read 53.05 mV on g1 at 3 dBm of drive, while its figures moved by no more
+than 0.08 dB (H2), 0.02 dB (output power) and 0.06 points (PAE). With
+3.6 nH the row also read 47.21 mV at ff_cold and 3.6 V, on g4, whose
+20-cycle mean scattered by 0.5 mV with no trend.
+
+The trap's figures are therefore not settled figures at ss_cold, and with
+it the sign-off's settled_compression row fails there with every L tried.
+The trap is recorded as tried and not fitted, and the off-core network is
+unchanged. A fit needs a carrier at ss_cold long enough for every gate at
+every drive, which 900 cycles did not give, at a cost that the CI budget
+holds.
+
+The function, model, trim, startup and powerdown benches, the mismatch
+samples and the 2 us carrier were not run with the trap. The 3.3 and
+3.6 nH traps were run on the compression bench at tt and ss_cold only, and
+3.6 nH also at ff_cold and 3.6 V.
