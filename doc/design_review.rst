@@ -52,8 +52,11 @@ from schematic simulations; none comes from the model or a layout.
      - compression bench vpeak_sat_v over all six pairs of M1 to M4 and
        m1_vdg_sat_v at ff_cold (1.93 V extracted); project rows vpeak_rated
        at the 0 dBm rated drive (1.93 V) and vpeak_rated_mismatch over 12
-       samples (1.94 V worst). For the first cut, C2 to C4 at +20 % and
-       -20 % gave 1.935 V and 1.865 V outside CI. Covered.
+       samples (1.94 V worst). Outside CI, on the extracted stack of the
+       third revision at ff_cold, 3.6 V and saturation, C2 to C4 at 0.8 and
+       1.2 times give 1.893 and 2.029 V against 1.974 V nominal
+       (verification records, section 5). Covered; the +20 % case exceeds
+       2.0 V and is listed on the pending list (ck_plus20_stress).
    * - R3
      - A one-finger bias replica has an Iq sigma of 18 to 31 %, beyond the
        trim range.
@@ -105,7 +108,11 @@ from schematic simulations; none comes from the model or a layout.
        (Q 12) with the shunt C cut to 0.117 pF gave -35.0 dBc at tt,
        -32.1 dBc at ss_hot and -38.3 dBc at ff_cold, and PAE 28.5 % at tt,
        but \|S22\| reached 1.002 near 1.1 GHz at ss_hot (least K -1.80), so the
-       trap is not fitted. Open (stretch row).
+       trap was not fitted. On the third revision a 4.26 nH trap keeps the
+       least K at 7.65 or more and gives -38.0 to -41.5 dBc and 31.1 % PAE at
+       tt, but the gate bias at ss_cold no longer settles under the carrier
+       (123 mV left on g3), so it is still not fitted (verification
+       records, section 6). Open (stretch row).
    * - R9
      - With iref open, "nearest 2.0 mA" returns the largest reading as a
        success; with iref 35 % low it returns code 15 with the part 17 % low.
