@@ -191,3 +191,38 @@ grows with the battery. A fix needs the replica's drain biased from the
 battery side, or a replica of M2 and M3 together, which is an architecture
 change for the plan's next revision and its review. The row stays on the
 pending list with its best figure.
+
+6. Third revision: trimmed current with the drain equaliser
+===========================================================
+
+The plan's third revision replaces the M2 replica and the follower with one
+loop: the DAC drives the replica's drain, and an OTA on the core rail holds
+that drain at M1's drain, seen through a 200 ns low-pass filter, by driving
+the replica's gate. The following table lists the result, from the runs
+named, with the stack, ladder and DAC extracted and the driver and mirror
+from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - No.
+     - Change and run
+     - Result
+   * - 1
+     - Drain equaliser as drawn in pa_mirror, one trim bench run at ff_hot
+       with its 12 samples at 2.4, 3.0 and 3.6 V (``signoff sim
+       signoff/kelstack.toml trim --corner ff_hot``), with the deep n-well
+       junctions counted twice as before.
+     - 1.976 to 2.070 mA over the 36 readings (was 1.895 to 2.182 mA over
+       the row's 180). The range over the 12 samples is 1.976 to 2.064 mA
+       at 2.4 V, 1.980 to 2.068 mA at 3.0 V and 1.983 to 2.070 mA at 3.6 V,
+       so the battery moves it by about 0.4 %.
+   * - 2
+     - The same design in the whole sign-off run, with the junction
+       capacitance counted once (section 4 of the verification records).
+     - WHOLE_RUN_IQ
+
+The row is met on the first attempt of this series, so no further attempt
+was made. The quiescent |rep_d - d1| stays within EQ_ERROR_WORST mV at every
+corner, battery and temperature (row equaliser_error).
