@@ -14,8 +14,9 @@ made it.
 Each block's shortest bench was run once at the crossings that the
 specification's ranges allow, with ``make crossings``, which runs
 ``signoff sim crossings/kelstack_crossings.toml BENCH --corner CORNER
---samples 0`` for the driver_loop, mirror_loop, sparam, startup, powerdown,
-bias_sweep and trim benches. The stack, ladder and DAC were extracted, as in
+--samples 0`` for the driver_loop, equaliser_loop, equaliser_sweep, sparam,
+startup, powerdown, bias_sweep and trim benches, on the drain-equalised mirror
+and with the deep n-well junction capacitance counted once (section 4). The stack, ladder and DAC were extracted, as in
 the sign-off. The crossing corners are listed in the following table.
 
 .. list-table::
@@ -78,41 +79,50 @@ as the worst over the six crossings with the corner that gave it.
      - Worst at the crossings
    * - driver_phase_margin
      - >= 45 deg
-     - 88.4 deg, ss_cold_passives_low
-   * - mirror_phase_margin
+     - 88.3 deg, ss_cold_passives_low
+   * - equaliser_phase_margin
      - >= 45 deg
-     - 72.4 deg, ff_cold_passives_high
+     - 94.1 deg, ff_cold_passives_high
+   * - equaliser_error (2.4 to 3.6 V, -40, 25 and 85 C)
+     - <= 5 mV
+     - 1.53 mV, ff_cold_passives_high and ff_hot_passives_high
+   * - equaliser_offset (d1 from 0.4 to 1.1 V)
+     - <= 5 mV
+     - 1.61 mV, ff_hot_passives_high
    * - gain_small_signal
      - >= 12 dB
-     - 12.5 dB, ss_hot_passives_low
+     - 13.8 dB, ff_hot_low_rails
    * - rollett_k
      - > 1
-     - 12.5, ss_cold_high_rails
+     - 11.2, ss_cold_high_rails
    * - startup_settle
      - <= 5 us
-     - 0.28 us, ss_cold_high_rails
+     - 0.25 us, ss_cold_high_rails
    * - bias_settle
      - <= 5 us
-     - 0.39 us, ff_hot_passives_high
+     - 0.51 us, ss_cold_passives_low
    * - ibat_powerdown (3.6 V)
      - <= 5 uA
      - 1.83 uA, ss_cold_passives_low
    * - vpeak_powerdown (3.6 V)
      - <= 2.0 V
-     - 1.53 V, ff_hot_low_rails
+     - 1.54 V, ff_hot_low_rails
    * - Trimmed current, nominal sample, at the corner's own battery
      - 1.84 to 2.16 mA
-     - 1.913 mA, ss_cold_passives_low, to 2.128 mA, ff_hot_passives_high
+     - 1.976 mA, ss_hot_passives_low, to 2.034 mA, ff_hot_passives_high
    * - vds_quiescent (2.4 to 3.6 V, -40, 25 and 85 C)
      - <= 25 %
-     - 29.0 %, ss_cold_high_rails (missed at all six)
+     - 29.2 %, ss_cold_high_rails (missed at all six)
 
 Every block works at every crossing. The one row missed is vds_quiescent,
 which the sign-off holds at the typical process alone: at the slow and fast
 processes the quiescent Vds of a stacked device departs from a quarter of the
-battery by 26.7 to 29.0 % at one temperature end, because M4's Vds follows
+battery by 27.3 to 29.2 % at one temperature end, because M4's Vds follows
 its own Vgs while the ladder taps follow the battery. The case stands on the
-pending list (crossing_vds_quiescent).
+pending list (crossing_vds_quiescent). At ss_cold_passives_low the
+equaliser_sweep bench printed an offset of 0.128 mV, which the sign-off read
+as a figure missing its unit's prefix and so left unjudged; the bench now
+declares that figure as printed in mV.
 
 2. Mismatch
 ===========
