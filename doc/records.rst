@@ -164,10 +164,15 @@ gave a worst step of 3.73 to 4.36 % of the code-8 current.
 The function bench was run at every corner at 3.0 V with its own 450 cycles
 of carrier and with 4880 cycles (2 us), nominal sample, by ``make long-runs
 CORNER=corner`` (``signoff sim signoff/kelstack.toml function --corner
-corner --at vbat=3.0 --at cycles=450,4880 --samples 0``), with the stack,
-ladder and DAC extracted. The gate means are over the last 20 cycles of each
-run. The largest difference of a gate mean was on g2 at every corner. The
-results are given in the following table.
+corner --at vbat=3.0 --at cycles=450,4880 --samples 0``), on the
+drain-equalised mirror with the stack, ladder and DAC extracted and the
+junction capacitance counted once (section 4). The five corners ran side by
+side, and at ff_cold and ff_hot the post-processing of the 2 us run ran out
+of memory (about 6 GB each for a 526 MB record). Those two were processed
+again by hand from the same records, one at a time, with
+``SIGNOFF_DIR=run folder SIGNOFF_VDD=1.98 tclsh benches/function_post.tcl``.
+The gate means are over the last 20 cycles of each run. The results are
+given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -180,39 +185,43 @@ results are given in the following table.
      - Largest gate difference
      - Offset left at 450 cycles
    * - tt
-     - 12.457 dBm
-     - 12.471 dBm
-     - 0.014 dB
-     - 3.0 mV (g2)
-     - 2.7 mV
+     - 12.529 dBm
+     - 12.563 dBm
+     - 0.034 dB
+     - 4.8 mV (g1)
+     - 1.8 mV
    * - ss_hot
-     - 11.384 dBm
-     - 11.399 dBm
-     - 0.015 dB
-     - 3.7 mV (g2)
-     - 5.1 mV
+     - 11.505 dBm
+     - 11.556 dBm
+     - 0.051 dB
+     - 5.0 mV (g1)
+     - 3.9 mV
    * - ss_cold
-     - 12.780 dBm
-     - 12.791 dBm
-     - 0.011 dB
-     - 2.9 mV (g2)
-     - 4.5 mV
+     - 12.848 dBm
+     - 12.884 dBm
+     - 0.035 dB
+     - 4.7 mV (g1)
+     - 2.6 mV
    * - ff_cold
-     - 13.089 dBm
-     - 13.093 dBm
-     - 0.004 dB
-     - 1.2 mV (g2)
-     - 1.1 mV
+     - 13.130 dBm
+     - 13.147 dBm
+     - 0.016 dB
+     - 3.7 mV (g1)
+     - 1.5 mV
    * - ff_hot
-     - 12.007 dBm
-     - 12.012 dBm
-     - 0.005 dB
-     - 1.3 mV (g2)
-     - 1.9 mV
+     - 12.044 dBm
+     - 12.077 dBm
+     - 0.032 dB
+     - 5.0 mV (g1)
+     - 2.4 mV
 
 Every corner agrees within the plan's 0.2 dB and 20 mV, so the 450-cycle
-runs of CI stand. The offset that each 450-cycle run estimates for itself
-(the last column) is of the size of the difference that the 2 us run shows.
+runs of CI stand. The largest difference has moved from g2 to g1: under the
+carrier the mean of d1 shifts, and the equaliser follows it through its
+200 ns filter, so g1 still rises by about 5 mV after 450 cycles. The offset
+that each 450-cycle run estimates for itself (the last column) reads that
+tail low by up to a factor of 2.7 (tt), because its three windows 150 cycles
+apart see nearly equal steps of a tail that slow. The 2 us runs bound it.
 
 4. Deep n-well junctions on the extracted stack
 ===============================================
