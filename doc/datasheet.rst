@@ -279,9 +279,11 @@ through the board choke and the L-match, each with a Q of 12 at 2.44 GHz. The re
 
 The figures of every row at every corner are given in the following table.
 They come from the whole sign-off run of ``make check`` (``signoff run
-signoff/kelstack.toml``) with pa_stack, pa_ladder and pa_trim_dac extracted
-from their layouts (capacitance only) and pa_driver and pa_mirror simulated
-from their schematics with estimated wiring. A row run at more than one
+signoff/kelstack.toml``, in .ci/run on a clean clone) with pa_stack,
+pa_ladder and pa_trim_dac extracted from their layouts (capacitance only) and
+pa_driver and pa_mirror simulated from their schematics with estimated
+wiring. The deep n-well junctions' capacitance is counted once, from the
+extraction (verification records, section 4). A row run at more than one
 condition of a corner shows its worst. Rows marked (project) are the
 project's own, and rows marked report have no limit.
 
@@ -306,19 +308,19 @@ is given in the following table.
      - Result
    * - Peak terminal-pair voltage at the 0 dBm rated drive, 3.6 V (vpeak_rated_mismatch, project)
      - 12 at ff_cold
-     - 1.925 to 1.939 V, limit 2.0 V
+     - 1.971 to 1.984 V, limit 2.0 V
    * - Sigma of the swing spread at the 0 dBm rated drive, 3.0 V (swing_symmetry_mismatch, report)
      - 12 at tt
-     - 0.34 %
+     - 0.63 %
    * - Quiescent battery current, trimmed (iq_trimmed), 2.4, 3.0 and 3.6 V
      - 12 at each corner and battery
-     - 1.895 to 2.182 mA, limit 1.84 to 2.16 mA, 3 of 180 above
+     - 1.935 to 2.069 mA, limit 1.84 to 2.16 mA, all 180 inside
    * - Quiescent battery current at code 8 (iq_untrimmed, report)
      - 12 at each corner and battery
-     - 1.861 to 2.336 mA
+     - 1.916 to 2.246 mA
    * - Sigma/mean of the untrimmed current, 3.0 V (mirror_matching, report)
      - 12 at tt
-     - 4.2 %
+     - 3.9 %
 
 4.3 Schematic against extracted
 -------------------------------
@@ -330,7 +332,10 @@ cell a schematic, outside CI, with the wiring of the stack estimated (30 fF
 on d1 to d3, 60 fF on rf_drain, 10 fF on each deep n-well). It was made
 before the control block and the model were added, which changed none of the
 compression and sparam benches' figures. The extracted figures come from the
-run of section 4.1.
+sign-off run of the second revision, with the deep n-well junctions counted
+twice; section 4.1 holds this revision's figures, in which counting them once
+raised the gain by 0.9 to 1.2 dB and the PAE by 1.0 to 1.7 points at tt and
+ss_hot (verification records, section 4).
 
 .. list-table::
    :header-rows: 1
@@ -399,26 +404,26 @@ given in the following table (compression bench, extracted).
      - Vgs fundamental (V)
      - Vds phase (deg)
    * - M1
-     - 0.583
-     - 0.707
-     - 176.2
+     - 0.588
+     - 0.699
+     - 177.7
    * - M2
-     - 0.683
-     - 0.451
-     - 153.0
+     - 0.687
+     - 0.456
+     - 158.5
    * - M3
-     - 0.542
-     - 0.251
-     - 155.3
+     - 0.545
+     - 0.256
+     - 163.8
    * - M4
-     - 0.533
-     - 0.192
-     - 169.1
+     - 0.529
+     - 0.198
+     - 173.9
 
-The swing spread (largest over smallest peak Vds, less one) is 25.6 % at tt
-and 16.6 to 51.2 % over the corners, and its sigma over 12 mismatch samples
-is 0.34 % (function bench). The Vds phases lie within 23.2 deg of each other at tt and
-29.9 deg at worst (ss_hot). The drawn values of C2 to C4 (2.47 pF, 132 fF
+The swing spread (largest over smallest peak Vds, less one) is 27.0 % at tt
+and 13.7 to 52.4 % over the corners, and its sigma over 12 mismatch samples
+is 0.63 % (function bench). The Vds phases lie within 19.1 deg of each other
+at tt and 24.0 deg at worst (ss_hot). The drawn values of C2 to C4 (2.47 pF, 132 fF
 and 102 fF) differ from the calculator's (896, 285 and 220 fF) because the
 calculator's values put 2.30 V across a device at ff_cold, 3.6 V and
 saturation; the drawn ones shift swing from M1 to M2 and keep every
@@ -431,8 +436,15 @@ signoff/pa_stack.toml stack_cell --corner tt --samples 30``) the ratio of
 M1's current to the replica's is 9.37 to 10.52 (sigma 0.31, nominal 10.00).
 Over 12 samples of the extracted DAC alone the largest step is 3.73 to
 4.36 % of the code-8 current. In the whole amplifier the untrimmed
-quiescent current at code 8 has a sigma/mean of 4.2 % over 12 samples at tt
+quiescent current at code 8 has a sigma/mean of 3.9 % over 12 samples at tt
 (trim bench, row mirror_matching).
+
+The drain equaliser holds the replica's drain within 1.5 mV of M1's in the
+quiescent state at every corner, battery (2.4 to 3.6 V) and temperature
+(-40, 25 and 85 C), and its offset with d1 forced from 0.4 to 1.1 V is at
+most 1.6 mV at ss_cold on 1.62 V and ff_hot on 1.98 V (bias_sweep and
+equaliser_sweep benches). The trim removes the constant part of it with the
+rest of the mismatch.
 
 6. Trim procedure
 =================
@@ -460,58 +472,62 @@ run, extracted DAC and stack).
      - Code
      - Iq (mA)
    * - 0
-     - 1.470
+     - 1.331
      - 6
-     - 1.967
+     - 1.796
      - 12
-     - 2.462
+     - 2.257
    * - 1
-     - 1.553
+     - 1.410
      - 7
-     - 2.050
+     - 1.875
      - 13
-     - 2.544
+     - 2.336
    * - 2
-     - 1.637
+     - 1.487
      - 8
-     - 2.133
+     - 1.947
      - 14
-     - 2.626
+     - 2.413
    * - 3
-     - 1.719
+     - 1.566
      - 9
-     - 2.215
+     - 2.026
      - 15
-     - 2.708
+     - 2.492
    * - 4
-     - 1.802
+     - 1.640
      - 10
-     - 2.298
+     - 2.103
      -
      -
    * - 5
-     - 1.884
+     - 1.719
      - 11
-     - 2.380
+     - 2.182
      -
      -
 
-Code 6 is picked (1.967 mA). Over the 180 runs of the sign-off (5 corners,
-3 batteries, 12 samples) the search picked code 5 (6 runs), 6 (69), 7 (75)
-and 9 (30). The trimmed and untrimmed currents over corners, battery and
-samples are plotted below.
+Code 9 is picked (2.026 mA). Over the 180 runs of the sign-off (5 corners,
+3 batteries, 12 samples) the search picked code 5 (15 runs), 6 (51), 7 (69),
+8 (36) and 9 (9). The trimmed and untrimmed currents over corners, battery
+and samples are plotted below.
 
 .. image:: plot_iq.png
 
-The trimmed current stays within 2.0 mA +-8 % at every corner and sample
-except at ff_hot and 3.6 V, where 3 of 12 samples reach up to 2.182 mA
-(section 13).
+The trimmed current stays within 1.935 to 2.069 mA at every corner, battery
+and sample, against 2.0 mA +-8 % (1.84 to 2.16 mA). With the drain
+equaliser the battery moves it by at most 0.82 % from 2.4 to 3.6 V at any
+corner and sample (ff_cold, sample 9), of which the ladder's active string
+takes about 0.8 % (ladder current 24 to 40 uA at ff, 85 C, from the bias
+sweep's DC points).
 
 7. Power-down
 =============
 
-With pd asserted the driver's header opens, the mirror clamps g1 to ground,
-the DAC stops drawing from iref and the ladder's active string is
+With pd asserted the driver's header opens, the mirror turns its OTA's bias
+off and clamps rep_g, rep_d and g1 to ground, the DAC stops drawing from
+iref and the ladder's active string is
 disconnected at every tap it shares, while the keeper string holds the upper
 gates at a division of the battery. The power-down figures at 3.6 V are
 given in the following table (powerdown bench, power-down entered from the
@@ -531,16 +547,16 @@ active state, extracted).
      - 1.59 uA
      -
    * - Stack current
-     - 0.023 uA
+     - 0.020 uA
      -
    * - Core rail current
-     - 0.28 uA
+     - 0.24 uA
      -
    * - Taps g2, g3, g4
-     - 0.954, 2.435, 3.587 V
+     - 0.949, 2.433, 3.587 V
      -
    * - Peak terminal-pair voltage of the stack
-     - 1.53 V
+     - 1.54 V
      - 2.0 V (project)
    * - M1's drain-gate voltage
      - 1.24 V
@@ -549,11 +565,13 @@ active state, extracted).
 8. Stability and start-up
 =========================
 
-The driver's feedback loop and the mirror's replica loop are each broken
-with a probe that keeps the DC point. Their phase margins, the Rollett
-stability factor and the settling after the pd release are given in the
-following table (driver_loop, mirror_loop, sparam and startup benches of the
-sign-off run).
+The driver's feedback loop and the drain equaliser's loop are each broken
+with a probe that keeps the DC point. The equaliser's probe sits at the OTA's
+output, ahead of both the replica's gate and the feed to g1, so the path
+through M1, d1 and the filter is inside the loop. Their phase margins, the
+Rollett stability factor and the settling after the pd release are given in
+the following table (driver_loop, equaliser_loop, sparam and startup benches
+of the sign-off run).
 
 .. list-table::
    :header-rows: 1
@@ -567,25 +585,34 @@ sign-off run).
      - 93.7 deg
      - 90.0 deg, ss_cold
      - 45 deg
-   * - Mirror loop phase margin (project)
-     - 74.2 deg
-     - 72.3 deg, ff_cold
+   * - Equaliser loop phase margin (project)
+     - 94.9 deg
+     - 94.4 deg, ff_cold
      - 45 deg
    * - Least Rollett K, 0.1 to 10 GHz
-     - 14.8
-     - 11.9, ss_cold
+     - 13.2
+     - 10.3, ss_hot
      - 1
    * - Driver and g1 within 5 % after pd release
-     - 0.26 us
-     - 0.28 us, ss_hot
+     - 0.24 us
+     - 0.29 us, ss_cold
      - 5 us
    * - Every gate within 20 mV after pd release (project)
-     - 0.32 us
-     - 0.41 us, ss_hot
+     - 0.29 us
+     - 0.64 us, ss_cold
      - 5 us
+   * - Largest battery current during the release
+     - 2.09 mA
+     - 3.15 mA, ff_hot (3.6 V)
+     -
 
-The control block's ready count (section 11) waits 2.0 us after the pd
-release, about five times the slowest settling above.
+At the release the DAC's current first lifts rep_d, the OTA raises rep_g, and
+the replica and M1 turn on. The OTA's input pair still conducts into its
+folds with both inputs at ground, so the loop has no second state with M1
+hard on and d1 near ground. The bias sweep starts its DC sweep from that
+state at every corner and temperature and reaches the biased state each
+time. The control block's ready count (section 11) waits 2.0 us after the pd
+release, about three times the slowest settling above.
 
 9. Envelope model
 =================
@@ -614,10 +641,7 @@ its output power at 3 dB compression with the transistors'. Every one of
 its runs must be settled within 20 mV (row settled_model).
 
 The agreement at every corner is given in the following table (model bench
-of the sign-off run, stack, ladder and DAC extracted). That run was made
-while the bench still ran three drives at each of 2.4 and 3.6 V, 16 runs in
-all. The 12-run bench's figures at every corner, within 0.06 dB of the
-transistors, are in the envelope model records, section 2.
+of the sign-off run, 12 runs a corner, stack, ladder and DAC extracted).
 
 .. list-table::
    :header-rows: 1
@@ -631,53 +655,52 @@ transistors, are in the envelope model records, section 2.
      - Fit rms (dB, deg)
      - Gate offset, worst run (mV)
    * - tt
-     - 12.13
-     - 12.14
-     - 0.013
-     - 32.0
-     - 0.067, 1.8
-     - 2.4
+     - 12.19
+     - 12.24
+     - 0.044
+     - 29.2
+     - 0.056, 1.7
+     - 2.2
    * - ss_hot
-     - 11.29
-     - 11.28
-     - 0.008
-     - 38.0
-     - 0.095, 2.6
-     - 4.4
+     - 11.37
+     - 11.42
+     - 0.050
+     - 34.5
+     - 0.055, 2.5
+     - 4.2
    * - ss_cold
-     - 12.67
-     - 12.64
-     - 0.037
-     - 35.2
-     - 0.091, 2.6
+     - 12.71
+     - 12.75
+     - 0.044
+     - 30.0
+     - 0.040, 2.6
      - 3.3
    * - ff_cold
-     - 12.64
-     - 12.68
-     - 0.032
-     - 23.0
-     - 0.059, 0.9
-     - 1.9
+     - 12.70
+     - 12.75
+     - 0.051
+     - 20.7
+     - 0.054, 0.8
+     - 3.2
    * - ff_hot
-     - 11.89
-     - 11.92
-     - 0.025
-     - 33.3
-     - 0.079, 0.8
-     - 1.8
+     - 11.96
+     - 12.00
+     - 0.042
+     - 31.4
+     - 0.072, 0.7
+     - 4.1
 
-The error is within 0.04 dB at every corner against the 1 dB of the row
-model_agreement. The fitted parameters at tt are gain_small 6.82,
-gain_large 59.8, a_expand 0.087 V, n_code 1.51, a_sat 1.36 V, smooth 0.63,
-v_knee 1.24 V, phi_small 166.1 deg, phi_code 0.77 deg, phi_vbat 3.4 deg/V,
-alpha 7660 deg/V^2 and beta 195 /V^2.
+The error is within 0.06 dB at every corner against the 1 dB of the row
+model_agreement. The fitted parameters at tt are gain_small 7.32,
+gain_large 43.9, a_expand 0.073 V, n_code 1.42, a_sat 1.37 V, smooth 0.72,
+v_knee 1.26 V, phi_small 173.8 deg, phi_code 0.77 deg, phi_vbat 2.0 deg/V,
+alpha 9020 deg/V^2 and beta 250 /V^2.
 
 The model's AM-AM and AM-PM at tt are plotted against the transistors
 below. The planted fault driver_c2_side_typo (the driver's coupling
 capacitor typed 30 x 3 um instead of 30 x 30 um) moves the model's output
-power at 3 dB compression at tt from 12.1 to about 3 dBm (2.9 dBm in the
-sign-off run, 3.1 dBm with the 12-run bench), which the row model_pout_3db
-(9.5 dBm) catches.
+power at 3 dB compression at tt from 12.2 to 3.1 dBm in the sign-off run,
+which the row model_pout_3db (9.5 dBm) catches.
 
 .. image:: plot_model.png
 
@@ -761,8 +784,8 @@ following table.
    * - trim_we rises to trim
      - gate delay, no clock
 
-The count takes the slowest settling of section 8 (0.41 us) with a margin of
-about five. In the function bench the block runs in ngspice through
+The count takes the slowest settling of section 8 (0.64 us) with a margin of
+about three. In the function bench the block runs in ngspice through
 d_cosim (Icarus), from its reset, and drives pd and trim[3:0] through kit
 inverters (sky130_fd_sc_hd__inv_1) on the core rail. The code is written
 with en low and the clock stopped, the clock then starts, en rises at
@@ -831,39 +854,41 @@ tools/layout_png.py from the GDS that ``make layout`` writes.
 13. Open rows
 =============
 
-Every figure not yet met is listed in signoff/pending, which CI prints. The
-open rows are given in the following table with their best figure and the
-reason.
+Every row of the specification is met in the sign-off run. The cases that
+stay open are listed in signoff/pending, which CI prints, and in the
+following table with their best figure and the reason.
 
 .. list-table::
    :header-rows: 1
    :widths: 24 26 50
 
-   * - Row
+   * - Row or case
      - Best figure
      - Reason
-   * - iq_trimmed (quiescent battery current after trim, 1.84 to 2.16 mA)
-     - 1.895 to 2.182 mA; 3 of 180 samples above, all at ff_hot and 3.6 V
-     - The M2 replica that sets the replica's drain runs at 0.08 V of Vds at
-       3.6 V, so its drain trails M1's by up to 65 mV and the current rises
-       3.2 % from 3.0 to 3.6 V at ff. Four attempts are recorded (attempts
-       on open rows, section 5). The fix needs the replica biased from the
-       battery side, an architecture change.
    * - h2_3db (stretch, -30 dBc)
-     - -26.6 dBc at tt, -23.8 dBc at ss_hot
+     - -26.3 dBc at tt, -23.3 dBc at ss_hot
      - The L-match's shunt capacitor is only about 50 ohm at the second
-       harmonic, and no trap is fitted.
+       harmonic. A 4.88 GHz trap reaches -38 dBc at every corner but leaves
+       the gate bias at ss_cold unsettled under the carrier, so it is not
+       fitted (verification records, section 6).
    * - pae_3db_typical (stretch, 30 %)
-     - 28.0 % at tt
+     - 29.1 % at tt
      - The driver, made twice as wide for the slow hot gain, draws 5.7 mA
        of core current at tt under the rated drive.
+   * - C2 to C4 at 1.2 times (review R2's tolerance case)
+     - 2.029 V at ff_cold, 3.6 V and saturation
+     - The nominal capacitors give 1.974 V against the 2.0 V of vpeak_sat,
+       so the stress row has 26 mV of margin and a 20 % rise of all three
+       gate capacitors uses it up (verification records, section 5).
 
-Two cases found outside the sign-off are also listed. At the crossing
+Three more cases found outside the sign-off are listed. At the crossing
 corners (slow and fast process at the temperature ends and the battery's
-extremes) the largest quiescent Vds error of a stacked device from a
-quarter of the battery reads 26.7 to 29.0 %, against the project's 25 %,
-which the sign-off holds at the typical process alone (verification
-records, section 1). With every cell a schematic, 2 of 12 trim samples at tt
-stop at the pd release with a 1e-20 s step in a floating deep n-well's
-junction (design failure notes, section 17); the sign-off's extracted
-netlists complete every trim run.
+extremes) the largest quiescent Vds error of a stacked device from a quarter
+of the battery reads 27.3 to 29.2 %, against the project's 25 %, which the
+sign-off holds at the typical process alone (verification records, section
+1). With every cell a schematic, 3 of 12 trim samples at tt stop at the pd
+release with a 1e-20 s step in a floating deep n-well's junction (design
+failure notes, section 17); the sign-off's extracted netlists complete every
+trim run. The second power setting, the drawing of the driver and the
+mirror, and the assembled core are later work (design review findings, R19
+to R21).

@@ -90,7 +90,8 @@ stopped still lands. The ports are listed in the following table.
 ## 3. Results
 
 The main figures are listed in the following table, from one whole sign-off
-run of `make check` (`signoff run signoff/kelstack.toml`) with pa_stack,
+run of `make check` (`signoff run signoff/kelstack.toml`, in `.ci/run` on a
+clean clone, verdict SIGNOFF PASS with all three planted faults caught) with pa_stack,
 pa_ladder and pa_trim_dac extracted from their layouts (capacitance only)
 and pa_driver and pa_mirror simulated from their schematics. The sign-off
 tool labels every row of that run "on the schematic", because two of the
@@ -100,30 +101,33 @@ block's timing are in the datasheet (doc/datasheet.rst).
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| Output power at 3 dB compression | >= 9.5 dBm | 12.13 dBm | 11.29 dBm, ss_hot | compression |
-| Output power at 3 dB compression, 2.4 V | >= 6.0 dBm at ss_hot | | 7.43 dBm, ss_hot | compression |
-| PAE at 3 dB compression | >= 20 % | 28.0 % | 22.1 %, ff_hot | compression |
-| DC power at 3 dB compression | <= 80 mW at tt | 56.9 mW | | compression |
-| Peak terminal-pair voltage at saturation, 3.6 V | <= 2.0 V at ff_cold | | 1.93 V, ff_cold | compression |
-| Output power at 0 dBm drive, powered up by kelstack_ctrl | >= 9.5 dBm | 12.43 dBm | 11.36 dBm, ss_hot | function |
-| Quiescent battery current, trimmed, 2.4 to 3.6 V, 12 samples | 1.84 to 2.16 mA | | 1.895 to 2.182 mA; 2.182 mA at ff_hot, 3.6 V (missed) | trim |
+| Output power at 3 dB compression | >= 9.5 dBm | 12.19 dBm | 11.37 dBm, ss_hot | compression |
+| Output power at 3 dB compression, 2.4 V | >= 6.0 dBm at ss_hot | | 7.48 dBm, ss_hot | compression |
+| PAE at 3 dB compression | >= 20 % | 29.1 % | 22.8 %, ff_hot | compression |
+| DC power at 3 dB compression | <= 80 mW at tt | 55.7 mW | | compression |
+| Peak terminal-pair voltage at saturation, 3.6 V | <= 2.0 V at ff_cold | | 1.974 V, ff_cold | compression |
+| Output power at 0 dBm drive, powered up by kelstack_ctrl | >= 9.5 dBm | 12.53 dBm | 11.51 dBm, ss_hot | function |
+| Quiescent battery current, trimmed, 2.4 to 3.6 V, 12 samples | 1.84 to 2.16 mA | | 1.935 to 2.069 mA over 180 runs | trim |
 | Power-down battery current, 3.6 V | <= 5 uA at ff_hot | | 1.61 uA, ff_hot | powerdown |
-| Small-signal gain at 2.44 GHz | >= 12 dB | 17.8 dB | 13.6 dB, ss_hot | sparam |
-| Least Rollett K, 0.1 to 10 GHz | > 1 | 14.8 | 11.9, ss_cold | sparam |
+| Small-signal gain at 2.44 GHz | >= 12 dB | 18.5 dB | 14.9 dB, ss_hot | sparam |
+| Least Rollett K, 0.1 to 10 GHz | > 1 | 13.2 | 10.3, ss_hot | sparam |
 | Driver loop phase margin | >= 45 deg | 93.7 deg | 90.0 deg, ss_cold | driver_loop |
-| Driver and g1 settling after pd release | <= 5 us | 0.26 us | 0.28 us, ss_hot | startup |
-| Model's output power at 3 dB compression against the transistors | <= 1 dB | 0.013 dB | 0.037 dB, ss_cold | model |
+| Driver and g1 settling after pd release | <= 5 us | 0.24 us | 0.29 us, ss_cold | startup |
+| Model's output power at 3 dB compression against the transistors | <= 1 dB | 0.044 dB | 0.051 dB, ff_cold | model |
 | Failed checks and unknown outputs of the control block's testbench | 0 | 0 and 0 | | logic |
 | Setup and hold slack of the routed control block, slow and fast, 5 % derate | >= 0 ns | | 1.573 ns setup (slow), 0.119 ns hold (fast) | flow |
 | Routing and DRC violations of the routed control block | 0 | 0 | | flow |
-| Second harmonic after the match (stretch) | <= -30 dBc | -26.6 dBc | -23.8 dBc, ss_hot (missed) | compression |
-| PAE at 3 dB compression, tt (stretch) | >= 30 % | 28.0 % (missed) | | compression |
+| Equaliser loop phase margin (project) | >= 45 deg | 94.9 deg | 94.4 deg, ff_cold | equaliser_loop |
+| Quiescent \|rep_d - d1\|, 2.4 to 3.6 V, -40 to 85 C (project) | <= 5 mV | 0.81 mV at 25 C | 1.50 mV, ff, 85 C | bias_sweep |
+| Second harmonic after the match (stretch) | <= -30 dBc | -26.3 dBc | -23.3 dBc, ss_hot (missed) | compression |
+| PAE at 3 dB compression, tt (stretch) | >= 30 % | 29.1 % (missed) | | compression |
 
 The three drawn cells also pass their own sign-off (`signoff run
 signoff/pa_stack.toml` and the same for pa_ladder and pa_trim_dac): zero DRC
 errors in KLayout's deck and Magic's full rules, an LVS match, and one row on
-each cell alone. The rows still missed are listed with their figures in
-`signoff/pending`, which every CI run prints.
+each cell alone. The stretch rows still missed and the cases found outside
+the sign-off are listed with their figures in `signoff/pending`, which every
+CI run prints.
 
 ## 4. Getting started
 
@@ -205,9 +209,10 @@ the number of runs of each in a whole sign-off.
 | logic | none | 1 s | 2 (1 with a planted fault) | Icarus testbench of kelstack_ctrl against its reference model |
 | flow | none | 91 s (78 s wall, 2 cores) | 1 | stock OpenROAD flow of kelstack_ctrl on sky130hd: slack at slow and fast, violations |
 
-The whole `.ci/run` on a clean clone took 25 minutes on 8 cores (175
-CPU-minutes), of which the kelstack sign-off's rows took 21 minutes and its
-three planted faults 2.4 minutes; the three drawn cells' own configurations
+The whole `.ci/run` on a clean clone with an empty HOME took 23 minutes on
+8 cores (163 CPU-minutes, user plus system time of every process, from
+`/usr/bin/time -v bash .ci/run`), of which the kelstack sign-off's rows
+took 21 minutes and its three planted faults 1.6 minutes; the three drawn cells' own configurations
 take under a minute together.
 
 ## 7. Tools
