@@ -221,8 +221,9 @@ from their schematics.
    * - 2
      - The same design in the whole sign-off run, with the junction
        capacitance counted once (section 4 of the verification records).
-     - WHOLE_RUN_IQ
+     - 1.935 to 2.069 mA over the row's 180 readings (whole sign-off run
+       in .ci/run on a clean clone), with the search picking codes 5 to 9.
 
 The row is met on the first attempt of this series, so no further attempt
-was made. The quiescent |rep_d - d1| stays within EQ_ERROR_WORST mV at every
+was made. The quiescent |rep_d - d1| stays within 1.50 mV at every
 corner, battery and temperature (row equaliser_error).

@@ -50,9 +50,9 @@ from schematic simulations; none comes from the model or a layout.
        swing is bounded by the inverter's own rails through a 1.8 pF
        coupling capacitor, and C2 to C4 are set for the fast cold corner.
      - compression bench vpeak_sat_v over all six pairs of M1 to M4 and
-       m1_vdg_sat_v at ff_cold (1.93 V extracted); project rows vpeak_rated
-       at the 0 dBm rated drive (1.93 V) and vpeak_rated_mismatch over 12
-       samples (1.94 V worst). Outside CI, on the extracted stack of the
+       m1_vdg_sat_v at ff_cold (1.974 V extracted); project rows vpeak_rated
+       at the 0 dBm rated drive (1.978 V) and vpeak_rated_mismatch over 12
+       samples (1.984 V worst). Outside CI, on the extracted stack of the
        third revision at ff_cold, 3.6 V and saturation, C2 to C4 at 0.8 and
        1.2 times give 1.893 and 2.029 V against 1.974 V nominal
        (verification records, section 5). Covered; the +20 % case exceeds
@@ -196,8 +196,9 @@ from schematic simulations; none comes from the model or a layout.
        rep_d, and a folded-cascode OTA on vdd compares rep_d with d1 through
        a 200 kohm, 1 pF low-pass and drives rep_g.
      - bias_sweep bench: row equaliser_error (|rep_d - d1| at most 5 mV from
-       2.4 to 3.6 V at -40, 25 and 85 C, every corner); trim bench, row
-       iq_trimmed over 180 samples. Covered for the one power setting built.
+       2.4 to 3.6 V at -40, 25 and 85 C, every corner, at most 1.50 mV in
+       the sign-off run); trim bench, row iq_trimmed over 180 samples
+       (1.935 to 2.069 mA). Covered for the one power setting built.
    * - R17
      - An OTA range of 0.5 to 1.0 V misses quiescent d1 at both ends (0.44 V
        at ss_cold and 2.4 V, 1.0 to 1.03 V at ff_hot and 3.6 V); an NMOS
@@ -207,8 +208,9 @@ from schematic simulations; none comes from the model or a layout.
        sinks at 0.1 to 0.2 V, so the inputs work from ground to 1.1 V on a
        1.62 V rail.
      - equaliser_sweep bench at ss_cold and ff_hot: row equaliser_offset
-       (offset at most 5 mV with d1 forced from 0.4 to 1.1 V); row
-       equaliser_error at ss_cold and 2.4 V. Covered.
+       (offset at most 5 mV with d1 forced from 0.4 to 1.1 V, 0.17 and
+       1.58 mV in the sign-off run); row equaliser_error at ss_cold and
+       2.4 V. Covered.
    * - R18
      - A pass device held off in power-down leaves a second stable state at
        the release at ff_cold: rep_g and g1 high, M1 hard on, d1 at 0.1 to
@@ -220,8 +222,9 @@ from schematic simulations; none comes from the model or a layout.
        dead state below 0.35 V of input and was dropped (design failure
        notes, section 25).
      - startup bench at every corner, ff_cold and ff_hot with low resistors
-       and capacitors: rows bias_settle and startup_settle, and the largest
-       battery current during the release (ibat_release_peak_ma). The
+       and capacitors: rows bias_settle and startup_settle (every gate within
+       20 mV in 0.64 us at worst), and the largest battery current during
+       the release (ibat_release_peak_ma, 3.15 mA at ff_hot). The
        bias_sweep bench starts its DC sweep from the dead state at every
        corner and temperature; row equaliser_error fails if it holds.
        Covered.
@@ -263,4 +266,6 @@ from schematic simulations; none comes from the model or a layout.
      - CI is held at 30 minutes by halving the model bench, not by cutting a
        corner, a sample or a settled carrier.
      - README bench table with each bench's CPU time and the whole
-       .ci/run's wall and CPU time. Covered for this revision.
+       .ci/run's wall and CPU time: the model bench at ss_cold fell from
+       749 to 351 CPU-seconds, and the whole .ci/run took 23 minutes and
+       163 CPU-minutes. Covered for this revision.

@@ -127,8 +127,9 @@ declares that figure as printed in mV.
 2. Mismatch
 ===========
 
-The whole sign-off run (make check) draws 12 fixed-seed mismatch samples in
-four rows, with pa_stack, pa_ladder and pa_trim_dac extracted. The results
+The whole sign-off run (make check, in .ci/run on a clean clone) draws 12
+fixed-seed mismatch samples in four rows, with pa_stack, pa_ladder and
+pa_trim_dac extracted and the drain-equalised mirror. The results
 are given in the following table.
 
 .. list-table::
@@ -140,16 +141,16 @@ are given in the following table.
      - Result
    * - vpeak_rated_mismatch (function, 0 dBm, 3.6 V)
      - 12 at ff_cold
-     - 1.925 to 1.943 V, every sample under 2.0 V
+     - 1.971 to 1.984 V, every sample under 2.0 V
    * - swing_symmetry_mismatch (function, 0 dBm, 3.0 V)
      - 12 at tt
-     - sigma of the swing spread 0.35 % (spread 25.6 % at the nominal sample of the compression bench)
+     - sigma of the swing spread 0.63 % (spread 27.0 % at the nominal sample of the compression bench)
    * - iq_trimmed (trim, 2.4, 3.0 and 3.6 V)
      - 12 at each of 5 corners
-     - 1.895 to 2.182 mA; 3 of 180 above 2.16 mA, all at ff_hot and 3.6 V
+     - 1.935 to 2.069 mA, every one of the 180 inside 1.84 to 2.16 mA
    * - mirror_matching (trim, code 8, 3.0 V)
      - 12 at tt
-     - sigma/mean 4.2 % untrimmed
+     - sigma/mean 3.9 % untrimmed
 
 The drawn cells' own benches were also sampled outside the sign-off, on
 their extracted netlists at tt. ``signoff sim signoff/pa_stack.toml
