@@ -15,8 +15,10 @@ R21 concern parts not built yet; they give the fix that the plan takes and
 the run that will cover it. Each finding below gives the failing case, its
 severity, the fix taken and the test or run that covers it. A state of
 "covered" means that the named test or run exists and is part of CI; "open"
-means that the case is on the pending list (signoff/pending). Figures are
-from schematic simulations; none comes from the model or a layout.
+means that the case is on the pending list (signoff/pending). Figures of
+R1 to R12 are from schematic simulations of the first cut; later figures
+come from sign-off runs with the stack, ladder and DAC extracted, as each
+row says. None comes from the model.
 
 .. list-table::
    :header-rows: 1
