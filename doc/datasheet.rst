@@ -614,6 +614,11 @@ state at every corner and temperature and reaches the biased state each
 time. The control block's ready count (section 11) waits 2.0 us after the pd
 release, about three times the slowest settling above.
 
+The planted fault equaliser_inputs_swapped (the labels of the OTA's two input
+gates swapped in pa_mirror's schematic) turns the loop's feedback positive.
+The loop then latches at a rail, its gain never reaches 0 dB, and the row
+equaliser_phase_margin fails at every corner for want of a crossing.
+
 9. Envelope model
 =================
 

@@ -91,8 +91,8 @@ stopped still lands. The ports are listed in the following table.
 
 The main figures are listed in the following table, from one whole sign-off
 run of `make check` (`signoff run signoff/kelstack.toml`, in `.ci/run` on a
-clean clone, verdict SIGNOFF PASS with all three planted faults caught) with pa_stack,
-pa_ladder and pa_trim_dac extracted from their layouts (capacitance only)
+clean clone, verdict SIGNOFF PASS with its three planted faults caught) with
+pa_stack, pa_ladder and pa_trim_dac extracted from their layouts (capacitance only)
 and pa_driver and pa_mirror simulated from their schematics. The sign-off
 tool labels every row of that run "on the schematic", because two of the
 five cells stay schematics. Every row at every corner, the mismatch spread,
