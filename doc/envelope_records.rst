@@ -88,7 +88,12 @@ the transistors'.
 The figures at tt, 3.0 V, are listed in the following table. They come from
 ``signoff sim signoff/kelstack.toml model --corner tt``, with the stack,
 ladder and DAC extracted and the driver and mirror as schematics. The
-``make envelope`` run of section 3 gave the same figures.
+``make envelope`` run of section 3 gave the same figures. These runs, and
+the records of section 3, were made on the drain-equalised mirror while the
+deep n-well junctions were still counted twice (verification records,
+section 4). The sign-off run with them counted once gives the model within
+0.051 dB of the transistors at every corner (datasheet, section 9); the
+records were not made again.
 
 ================================================ ============ ==========
 Figure                                           Transistors  Model
