@@ -15,7 +15,7 @@ kelstack equaliser sweep: OTA offset over its input range
 .param t_enable = 0
 
 xdac    iref rep_d trim3 trim2 trim1 trim0 pd vdd 0 pa_trim_dac
-xmirror rep_d d1 rep_g rep_g g1 pd vdd 0 pa_mirror
+xmirror rep_d d1 rep_g rep_g rep_g g1 pd vdd 0 pa_mirror
 xrep    rep_d rep_g 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=16
 + ad=6.6 as=6.6 pd=45.28 ps=45.28
 

@@ -12,12 +12,13 @@
 * Core with its two loops open
 * ----------------------------------------------------------------------------
 * kelstack_loops brings out both ends of the driver's feedback (drive, fb) and
-* of the drain equaliser (rep_g from the OTA, rep_gate at the replica and the
-* g1 feed), so the loop benches can insert their probes; kelstack_core closes
-* both.
+* three nets of the drain equaliser, so the loop benches can insert their
+* probes: ota_out (the OTA's output devices), rep_g (the node that carries the
+* Miller capacitor to rep_d) and rep_gate (the replica's gate and the g1
+* feed). kelstack_core ties the three together and closes both loops.
 
 .subckt kelstack_loops rf_in rf_drain vbat vdd vss iref pd trim3 trim2 trim1 trim0
-+ drive fb rep_g rep_gate
++ drive fb ota_out rep_g rep_gate
 
 * signal path
 xdriver rf_in g1 drive fb vdd vss pd                          pa_driver
@@ -26,7 +27,7 @@ xstack  rf_drain d3 d2 d1 g1 g2 g3 g4 rep_d rep_gate vss dnw2 dnw3 dnw4 pa_stack
 * bias
 xladder vbat g2 g3 g4 pd vdd vss                              pa_ladder
 xdac    iref rep_d trim3 trim2 trim1 trim0 pd vdd vss         pa_trim_dac
-xmirror rep_d d1 rep_g rep_gate g1 pd vdd vss                 pa_mirror
+xmirror rep_d d1 ota_out rep_g rep_gate g1 pd vdd vss         pa_mirror
 
 * estimated wiring and junctions
 xloads  rf_drain d3 d2 d1 g1 g2 g3 g4 drive dnw2 dnw3 dnw4 vss pa_wire_loads
@@ -37,6 +38,6 @@ xloads  rf_drain d3 d2 d1 g1 g2 g3 g4 drive dnw2 dnw3 dnw4 vss pa_wire_loads
 * ----------------------------------------------------------------------------
 
 .subckt kelstack_core rf_in rf_drain vbat vdd vss iref pd trim3 trim2 trim1 trim0
-xloops rf_in rf_drain vbat vdd vss iref pd trim3 trim2 trim1 trim0 drive drive rep_g rep_g
+xloops rf_in rf_drain vbat vdd vss iref pd trim3 trim2 trim1 trim0 drive drive rep_g rep_g rep_g
 + kelstack_loops
 .ends kelstack_core

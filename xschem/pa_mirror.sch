@@ -10,6 +10,7 @@ pa_mirror.sch  bottom-gate bias with drain equaliser
 T {Ports} -400 -400 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -360 0 0 {name=p1 lab=rep_d}
 C {ipin.sym} -400 -340 0 0 {name=p2 lab=d1}
+C {opin.sym} -400 -200 0 0 {name=p9 lab=ota_out}
 C {opin.sym} -400 -320 0 0 {name=p3 lab=rep_g}
 C {ipin.sym} -400 -300 0 0 {name=p4 lab=rep_gate}
 C {iopin.sym} -400 -280 0 0 {name=p5 lab=g1}
@@ -63,7 +64,7 @@ C {lab_pin.sym} 480 -60 0 0 {name=l28 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 520 -60 0 0 {name=l29 sig_type=std_logic lab=vss}
 T {cascodes at MNBD's density: the folds sit at the drop on RC, 0.1 to 0.2 V} 540 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -60 0 0 {name=MNCB L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -90 0 0 {name=l30 sig_type=std_logic lab=rep_g}
+C {lab_pin.sym} 820 -90 0 0 {name=l30 sig_type=std_logic lab=ota_out}
 C {lab_pin.sym} 820 -30 0 0 {name=l31 sig_type=std_logic lab=fold_b}
 C {lab_pin.sym} 780 -60 0 0 {name=l32 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 820 -60 0 0 {name=l33 sig_type=std_logic lab=vss}
@@ -75,7 +76,7 @@ C {lab_pin.sym} 520 -180 0 0 {name=l37 sig_type=std_logic lab=vdd}
 T {output mirror, L 4: its Vsd differs from MPLA's by up to 1 V} 540 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -180 0 0 {name=MPLB L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -210 0 0 {name=l38 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 -150 0 0 {name=l39 sig_type=std_logic lab=rep_g}
+C {lab_pin.sym} 820 -150 0 0 {name=l39 sig_type=std_logic lab=ota_out}
 C {lab_pin.sym} 780 -180 0 0 {name=l40 sig_type=std_logic lab=load}
 C {lab_pin.sym} 820 -180 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -200 0 0 {name=CM model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}

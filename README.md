@@ -56,13 +56,17 @@ drives rep_g until rep_d equals d1 seen through a 200 ns low-pass filter.
 ```
 
 The mirror's ports are listed in the following table. kelstack_core ties
-rep_g to rep_gate; the equaliser's loop bench opens them to insert its probe.
+ota_out, rep_g and rep_gate together. The equaliser's loop bench opens
+ota_out from rep_g to measure the equaliser's own loop with the replica's
+Miller capacitor in place, and rep_g from rep_gate to find the Miller loop's
+crossing.
 
 | Port | Direction | Description |
 |---|---|---|
 | rep_d | inout | replica's drain and the DAC's output, the OTA's + input |
 | d1 | input | M1's drain, into the 200 ns low-pass ahead of the OTA's - input |
-| rep_g | output | OTA output |
+| ota_out | output | drains of the OTA's output devices |
+| rep_g | output | compensated node: the Miller capacitor to rep_d and the pull-down in power-down |
 | rep_gate | input | replica's gate net, the input of the 15 kohm feed to g1 |
 | g1 | inout | bottom gate, clamped to ground in power-down |
 | pd | input | power-down, active high: OTA bias off, rep_g, rep_d and g1 to ground |
