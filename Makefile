@@ -17,7 +17,7 @@ PNGS     := $(LAYOUTS:%=doc/layout_%.png)
 PYTHON_EXE ?= python3
 COSIM    := build/logic/kelstack_ctrl.vvp
 
-.PHONY: all deps plot-deps netlists layout plots test signoff check typical crossings long-runs logic flow model envelope clean
+.PHONY: all deps plot-deps netlists layout plots test signoff check typical crossings long-runs bias-step logic flow model envelope clean
 
 all: netlists layout
 
@@ -79,7 +79,7 @@ build/extracted/%_merged.spice: build/layout/%.gds build/xschem/%.spice tools/me
 # distribution.
 
 REPORT := build/signoff/kelstack/report.json
-CURVES := doc/plot_compression.png doc/plot_drains.png doc/plot_iq.png doc/plot_model.png
+CURVES := doc/plot_compression.png doc/plot_drains.png doc/plot_iq.png doc/plot_model.png doc/plot_loop.png
 
 plots: $(PNGS) $(CURVES) doc/datasheet_corners.rst
 
@@ -186,15 +186,43 @@ crossings: deps netlists layout $(MERGED) $(COSIM)
 # 2 us carrier against the CI carrier, outside CI
 # ----------------------------------------------------------------------------
 # The function bench at 3.0 V with its own 450 cycles and with 4880 cycles
-# (2 us) of carrier, nominal sample, at one corner (CORNER=tt by default).
+# (2 us) of carrier, nominal sample, at one corner (CORNER=tt by default),
+# then each gate's 2 us mean against the 450-cycle estimate.
 
 CORNER ?= tt
+LONG_RUNS := build/signoff/kelstack.sim.function/spec/function/$(CORNER)_cycles
 
 long-runs: deps netlists layout $(MERGED) $(COSIM)
 	@mkdir -p build/long_runs
 	signoff sim $(CONFIG) function --corner $(CORNER) --at vbat=3.0 --at cycles=450,4880 \
 	    --samples 0 >build/long_runs/$(CORNER).log 2>&1
 	@grep -h '^function ' build/long_runs/$(CORNER).log
+	tclsh benches/long_runs.tcl $(LONG_RUNS)_450.0_vbat_3.0 $(LONG_RUNS)_4880.0_vbat_3.0 \
+	    | tee build/long_runs/$(CORNER).gates.txt
+
+# ----------------------------------------------------------------------------
+# Bias step under a saturated carrier, outside CI
+# ----------------------------------------------------------------------------
+# iref steps up by 2 % after 6000 cycles of carrier and the gate biases run
+# 3000 cycles more, at the slow hot corner on 2.4 V and the fast cold corner
+# on 3.6 V. Each entry is corner:battery:drive, the drive being the
+# compression bench's saturation drive there (3 dB beyond its compression
+# drive); rerun that bench and update them after a change to the stack or
+# the match. Each run keeps its own folder, since a second run of a bench
+# in the same folder empties the first.
+
+BIAS_STEPS := ss_hot:2.4:-2.19 ff_cold:3.6:-0.32
+
+bias-step: deps netlists layout $(MERGED)
+	@mkdir -p build/bias_step
+	@status=0; for point in $(BIAS_STEPS); do \
+	    corner=$${point%%:*}; rest=$${point#*:}; battery=$${rest%%:*}; drive=$${rest#*:}; \
+	    log=build/bias_step/$$corner.log; \
+	    signoff sim crossings/kelstack_crossings.toml bias_step --corner $$corner --samples 0 \
+	        --at vbat=$$battery --at drive_dbm=$$drive --out build/bias_step/$$corner >$$log 2>&1 \
+	        || { echo "$$corner: signoff sim exited non-zero, see $$log"; status=1; }; \
+	    grep -h '^bias_step ' $$log; \
+	done; exit $$status
 
 clean:
 	rm -rf build

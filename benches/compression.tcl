@@ -32,9 +32,7 @@ set vbat   $env(SIGNOFF_VBAT)
 set vdd    $env(SIGNOFF_VDD)
 cd $folder
 
-set gates [list v(xcore.xloops.xdriver.in) v(xcore.xloops.g1) v(xcore.xloops.xstack.gate2) \
-    v(xcore.xloops.xstack.gate3) v(xcore.xloops.xstack.gate4)]
-set saved [concat [list v(rf_out) i(vbat) i(vcore)] $gates]
+set saved [concat [list v(rf_out) i(vbat) i(vcore)] [dict keys $gate_tails]]
 dict for {device nodes} $stack_devices {
     foreach node $nodes {
         if {$node ne "0" && $node ni $saved} {
@@ -64,7 +62,7 @@ proc run_all {names} {
 
 # Output, supply and stress figures of one run, as a dict
 proc figures {name drive} {
-    global f0 measured spacing load vbat vdd stack_devices gates
+    global f0 measured spacing load vbat vdd stack_devices gate_tails
     set table [measure::read_table [file join $::folder $name.txt]]
     set times [measure::column $table time]
     set stop  [lindex $times end]
@@ -78,7 +76,7 @@ proc figures {name drive} {
     set core    [expr {-[measure::mean $times [measure::column $table i(vcore)] $start $stop]}]
     set pdc [expr {$vbat * $battery + $vdd * $core}]
 
-    lassign [measure::worst_residual $table $gates $stop [expr {$measured / $f0}] \
+    lassign [measure::worst_residual $table $gate_tails $stop [expr {$measured / $f0}] \
         [expr {$spacing / $f0}]] offset worst
 
     set result [dict create pout_dbm [measure::dbm $pout] pdc_mw [expr {$pdc * 1e3}] \

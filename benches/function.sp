@@ -34,6 +34,7 @@ kelstack function bench: power-up from power-down, then the rated drive
 * read back by function_post.tcl
 .csparam code      = {code}
 .csparam t_carrier = {t_carrier}
+.csparam t_stop    = {t_carrier + cycles/f0}
 
 * amplifier and its load
 xcore rf_in rf_drain vbat vdd 0 iref pd_ctrl trim3_ctrl trim2_ctrl trim1_ctrl trim0_ctrl kelstack_core
@@ -53,7 +54,9 @@ save v(rf_out) v(rf_drain) v(xcore.xloops.d3) v(xcore.xloops.d2) v(xcore.xloops.
 run
 set wr_singlescale
 set wr_vecnames
-wrdata function.txt v(rf_out) v(rf_drain) v(xcore.xloops.d3) v(xcore.xloops.d2) v(xcore.xloops.d1) v(xcore.xloops.xstack.gate4) v(xcore.xloops.xstack.gate3) v(xcore.xloops.xstack.gate2) v(xcore.xloops.g1) v(xcore.xloops.xdriver.in) i(vbat) i(vboard) i(vcore) v(pd_ctrl) v(ready_ctrl) v(trim3_ctrl) v(trim2_ctrl) v(trim1_ctrl) v(trim0_ctrl)
+wrdata function.txt v(rf_out) v(rf_drain) v(xcore.xloops.d3) v(xcore.xloops.d2) v(xcore.xloops.d1) v(xcore.xloops.xstack.gate4) v(xcore.xloops.xstack.gate3) v(xcore.xloops.xstack.gate2) v(xcore.xloops.g1) v(xcore.xloops.xdriver.in) i(vbat) i(vboard) i(vcore)
+wrdata function_control.txt v(pd_ctrl) v(ready_ctrl) v(trim3_ctrl) v(trim2_ctrl) v(trim1_ctrl) v(trim0_ctrl)
 echo "code $&code" > function_settings.txt
 echo "t_carrier $&t_carrier" >> function_settings.txt
+echo "t_stop $&t_stop" >> function_settings.txt
 .endc

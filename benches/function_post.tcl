@@ -11,7 +11,17 @@ set cycles  20
 set spacing 150
 set load    50.0
 
-set table [measure::read_table [file join $env(SIGNOFF_DIR) function.txt]]
+set stream [open [file join $env(SIGNOFF_DIR) function_settings.txt] r]
+set settings [dict create {*}[read $stream]]
+close $stream
+set code      [measure::number [dict get $settings code] code]
+set t_carrier [measure::number [dict get $settings t_carrier] t_carrier]
+set t_stop    [measure::number [dict get $settings t_stop] t_stop]
+
+# Only the windows of the settled estimate are kept, so that a long carrier
+# does not fill the memory
+set from [expr {$t_stop - (2 * $spacing + $cycles + 10) / $f0}]
+set table [measure::read_table [file join $env(SIGNOFF_DIR) function.txt] $from]
 set times [measure::column $table time]
 set stop  [lindex $times end]
 set start [expr {$stop - $cycles / $f0}]
@@ -28,12 +38,12 @@ puts "ibat_ma = [format %.4f [expr {$battery * 1e3}]]"
 puts "idd_ma = [format %.4f [expr {$core * 1e3}]]"
 
 # bias still to settle under the carrier
-set gates {v(xcore.xloops.xdriver.in) v(xcore.xloops.g1) v(xcore.xloops.xstack.gate2)
-    v(xcore.xloops.xstack.gate3) v(xcore.xloops.xstack.gate4)}
-foreach gate $gates {
-    puts "mean of $gate over the last $cycles cycles: [format %.4f [measure::mean $times [measure::column $table $gate] $start $stop]] V"
+dict for {gate tau} $gate_tails {
+    set values [measure::column $table $gate]
+    set left [measure::residual $times $values $stop [expr {$cycles / $f0}] [expr {$spacing / $f0}] $tau]
+    puts "$gate over the last $cycles cycles: mean [format %.5f [measure::mean $times $values $start $stop]] V, [format %.3f [expr {$left * 1e3}]] mV still to settle"
 }
-lassign [measure::worst_residual $table $gates $stop [expr {$cycles / $f0}] [expr {$spacing / $f0}]] offset worst
+lassign [measure::worst_residual $table $gate_tails $stop [expr {$cycles / $f0}] [expr {$spacing / $f0}]] offset worst
 puts "gate_offset_mv = [format %.3f [expr {$offset * 1e3}]]"
 puts "largest gate offset still to settle: $worst"
 
@@ -68,14 +78,11 @@ if {![info exists env(SIGNOFF_VDD)]} {
 }
 set half [expr {[measure::number $env(SIGNOFF_VDD) SIGNOFF_VDD] / 2.0}]
 
-set stream [open [file join $env(SIGNOFF_DIR) function_settings.txt] r]
-set settings [dict create {*}[read $stream]]
-close $stream
-set code      [measure::number [dict get $settings code] code]
-set t_carrier [measure::number [dict get $settings t_carrier] t_carrier]
+set control [measure::read_table [file join $env(SIGNOFF_DIR) function_control.txt]]
+set times [measure::column $control time]
 
 # pd release
-set pd [measure::column $table v(pd_ctrl)]
+set pd [measure::column $control v(pd_ctrl)]
 if {[lindex $pd 0] < $half} {
     lappend failures "pd was not asserted at the start of the run"
 }
@@ -90,7 +97,7 @@ if {[lindex [measure::range_from $times $pd $t_carrier] 1] > $half} {
 }
 
 # ready before the carrier
-set ready [measure::column $table v(ready_ctrl)]
+set ready [measure::column $control v(ready_ctrl)]
 set rise [measure::crossing $times $ready $half 1]
 if {$rise eq ""} {
     lappend failures "ready never rose"
@@ -107,7 +114,7 @@ if {[lindex [measure::range_from $times $ready $t_carrier] 0] < $half} {
 # trim code on the pins under the carrier
 set read 0
 foreach bit {3 2 1 0} {
-    lassign [measure::range_from $times [measure::column $table v(trim${bit}_ctrl)] $t_carrier] low high
+    lassign [measure::range_from $times [measure::column $control v(trim${bit}_ctrl)] $t_carrier] low high
     if {$low > $half} {
         incr read [expr {1 << $bit}]
     } elseif {$high >= $half} {

@@ -7,6 +7,7 @@ set root [file dirname $here]
 source [file join $root tools measure.tcl]
 source [file join $root tools runs.tcl]
 source [file join $root tools envelope_fit.tcl]
+source [file join $root benches stack_nodes.tcl]
 
 set f0            2.44e9
 set cycles        450
@@ -34,9 +35,7 @@ set folder $env(SIGNOFF_DIR)
 set vbat   $env(SIGNOFF_VBAT)
 cd $folder
 
-set gates [list v(xcore.xloops.xdriver.in) v(xcore.xloops.g1) v(xcore.xloops.xstack.gate2) \
-    v(xcore.xloops.xstack.gate3) v(xcore.xloops.xstack.gate4)]
-set saved [concat [list v(rf_out) v(rf_source)] $gates]
+set saved [concat [list v(rf_out) v(rf_source)] [dict keys $gate_tails]]
 set envelope_fit::vbat_ref $vbat
 set envelope_fit::code_ref $code
 
@@ -100,7 +99,7 @@ foreach name $names point $points {
     set stop [lindex $times end]
     lassign [measure::harmonic $times [measure::column $table v(rf_out)] $f0 1 $measured] amplitude phase
     lassign [measure::harmonic $times [measure::column $table v(rf_source)] $f0 1 $measured] source_amplitude reference
-    lassign [measure::worst_residual $table $gates $stop [expr {$measured / $f0}] \
+    lassign [measure::worst_residual $table $gate_tails $stop [expr {$measured / $f0}] \
         [expr {$spacing / $f0}]] remainder gate
     if {$offset_where eq "" || $remainder > $offset} {
         set offset $remainder

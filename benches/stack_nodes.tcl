@@ -10,3 +10,15 @@ set stack_devices {
     m3 {v(xcore.xloops.d3)  v(xcore.xloops.xstack.gate3) v(xcore.xloops.d2) v(xcore.xloops.d2)}
     m4 {v(rf_drain)  v(xcore.xloops.xstack.gate4) v(xcore.xloops.d3) v(xcore.xloops.d3)}
 }
+
+# Gate biases under the carrier, each with the slowest time constant of its
+# tail. The equaliser's loop through M1 and d1 leaves g1 and the driver a
+# tail of 280 to 360 ns in the 2 us runs, and the ladder taps settle C2 to C4
+# within 90 ns, so each is given some margin.
+set gate_tails {
+    v(xcore.xloops.xdriver.in)   400e-9
+    v(xcore.xloops.g1)           400e-9
+    v(xcore.xloops.xstack.gate2) 150e-9
+    v(xcore.xloops.xstack.gate3) 150e-9
+    v(xcore.xloops.xstack.gate4) 150e-9
+}

@@ -181,94 +181,133 @@ test phase-spread-4 {a garbled phase fails} -body {
 # Bias still to settle
 # ----------------------------------------------------------------------------
 
-# A gate that relaxes from offset toward 1 V with time constant tau, with a
-# carrier on it, sampled every 5 ps for span seconds
-proc relaxing {offset tau span} {
+# A gate that relaxes toward 1 V as the sum of exponentials in modes, a list
+# of {offset tau}, with a carrier on it, sampled every 5 ps for span seconds
+proc relaxing {modes span} {
     set pi [expr {acos(-1.0)}]
     set times {}
     set values {}
-    for {set index 0} {$index * 5e-12 <= $span} {incr index} {
+    for {set index 0} {$index * 5e-12 <= $span + 5e-12} {incr index} {
         set time [expr {$index * 5e-12}]
+        set value [expr {1.0 + 0.3 * sin(2 * $pi * 2.44e9 * $time)}]
+        foreach mode $modes {
+            lassign $mode offset tau
+            set value [expr {$value + $offset * exp(-$time / $tau)}]
+        }
         lappend times $time
-        lappend values [expr {1.0 + $offset * exp(-$time / $tau) + 0.3 * sin(2 * $pi * 2.44e9 * $time)}]
+        lappend values $value
     }
     return [list $times $values]
 }
 
-# The remainder after the last window's mean, for an exponential
-proc remainder {offset tau stop window} {
-    expr {$offset * exp(-$stop / $tau) * $tau / $window * (exp($window / $tau) - 1.0)}
+# What the modes still leave after the last window's mean
+proc remainder {modes stop window} {
+    set left 0.0
+    foreach mode $modes {
+        lassign $mode offset tau
+        set left [expr {$left + $offset * exp(-$stop / $tau) * $tau / $window * (exp($window / $tau) - 1.0)}]
+    }
+    return [expr {abs($left)}]
 }
 
-test residual-1 {remainder of a known exponential} -body {
-    lassign [relaxing 0.14 40e-9 100e-9] times values
-    set window [expr {20 / 2.44e9}]
-    set found [measure::residual $times $values 100e-9 $window 40e-9]
-    set known [remainder 0.14 40e-9 100e-9 $window]
+set window [expr {20 / 2.44e9}]
+
+test residual-1 {an exponential at the given time constant reads exactly} -body {
+    lassign [relaxing {{0.14 40e-9}} 100e-9] times values
+    set found [measure::residual $times $values 100e-9 $window 40e-9 40e-9]
+    set known [remainder {{0.14 40e-9}} 100e-9 $window]
     list [near $found $known 0.002] [expr {$known > 0.01}]
 } -result {1 1}
 
 test residual-2 {a falling offset reads as large as a rising one} -body {
-    lassign [relaxing -0.14 40e-9 100e-9] times values
-    set window [expr {20 / 2.44e9}]
-    near [measure::residual $times $values 100e-9 $window 40e-9] [remainder 0.14 40e-9 100e-9 $window] 0.002
+    lassign [relaxing {{-0.14 40e-9}} 100e-9] times values
+    near [measure::residual $times $values 100e-9 $window 40e-9 40e-9] [remainder {{0.14 40e-9}} 100e-9 $window] 0.002
 } -result 1
 
-test residual-3 {a slow drift is not taken for settled} -body {
-    lassign [relaxing 0.14 6e-6 123e-9] times values
-    set window [expr {20 / 2.44e9}]
-    expr {[measure::residual $times $values 123e-9 $window 40e-9] > 0.02}
+test residual-3 {a faster tail reads high, never low} -body {
+    lassign [relaxing {{0.14 25e-9}} 130e-9] times values
+    set found [measure::residual $times $values 130e-9 $window 40e-9 60e-9]
+    expr {$found > [remainder {{0.14 25e-9}} 130e-9 $window]}
 } -result 1
 
-test residual-6 {a last step at noise level is not scaled up} -body {
-    set times {}
-    set values {}
-    for {set index 0} {$index <= 2000} {incr index} {
-        lappend times [expr {$index * 1e-10}]
-        lappend values [expr {2.0 + 1e-7 * $index}]
+test residual-4 {a slow mode under a large fast one is not read low, in either order} -body {
+    set found {}
+    foreach modes {{{-0.06 20e-9} {-0.01 280e-9}} {{-0.01 280e-9} {-0.06 20e-9}}} {
+        lassign [relaxing $modes 190e-9] times values
+        lappend found [expr {[measure::residual $times $values 190e-9 $window 60e-9 400e-9] >= [remainder $modes 190e-9 $window]}]
     }
-    format %.5f [measure::residual $times $values 200e-9 10e-9 50e-9]
-} -result 0.00005
+    set found
+} -result {1 1}
 
-test residual-7 {a drift that speeds up is scaled by the bounded ratio} -body {
-    set times {}
-    set values {}
-    for {set index 0} {$index <= 2000} {incr index} {
-        set time [expr {$index * 1e-10}]
-        lappend times $time
-        lappend values [expr {1.0 + 1e13 * $time * $time}]
+test residual-5 {two cascaded poles past their turn, the slower first or second, are not read low} -body {
+    set found {}
+    foreach {first second} {280e-9 40e-9 40e-9 280e-9} {
+        # a step through two poles leaves (t1 e^-t/t1 - t2 e^-t/t2) / (t1 - t2)
+        set scale [expr {0.01 / ($first - $second)}]
+        set modes [list [list [expr {$scale * $first}] $first] [list [expr {-$scale * $second}] $second]]
+        lassign [relaxing $modes 190e-9] times values
+        lappend found [expr {[measure::residual $times $values 190e-9 $window 60e-9 400e-9] >= [remainder $modes 190e-9 $window]}]
     }
-    set late [measure::mean $times $values 190e-9 200e-9]
-    set middle [measure::mean $times $values 140e-9 150e-9]
-    set known [expr {($late - $middle) * 99.0}]
-    near [measure::residual $times $values 200e-9 10e-9 50e-9] $known 1e-6
+    set found
+} -result {1 1}
+
+test residual-6 {two cascaded poles near their turn are not read low} -body {
+    set modes [list [list [expr {0.01 * 280 / 160.0}] 280e-9] [list [expr {-0.01 * 120 / 160.0}] 120e-9]]
+    lassign [relaxing $modes 190e-9] times values
+    expr {[measure::residual $times $values 190e-9 $window 60e-9 400e-9] >= [remainder $modes 190e-9 $window]}
+} -result 1
+
+test residual-12 {a tail that turns between the windows is scaled from its larger step} -body {
+    set modes {{0.02 30e-9} {-0.008 150e-9}}
+    lassign [relaxing $modes 190e-9] times values
+    foreach end {70e-9 130e-9 190e-9} {
+        lappend means [measure::mean $times $values [expr {$end - $window}] $end]
+    }
+    set step [expr {max(abs([lindex $means 1] - [lindex $means 0]), abs([lindex $means 2] - [lindex $means 1]))}]
+    near [measure::residual $times $values 190e-9 $window 60e-9 150e-9] [expr {$step / (exp(60.0 / 150) - 1.0)}] 1e-9
+} -result 1
+
+test residual-7 {a settled record reads the scatter floor of 1 mV} -body {
+    lassign [relaxing {{1e-6 40e-9}} 190e-9] times values
+    format %.4f [measure::residual $times $values 190e-9 $window 60e-9 400e-9]
+} -result 0.0010
+
+test residual-8 {a slow drift is not taken for settled} -body {
+    lassign [relaxing {{0.14 6e-6}} 190e-9] times values
+    expr {[measure::residual $times $values 190e-9 $window 60e-9 400e-9] > 0.005}
 } -result 1
 
 test worst-residual-1 {the larger residual wins in either order} -body {
-    lassign [relaxing 0.14 40e-9 100e-9] times slow
-    lassign [relaxing 0.02 40e-9 100e-9] times fast
+    lassign [relaxing {{0.14 40e-9}} 130e-9] times slow
+    lassign [relaxing {{0.02 40e-9}} 130e-9] times fast
     set table [dict create time $times a $fast b $slow]
-    set first [lindex [measure::worst_residual $table {a b} 100e-9 [expr {20 / 2.44e9}] 40e-9] 1]
+    set first [lindex [measure::worst_residual $table {a 40e-9 b 40e-9} 130e-9 $window 40e-9] 1]
     set table [dict create time $times a $slow b $fast]
-    set second [lindex [measure::worst_residual $table {a b} 100e-9 [expr {20 / 2.44e9}] 40e-9] 1]
+    set second [lindex [measure::worst_residual $table {a 40e-9 b 40e-9} 130e-9 $window 40e-9] 1]
     list $first $second
 } -result {b a}
 
 test worst-residual-2 {no column fails} -body {
-    lassign [relaxing 0.14 40e-9 100e-9] times values
-    measure::worst_residual [dict create time $times a $values] {} 100e-9 8e-9 40e-9
+    lassign [relaxing {{0.14 40e-9}} 130e-9] times values
+    measure::worst_residual [dict create time $times a $values] {} 130e-9 8e-9 40e-9
 } -returnCodes error -match glob -result {*one column or more*}
 
-test residual-4 {a record too short for three windows fails} -body {
-    lassign [relaxing 0.14 40e-9 50e-9] times values
-    measure::residual $times $values 50e-9 [expr {20 / 2.44e9}] 40e-9
+test residual-9 {a record too short for three windows fails} -body {
+    lassign [relaxing {{0.14 40e-9}} 50e-9] times values
+    measure::residual $times $values 50e-9 $window 40e-9 40e-9
 } -returnCodes error -match glob -result {*does not cover*}
 
-test residual-5 {a garbled value fails} -body {
-    lassign [relaxing 0.14 40e-9 123e-9] times values
+test residual-10 {a garbled value fails} -body {
+    lassign [relaxing {{0.14 40e-9}} 130e-9] times values
     lset values 100 nan
-    measure::residual $times $values 123e-9 [expr {20 / 2.44e9}] 40e-9
+    measure::residual $times $values 130e-9 $window 40e-9 40e-9
 } -returnCodes error -match glob -result {*finite*}
+
+test residual-11 {a missing or zero time constant fails} -body {
+    lassign [relaxing {{0.14 40e-9}} 130e-9] times values
+    list [catch {measure::residual $times $values 130e-9 $window 40e-9 0} message] $message \
+        [catch {measure::residual $times $values 130e-9 $window 40e-9 x}]
+} -result {1 {a residual needs a window, a spacing and a time constant above 0} 1}
 
 # ----------------------------------------------------------------------------
 # Compression, PAE and worst values

@@ -28,20 +28,26 @@ proc measure::number {value what} {
 # Written with wr_singlescale and wr_vecnames set: one header line of vector
 # names, then one row of numbers per time point.
 
-proc measure::read_table {path} {
+# Rows before the time from are dropped as they are read, so a long record
+# costs only the memory of the part that is kept.
+proc measure::read_table {path {from ""}} {
     if {![file readable $path]} {
         fail "no table $path"
     }
-    set stream [open $path r]
-    set lines [split [string trim [read $stream]] "\n"]
-    close $stream
-    if {[llength $lines] < 3} {
-        fail "$path holds fewer than two rows of data"
+    if {$from ne ""} {
+        number $from "the start of the table"
     }
-
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set stream [open $path r]
+    set line ""
+    while {[string trim $line] eq "" && [gets $stream line] >= 0} {}
+    set names [regexp -all -inline {\S+} $line]
+    if {![llength $names]} {
+        close $stream
+        fail "$path is empty"
+    }
     foreach name $names {
         if {[string is double -strict $name]} {
+            close $stream
             fail "$path has no header of vector names"
         }
     }
@@ -50,16 +56,29 @@ proc measure::read_table {path} {
         dict set columns $name {}
     }
 
-    set row 1
-    foreach line [lrange $lines 1 end] {
+    set row 0
+    set kept 0
+    while {[gets $stream line] >= 0} {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        incr row
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] != [llength $names]} {
+            close $stream
             fail "$path: row $row has [llength $words] values for [llength $names] columns"
+        }
+        if {$from ne "" && [number [lindex $words 0] "$path row $row, [lindex $names 0]"] < $from} {
+            continue
         }
         foreach name $names word $words {
             dict lappend columns $name [number $word "$path row $row, $name"]
         }
-        incr row
+        incr kept
+    }
+    close $stream
+    if {$kept < 2} {
+        fail "$path holds fewer than two rows of data"
     }
     return $columns
 }
@@ -144,18 +163,21 @@ proc measure::mean {times values start stop} {
 }
 
 # Offset still to settle at stop, from the means of three windows of the
-# given length whose ends lie spacing apart. Each step between the means is
-# taken as one step of a geometric series, so the remainder is d2 r / (1 - r)
-# with r = d2 / d1. A ratio of 0.99 or more counts as 0.99, which keeps a
-# record that has not turned from passing for settled. A last step under
-# 0.2 mV is the integrator's noise, not a trend, and is returned as it is.
-proc measure::residual {times values stop window spacing} {
+# given length whose ends lie spacing apart. The tail is taken as one
+# exponential with tau, the slowest time constant that the circuit sets on
+# the node, so a step d between the last two means leaves
+# d / (exp(spacing / tau) - 1); a faster tail reads high, never low. Steps of
+# opposite sign mean a turning tail, and the larger step is taken. The
+# 20-cycle means of a settled gate scatter by up to 1 mV over 2 us, so no
+# less than that is returned.
+proc measure::residual {times values stop window spacing tau} {
     check_record $times $values
     foreach value $values {
         number $value "a value of the record"
     }
-    if {$window <= 0 || $spacing <= 0} {
-        fail "a residual needs a window and a spacing above 0"
+    number $tau "a tail's time constant"
+    if {$window <= 0 || $spacing <= 0 || $tau <= 0} {
+        fail "a residual needs a window, a spacing and a time constant above 0"
     }
     set first [expr {$stop - 2.0 * $spacing - $window}]
     if {$first < [lindex $times 0] - 1e-18 || $stop > [lindex $times end] + 1e-18} {
@@ -169,12 +191,13 @@ proc measure::residual {times values stop window spacing} {
     lassign $means early middle late
     set step1 [expr {$middle - $early}]
     set step2 [expr {$late - $middle}]
-    if {abs($step2) < 2e-4 || $step1 * $step2 <= 0.0} {
-        return [expr {abs($step2)}]
+    if {$step1 * $step2 > 0.0} {
+        set step [expr {abs($step2)}]
+    } else {
+        set step [expr {max(abs($step1), abs($step2))}]
     }
-    set ratio [expr {$step2 / $step1}]
-    set bounded [expr {min($ratio, 0.99)}]
-    return [expr {abs($step2) * $bounded / (1.0 - $bounded)}]
+    set left [expr {$step / (exp($spacing / $tau) - 1.0)}]
+    return [expr {max($left, 1e-3)}]
 }
 
 # Fundamental of each stacked device's Vds and Vgs over the last cycles, as a
@@ -198,13 +221,14 @@ proc measure::fundamentals {table devices f0 cycles} {
     return $result
 }
 
-# The largest residual over several columns of a table, as {volts column}
-proc measure::worst_residual {table names stop window spacing} {
+# The largest residual over several columns of a table, as {volts column};
+# tails is a dict of column name to the slowest time constant on that node
+proc measure::worst_residual {table tails stop window spacing} {
     set times [column $table time]
     set offset 0.0
     set worst ""
-    foreach name $names {
-        set remainder [residual $times [column $table $name] $stop $window $spacing]
+    dict for {name tau} $tails {
+        set remainder [residual $times [column $table $name] $stop $window $spacing $tau]
         if {$worst eq "" || $remainder > $offset} {
             set offset $remainder
             set worst $name

@@ -231,4 +231,43 @@ plot '$file' using 1:3 with points pt 7 ps 0.8 title 'transistors', '$file' usin
 unset multiplot
 "
 
-puts "plots: plot_compression.png plot_drains.png plot_iq.png plot_model.png written to $output"
+# ----------------------------------------------------------------------------
+# Equaliser and Miller loops at tt
+# ----------------------------------------------------------------------------
+
+set loops {}
+foreach name {equaliser_bode miller_bode} {
+    set path [file join $spec equaliser_loop tt_vbat_3.0 $name.txt]
+    set lines [split [string trim [slurp $path]] "\n"]
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != 3 || [catch {foreach value $line {expr {double($value)}}}]} {
+            fail "$path has a garbled line: $line"
+        }
+        lappend rows $line
+    }
+    if {[llength $rows] < 100} {
+        fail "$path has [llength $rows] frequencies"
+    }
+    spill [file join $work $name.dat] "[join $rows \n]\n"
+    lappend loops [file join $work $name.dat]
+}
+lassign $loops equaliser miller
+gnuplot "
+set terminal pngcairo size 820,330 font 'sans,9' noenhanced
+set output '[file join $output plot_loop.png]'
+set multiplot layout 1,2 title \"Return ratios at tt, 3.0 V: equaliser loop and the replica's Miller loop\\n$credit\"
+set grid
+set logscale x
+set format x '1e%L'
+set xlabel 'Frequency (Hz)'
+set key bottom left
+set ylabel 'Gain (dB)'
+plot '$equaliser' using 1:2 with lines lw 1.5 title 'at the OTA output (equaliser)', '$miller' using 1:2 with lines lw 1.5 title 'at the replica gate (Miller crossing)', 0 with lines dt 2 lc rgb '#000000' notitle
+set ylabel 'Phase (deg)'
+set key bottom left
+plot '$equaliser' using 1:3 with lines lw 1.5 title 'at the OTA output (equaliser)', '$miller' using 1:3 with lines lw 1.5 title 'at the replica gate (Miller crossing)', -180 with lines dt 2 lc rgb '#000000' notitle
+unset multiplot
+"
+
+puts "plots: plot_compression.png plot_drains.png plot_iq.png plot_model.png plot_loop.png written to $output"
