@@ -211,7 +211,7 @@ long-runs: deps netlists layout $(MERGED) $(COSIM)
 # the match. Each run keeps its own folder, since a second run of a bench
 # in the same folder empties the first.
 
-BIAS_STEPS := ss_hot:2.4:-2.19 ff_cold:3.6:-0.32
+BIAS_STEPS := ss_hot:2.4:-2.02 ff_cold:3.6:-0.19
 
 bias-step: deps netlists layout $(MERGED)
 	@mkdir -p build/bias_step
