@@ -227,3 +227,16 @@ from their schematics.
 The row is met on the first attempt of this series, so no further attempt
 was made. The quiescent |rep_d - d1| stays within 1.50 mV at every
 corner, battery and temperature (row equaliser_error).
+
+7. Fourth revision: stretch rows closed by the board trap
+=========================================================
+
+The stretch rows h2_3db (-30 dBc at every corner, 3.0 V) and
+pae_3db_typical (30 % at tt) stood at -23.3 dBc (ss_hot) and 29.1 % on the
+third revision. The 4.26 nH trap of the verification records (section 6)
+was tried there and not fitted, because the settled-figure estimate read
+123 mV at ss_cold. With the estimate bounded by each gate's slowest time
+constant and checked against 2 us runs (verification records, section 3),
+the trap is fitted, and the sign-off run reads -37.9 dBc at worst (ss_hot)
+and 31.0 % at tt, extracted stack, ladder and DAC. Both rows have left the
+pending list.

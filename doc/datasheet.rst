@@ -27,8 +27,9 @@ the core rail holds that drain at M1's drain, seen through a 200 ns
 low-pass filter, by driving the replica's gate, which feeds M1's gate
 through a resistor. The replica then copies M1 at its own drain voltage over
 the whole battery range. A small control block (kelstack_ctrl) synchronises
-the enable, sequences power-up and holds the trim code. The choke and the
-low-pass L-match (Q = 12 each) are board parts outside the drawn core.
+the enable, sequences power-up and holds the trim code. The choke, a series
+trap at the second harmonic and the low-pass L-match (Q = 12 each) are
+board parts outside the drawn core.
 
 The signal and bias paths are shown below.
 
@@ -39,7 +40,7 @@ The signal and bias paths are shown below.
    rf_in --C--[pa_driver]--C--+--> g1    [pa_ladder]--+        choke (Q 12, board)
    (50 ohm)     | Rf   pd     |           keeper 2.4 Mohm          |
                               |           active /30 --x-- pd      +-- rf_drain --[L-match, Q 12]-- 50 ohm
-                              |           | g2 g3 g4               |
+                              |           | g2 g3 g4               +-- trap 4.88 GHz (Q 12, board)
                               |           v  v  v                  |
    iref --[pa_trim_dac]--[pa_mirror]--Rfeed--+  [pa_stack: M1..M4, C2..C4, replica of M1]
             trim[3:0]   pd        rep_g, rep_d, d1       M2..M4: p-well on source,
@@ -129,8 +130,10 @@ trim[3:0] inputs are driven by kelstack_ctrl through standard-cell buffers.
      - trim code, binary, code 8 nominal
 
 The bias mirror's ports are listed in the following table. kelstack_core
-ties rep_g to rep_gate, and the equaliser's loop bench opens them there to
-insert its probe.
+ties ota_out, rep_g and rep_gate together. The equaliser's loop bench opens
+ota_out from rep_g to measure the equaliser's own loop with the replica's
+Miller capacitor in place, and rep_g from rep_gate to find the Miller
+loop's crossing.
 
 .. list-table::
    :header-rows: 1
@@ -146,9 +149,13 @@ insert its probe.
      - input
      - M1's drain, into the 200 kohm and 1 pF low-pass ahead of the OTA's
        inverting input
+   * - ota_out
+     - output
+     - drains of the OTA's output devices
    * - rep_g
      - output
-     - OTA output
+     - compensated node: the Miller capacitor to rep_d and the pull-down in
+       power-down
    * - rep_gate
      - input
      - replica's gate net, the input of the 15 kohm feed to g1
@@ -268,7 +275,44 @@ where it names a battery (most rows are taken at 3.0 V).
      - low
 
 The RF input is driven from a 50 ohm source and the output drives 50 ohm
-through the board choke and the L-match, each with a Q of 12 at 2.44 GHz. The reference current is 10 uA.
+through the board network, whose parts are listed in the following table.
+Each part has a Q of 12, the trap at its own 4.88 GHz and the others at
+2.44 GHz, and each loss sits where it draws no DC. The reference current is
+10 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 22 30
+
+   * - Part
+     - Connection
+     - Value
+     - Loss
+   * - Choke
+     - battery to rf_drain
+     - 30 nH
+     - 5.52 kohm in parallel
+   * - Second-harmonic trap
+     - rf_drain to ground, series L-C
+     - 4.26 nH and 0.250 pF (4.88 GHz)
+     - 10.9 ohm in series
+   * - L-match shunt capacitor
+     - rf_drain to ground
+     - 0.1158 pF
+     - 46.9 ohm in series
+   * - L-match series inductor
+     - rf_drain toward the load
+     - 4.6 nH
+     - 5.88 ohm in series
+   * - DC block
+     - in series with the load
+     - 20 pF
+     - 0.27 ohm in series
+
+At 2.44 GHz the trap reads as 0.333 pF, which the shunt capacitor gives up,
+so the L-match presents the same load to the stack as the 0.45 pF capacitor
+alone did. With its L and C each 5 % off, H2 stays at -33.0 dBc or below at
+tt and ss_hot (verification records, section 6).
 
 
 4. Electrical characteristics
@@ -282,7 +326,8 @@ They come from the whole sign-off run of ``make check`` (``signoff run
 signoff/kelstack.toml``, in .ci/run on a clean clone) with pa_stack,
 pa_ladder and pa_trim_dac extracted from their layouts (capacitance only) and
 pa_driver and pa_mirror simulated from their schematics with estimated
-wiring. The deep n-well junctions' capacitance is counted once, from the
+wiring, and with the board network of section 3, trap included. The deep
+n-well junctions' capacitance is counted once, from the
 extraction (verification records, section 4). A row run at more than one
 condition of a corner shows its worst. Rows marked (project) are the
 project's own, and rows marked report have no limit.
@@ -308,10 +353,10 @@ is given in the following table.
      - Result
    * - Peak terminal-pair voltage at the 0 dBm rated drive, 3.6 V (vpeak_rated_mismatch, project)
      - 12 at ff_cold
-     - 1.971 to 1.984 V, limit 2.0 V
+     - 1.901 to 1.916 V, limit 2.0 V
    * - Sigma of the swing spread at the 0 dBm rated drive, 3.0 V (swing_symmetry_mismatch, report)
      - 12 at tt
-     - 0.63 %
+     - 0.59 %
    * - Quiescent battery current, trimmed (iq_trimmed), 2.4, 3.0 and 3.6 V
      - 12 at each corner and battery
      - 1.935 to 2.069 mA, limit 1.84 to 2.16 mA, all 180 inside
@@ -335,7 +380,8 @@ compression and sparam benches' figures. The extracted figures come from the
 sign-off run of the second revision, with the deep n-well junctions counted
 twice; section 4.1 holds this revision's figures, in which counting them once
 raised the gain by 0.9 to 1.2 dB and the PAE by 1.0 to 1.7 points at tt and
-ss_hot (verification records, section 4).
+ss_hot (verification records, section 4). Both runs of this table were made
+without the board's second-harmonic trap.
 
 .. list-table::
    :header-rows: 1
@@ -404,26 +450,26 @@ given in the following table (compression bench, extracted).
      - Vgs fundamental (V)
      - Vds phase (deg)
    * - M1
-     - 0.588
-     - 0.699
-     - 177.7
+     - 0.602
+     - 0.701
+     - 176.8
    * - M2
-     - 0.687
-     - 0.456
-     - 158.5
+     - 0.691
+     - 0.468
+     - 156.8
    * - M3
-     - 0.545
-     - 0.256
-     - 163.8
+     - 0.569
+     - 0.257
+     - 161.5
    * - M4
-     - 0.529
-     - 0.198
-     - 173.9
+     - 0.552
+     - 0.199
+     - 170.7
 
-The swing spread (largest over smallest peak Vds, less one) is 27.0 % at tt
-and 13.7 to 52.4 % over the corners, and its sigma over 12 mismatch samples
-is 0.63 % (function bench). The Vds phases lie within 19.1 deg of each other
-at tt and 24.0 deg at worst (ss_hot). The drawn values of C2 to C4 (2.47 pF, 132 fF
+The swing spread (largest over smallest peak Vds, less one) is 23.0 % at tt
+and 16.3 to 49.4 % over the corners, and its sigma over 12 mismatch samples
+is 0.59 % (function bench). The Vds phases lie within 20.1 deg of each other
+at tt and 24.8 deg at worst (ss_hot). The drawn values of C2 to C4 (2.47 pF, 132 fF
 and 102 fF) differ from the calculator's (896, 285 and 220 fF) because the
 calculator's values put 2.30 V across a device at ff_cold, 3.6 V and
 saturation; the drawn ones shift swing from M1 to M2 and keep every
@@ -566,12 +612,16 @@ active state, extracted).
 =========================
 
 The driver's feedback loop and the drain equaliser's loop are each broken
-with a probe that keeps the DC point. The equaliser's probe sits at the OTA's
-output, ahead of both the replica's gate and the feed to g1, so the path
-through M1, d1 and the filter is inside the loop. Their phase margins, the
-Rollett stability factor and the settling after the pd release are given in
-the following table (driver_loop, equaliser_loop, sparam and startup benches
-of the sign-off run).
+with a probe that keeps the DC point. The equaliser's probe sits between the
+OTA's output devices (ota_out) and the compensated node (rep_g), so the
+replica's Miller capacitor stays in place and the path through the replica,
+M1, d1 and the filter is inside the loop. A second probe between rep_g and
+rep_gate gives the crossing of the replica's local Miller loop. Each sweep
+starts at 1 Hz with a continuous phase, so a loop of the wrong sign reads
+180 deg at 1 Hz. The phase margins, the equaliser loop's crossover, gain and
+phase at 1 Hz, the Rollett stability factor and the settling after the pd
+release are given in the following table (driver_loop, equaliser_loop,
+sparam and startup benches of the sign-off run, 3.0 V).
 
 .. list-table::
    :header-rows: 1
@@ -586,12 +636,28 @@ of the sign-off run).
      - 90.0 deg, ss_cold
      - 45 deg
    * - Equaliser loop phase margin (project)
-     - 94.9 deg
-     - 94.4 deg, ff_cold
+     - 86.3 deg
+     - 84.2 deg, ff_hot
      - 45 deg
+   * - Equaliser loop crossover (project)
+     - 1.26 MHz
+     - 2.15 MHz, ff_cold (0.68 MHz at ss_hot)
+     - 100 MHz
+   * - Equaliser loop gain at 1 Hz (project)
+     - 79.5 dB
+     - 75.1 dB, ss_hot
+     - 40 dB
+   * - Equaliser loop phase at 1 Hz (project)
+     - -0.44 deg
+     - -0.50 deg, ss_hot
+     - -20 to 20 deg
+   * - Miller loop crossing and margin at the replica's gate
+     - 2.10 GHz, 94.9 deg
+     - 1.80 to 2.60 GHz, 94.4 deg at ff_cold
+     -
    * - Least Rollett K, 0.1 to 10 GHz
-     - 13.2
-     - 10.3, ss_hot
+     - 10.8
+     - 7.71, ss_hot
      - 1
    * - Driver and g1 within 5 % after pd release
      - 0.24 us
@@ -603,21 +669,35 @@ of the sign-off run).
      - 5 us
    * - Largest battery current during the release
      - 2.09 mA
-     - 3.15 mA, ff_hot (3.6 V)
+     - 3.13 mA, ff_hot (3.6 V)
      -
+
+The return ratios at tt are plotted below. The equaliser's loop falls at
+20 dB a decade from its OTA's output pole and crosses near 1 MHz, three
+decades below the Miller loop's crossing, so a probe at the replica's gate
+reads the Miller loop's margin, not the equaliser's.
+
+.. image:: plot_loop.png
 
 At the release the DAC's current first lifts rep_d, the OTA raises rep_g, and
 the replica and M1 turn on. The OTA's input pair still conducts into its
 folds with both inputs at ground, so the loop has no second state with M1
-hard on and d1 near ground. The bias sweep starts its DC sweep from that
-state at every corner and temperature and reaches the biased state each
-time. The control block's ready count (section 11) waits 2.0 us after the pd
-release, about three times the slowest settling above.
+hard on and d1 near ground. The bias sweep starts an operating point at each
+of 2.4, 3.0 and 3.6 V from that state, at every corner and temperature, and
+reaches the biased state each time. The locked corners ff_cold and ff_hot
+have low resistors and capacitors, so the release is run there on every
+sign-off. The control block's ready count (section 11) waits 2.0 us after
+the pd release, about three times the slowest settling above.
+
+Under the saturation drive a 2 % step of iref moves rep_g and g1 by 1.0 to
+1.4 mV, and both settle to within 10 % in 86 to 242 ns with no ringing and
+1.1 % overshoot at most, at ss_hot on 2.4 V and at ff_cold on 3.6 V
+(make bias-step, verification records, section 7).
 
 The planted fault equaliser_inputs_swapped (the labels of the OTA's two input
 gates swapped in pa_mirror's schematic) turns the loop's feedback positive.
-The loop then latches at a rail, its gain never reaches 0 dB, and the row
-equaliser_phase_margin fails at every corner for want of a crossing.
+The OTA then latches at a rail, the loop's gain at 1 Hz falls to -17 to
+-67 dB, and the row equaliser_loop_gain fails at every corner.
 
 9. Envelope model
 =================
@@ -660,51 +740,51 @@ of the sign-off run, 12 runs a corner, stack, ladder and DAC extracted).
      - Fit rms (dB, deg)
      - Gate offset, worst run (mV)
    * - tt
-     - 12.19
-     - 12.24
-     - 0.044
-     - 29.2
-     - 0.056, 1.7
-     - 2.2
+     - 12.47
+     - 12.51
+     - 0.039
+     - 27.3
+     - 0.046, 1.9
+     - 10.4
    * - ss_hot
-     - 11.37
-     - 11.42
-     - 0.050
-     - 34.5
-     - 0.055, 2.5
-     - 4.2
+     - 11.67
+     - 11.72
+     - 0.043
+     - 33.2
+     - 0.053, 2.6
+     - 11.3
    * - ss_cold
-     - 12.71
-     - 12.75
-     - 0.044
-     - 30.0
-     - 0.040, 2.6
-     - 3.3
+     - 13.01
+     - 13.04
+     - 0.031
+     - 28.4
+     - 0.032, 2.8
+     - 8.8
    * - ff_cold
-     - 12.70
-     - 12.75
-     - 0.051
-     - 20.7
-     - 0.054, 0.8
-     - 3.2
-   * - ff_hot
-     - 11.96
-     - 12.00
+     - 12.90
+     - 12.94
      - 0.042
-     - 31.4
-     - 0.072, 0.7
-     - 4.1
+     - 18.6
+     - 0.039, 1.1
+     - 10.6
+   * - ff_hot
+     - 12.19
+     - 12.22
+     - 0.033
+     - 29.4
+     - 0.072, 0.8
+     - 10.8
 
-The error is within 0.06 dB at every corner against the 1 dB of the row
-model_agreement. The fitted parameters at tt are gain_small 7.32,
-gain_large 43.9, a_expand 0.073 V, n_code 1.42, a_sat 1.37 V, smooth 0.72,
-v_knee 1.26 V, phi_small 173.8 deg, phi_code 0.77 deg, phi_vbat 2.0 deg/V,
-alpha 9020 deg/V^2 and beta 250 /V^2.
+The error is within 0.05 dB at every corner against the 1 dB of the row
+model_agreement. The fitted parameters at tt are gain_small 7.76,
+gain_large 48.6, a_expand 0.084 V, n_code 1.31, a_sat 1.40 V, smooth 0.74,
+v_knee 1.27 V, phi_small 174.0 deg, phi_code 0.77 deg, phi_vbat 1.3 deg/V,
+alpha 8510 deg/V^2 and beta 253 /V^2.
 
 The model's AM-AM and AM-PM at tt are plotted against the transistors
 below. The planted fault driver_c2_side_typo (the driver's coupling
 capacitor typed 30 x 3 um instead of 30 x 30 um) moves the model's output
-power at 3 dB compression at tt from 12.2 to 3.1 dBm in the sign-off run,
+power at 3 dB compression at tt from 12.5 to 3.3 dBm in the sign-off run,
 which the row model_pout_3db (9.5 dBm) catches.
 
 .. image:: plot_model.png
@@ -760,7 +840,10 @@ record's peaks reach compression, and its EVM and ACPR are those of a
 compressed peak; a linear mode would need a back-off or a predistorter. The
 model has no memory, so the bias settling under the envelope is not in
 these figures. The definitions and the run are recorded in the envelope
-model records (doc/envelope_records.rst).
+model records (doc/envelope_records.rst). The records were made with the
+model fitted before the board's second-harmonic trap was fitted, and
+make envelope was not rerun with the trap; at tt the trap moved the model's
+output power at 3 dB compression from 12.24 to 12.51 dBm.
 
 11. Control block
 =================
@@ -859,41 +942,20 @@ tools/layout_png.py from the GDS that ``make layout`` writes.
 13. Open rows
 =============
 
-Every row of the specification is met in the sign-off run. The cases that
-stay open are listed in signoff/pending, which CI prints, and in the
-following table with their best figure and the reason.
+Every row of the specification is met in the sign-off run, the two stretch
+rows included: with the board trap, H2 reads -37.9 dBc at worst (ss_hot)
+against -30 dBc, and the PAE at tt 31.0 % against 30 %. With C2 to C4 at
+1.2 times, the peak terminal-pair voltage at ff_cold, 3.6 V and saturation
+reads 1.954 V against 2.0 V (verification records, section 5).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 24 26 50
-
-   * - Row or case
-     - Best figure
-     - Reason
-   * - h2_3db (stretch, -30 dBc)
-     - -26.3 dBc at tt, -23.3 dBc at ss_hot
-     - The L-match's shunt capacitor is only about 50 ohm at the second
-       harmonic. A 4.88 GHz trap reaches -38 dBc at every corner but leaves
-       the gate bias at ss_cold unsettled under the carrier, so it is not
-       fitted (verification records, section 6).
-   * - pae_3db_typical (stretch, 30 %)
-     - 29.1 % at tt
-     - The driver, made twice as wide for the slow hot gain, draws 5.7 mA
-       of core current at tt under the rated drive.
-   * - C2 to C4 at 1.2 times (review R2's tolerance case)
-     - 2.029 V at ff_cold, 3.6 V and saturation
-     - The nominal capacitors give 1.974 V against the 2.0 V of vpeak_sat,
-       so the stress row has 26 mV of margin and a 20 % rise of all three
-       gate capacitors uses it up (verification records, section 5).
-
-Three more cases found outside the sign-off are listed. At the crossing
-corners (slow and fast process at the temperature ends and the battery's
-extremes) the largest quiescent Vds error of a stacked device from a quarter
-of the battery reads 27.3 to 29.2 %, against the project's 25 %, which the
-sign-off holds at the typical process alone (verification records, section
-1). With every cell a schematic, 3 of 12 trim samples at tt stop at the pd
-release with a 1e-20 s step in a floating deep n-well's junction (design
-failure notes, section 17); the sign-off's extracted netlists complete every
-trim run. The second power setting, the drawing of the driver and the
-mirror, and the assembled core are later work (design review findings, R19
-to R21).
+The cases that stay open are listed in signoff/pending, which CI prints. At
+the crossing corners (slow and fast process at the temperature ends and the
+battery's extremes) the largest quiescent Vds error of a stacked device from
+a quarter of the battery reads 27.3 to 29.2 %, against the project's 25 %,
+which the sign-off holds at the typical process alone (verification
+records, section 1). With every cell a schematic, 3 of 12 trim samples at tt
+stop at the pd release with a 1e-20 s step in a floating deep n-well's
+junction (design failure notes, section 17); the sign-off's extracted
+netlists complete every trim run. The second power setting, the drawing of
+the driver and the mirror, and the assembled core are later work (design
+review findings, R19 to R21).

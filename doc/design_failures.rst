@@ -344,6 +344,45 @@ estimate reads 0.3 mV on g1 and 3.0 mV on g2, and the output power at 450
 cycles was 0.035 dB below the 2 us value. A 2 us run at -1 dBm and 3.6 V
 gave 4.4 mV on g1 and 0.034 dB. The model bench now runs every point for
 450 cycles and no longer runs 3 dBm at 2.4 V, and its largest estimate over
-the five corners is 4.6 mV. At 450 cycles the estimate sees less of the g1
-tail than is left, and the 2 us comparison of the verification records
-(section 3) was made before the equaliser.
+the five corners is 4.6 mV. At 450 cycles that estimate saw less of the g1
+tail than was left. The 2 us comparison of the verification records
+(section 3) was also made on the drain-equalised mirror and showed the same,
+1.8 mV estimated at tt against 4.8 mV left. The estimate was replaced
+(section 30).
+
+30. A faster d1 filter left the g1 tail as slow as before
+=========================================================
+
+Under the carrier g1 still rose by about 5 mV after 450 cycles at every
+corner, with a late time constant of 280 ns at tt and 300 to 360 ns at
+ss_cold in the 2 us runs, longer than the 185 ns d1 filter or the 126 ns of
+the equaliser's own crossing. A scratch copy with the filter split into two
+50 ns sections gave the same tail at tt: after 455 cycles g1 sat 4.1 mV
+below its value at 1480 cycles, against 3.7 mV with the single filter
+(function bench with 1500 cycles, schematic mirror, stack, ladder and DAC
+extracted). The tail belongs to
+the equaliser's outer path: a rise of g1 raises M1's current, lowers d1
+through M2's gate-source voltage and so lowers the OTA's target, which
+raises g1 again. The loop gain of that path is below one but slows the
+settling. The filter was kept, and the settled estimate now takes each
+gate's slowest time constant as a bound (verification records, section 3).
+
+31. The loop bench measured the replica's Miller loop
+=====================================================
+
+The equaliser's loop bench broke the loop between rep_g and rep_gate. The
+2.5 pF Miller capacitor from rep_d to rep_g closes a local loop through the
+replica across the same break, so the return ratio stayed near 20 dB from 3
+to 100 MHz and crossed unity at 2.1 GHz, and the printed 95 deg was that
+loop's margin. pa_mirror now brings the OTA's output devices out as
+ota_out, tied to rep_g in kelstack_core, and the probe sits between them.
+The equaliser's loop then crosses at 1.26 MHz with 86 deg at tt.
+
+32. The 2 us post-processing ran out of memory
+==============================================
+
+Five 2 us function runs side by side each read their whole 520 MB record
+into Tcl lists, about 6 GB each, and two of them were killed. The function
+bench now writes its control pins to a table of their own, and its post
+reads the analog table from 340 cycles before the end only, dropping
+earlier rows as it reads. Ten 2 us runs were then processed five at a time.

@@ -12,7 +12,9 @@ are R13 to R15. Its third revision (drain equaliser, second power setting,
 whole core drawn) was reviewed once more against the specification, the plan
 and the landed netlists and sign-off logs, with findings R16 to R22. R19 to
 R21 concern parts not built yet; they give the fix that the plan takes and
-the run that will cover it. Each finding below gives the failing case, its
+the run that will cover it. Its fourth revision (second-harmonic trap,
+settled figures, the equaliser's own loop) was reviewed in the same way,
+with findings R23 to R28. Each finding below gives the failing case, its
 severity, the fix taken and the test or run that covers it. A state of
 "covered" means that the named test or run exists and is part of CI; "open"
 means that the case is on the pending list (signoff/pending). Figures of
@@ -271,3 +273,81 @@ row says. None comes from the model.
        .ci/run's wall and CPU time: the model bench at ss_cold fell from
        749 to 351 CPU-seconds, and the whole .ci/run took 23 minutes and
        163 CPU-minutes. Covered for this revision.
+   * - R23
+     - The loop bench's probe between rep_g and rep_gate also breaks the
+       replica's Miller loop (2.5 pF from rep_d to rep_g), so the printed
+       95 deg was that local loop's margin at 2.1 GHz. The phase was
+       wrapped and the low-frequency phase gated nothing, so a loop of the
+       wrong sign that does not latch would read a margin above 180 deg.
+     - serious
+     - pa_mirror brings out the OTA's output devices as ota_out, and the
+       probe goes between ota_out and rep_g, so the Miller loop stays
+       closed. The sweep starts at 1 Hz with a continuous phase, and the
+       loop's gain and phase at 1 Hz get rows of their own.
+     - equaliser_loop bench at every corner: rows equaliser_phase_margin
+       (at least 45 deg), equaliser_crossover (at most 100 MHz),
+       equaliser_loop_sign (within 20 deg of zero at 1 Hz) and
+       equaliser_loop_gain (at least 40 dB at 1 Hz); at tt the loop crosses
+       at 1.26 MHz with 86.3 deg and 79.5 dB at 1 Hz, and the Miller
+       loop's own crossing (2.10 GHz, 94.9 deg) is printed beside it. Over
+       the five corners the loop crosses at 0.68 to 2.15 MHz with 84.2 deg
+       or more (sign-off run). The planted fault equaliser_inputs_swapped
+       reads -17 to -67 dB at 1 Hz and fails equaliser_loop_gain. Covered.
+   * - R24
+     - The three-window geometric estimate read the g1 tail 2.7 times low at
+       450 cycles (1.8 mV against 4.8 mV left at tt) and 6 times high at
+       900 cycles, and 123 mV on g3 with the trap at ss_cold.
+     - serious
+     - The last step is taken as one exponential with the slowest time
+       constant of each gate's tail (400 ns on the driver and g1, 150 ns on
+       g2 to g4), so a faster tail reads high. A faster two-pole d1 filter
+       was tried and left the g1 tail unchanged, because that tail is set
+       by the equaliser's loop through M1 and d1, not by the filter
+       (design failure notes, section 30).
+     - make long-runs at every corner with and without the trap: no gate
+       reads low, and g1 reads 6.0 to 10.7 mV against 3.7 to 5.2 mV left
+       after 2 us (verification records, section 3). Long compression runs
+       of the saturation and largest-offset drives at ss_cold 3.0 V, ss_hot
+       2.4 V and ff_cold 3.6 V with the trap (same section). tests/measure.test
+       holds the estimate to known answers, both orders of two modes and
+       garbled input; the case near the turn of two cascaded poles is a
+       listed miss. Covered.
+   * - R25
+     - vpeak_sat kept 26 mV of margin at ff_cold and 3.6 V (1.974 V), and
+       C2 to C4 at 1.2 times gave 2.029 V.
+     - moderate
+     - The 4.26 nH, Q 12 trap is fitted on the board, with the L-match's
+       shunt capacitor reduced to 0.1158 pF.
+     - compression bench at ff_cold and 3.6 V: row vpeak_sat 1.908 V with
+       the trap; C2 to C4 at 0.8 and 1.2 times give 1.835 and 1.954 V
+       (verification records, section 5). Covered.
+   * - R26
+     - A Q 12 notch is about 400 MHz wide, and L and C both 5 % high move it
+       down by about 240 MHz; the least K was found at nominal values only.
+     - moderate
+     - The trap is judged with L and C each at plus and minus 5 %.
+     - compression and sparam benches at tt and ss_hot, 3.0 V, with the
+       four tolerance cases: H2 -33.0 dBc at worst (ss_hot, both parts
+       5 % high), PAE at tt 30.48 % or more, least K 7.24 or more
+       (verification records, section 6). Run outside CI, recorded.
+   * - R27
+     - The dead-state .nodeset of bias_sweep acted at the first battery of
+       its dc sweep only.
+     - minor
+     - One operating point per battery, each started from the dead state.
+     - bias_sweep bench at every corner and -40, 25 and 85 C: row
+       equaliser_error (at most 1.50 mV). Covered.
+   * - R28
+     - The pd release at ff_cold with low passives was thought unrun, and
+       no run showed the equaliser under the carrier.
+     - minor
+     - The locked corners ff_cold and ff_hot already have low resistors and
+       capacitors, so the startup bench in CI covers the release there. A
+       2 % step of iref under the saturation drive is run at ss_hot, 2.4 V
+       and ff_cold, 3.6 V.
+     - startup bench at ff_cold and ff_hot (rows bias_settle and
+       startup_settle, every gate within 20 mV in 0.24 and 0.26 us in the
+       sign-off run); make bias-step, outside CI: rep_g and g1 settle to
+       10 % in 86 to 242 ns with 1.1 % overshoot at most and no ringing
+       (verification records, section 7). Covered for the release,
+       recorded for the step.

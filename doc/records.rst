@@ -5,8 +5,9 @@ kelstack verification records
 These records hold the runs that CI does not make (the crossings and the
 2 us carrier), the mismatch figures of the whole sign-off run, and three
 studies on the extracted stack, ladder and DAC (the deep n-well junctions,
-the C_k tolerance and a second-harmonic trap), each with the command that
-made it.
+the C_k tolerance and the second-harmonic trap), the trap's board
+tolerance and a step of the bias reference under the carrier, each with the
+command that made it.
 
 1. Crossings
 ============
@@ -67,7 +68,10 @@ the sign-off. The crossing corners are listed in the following table.
      - high
 
 The slow process at -40 C with the low rails is the locked corner ss_cold,
-so it is not repeated here. The results are given in the following table,
+and the fast process at -40 C with low resistors and capacitors on 3.6 V is
+the locked corner ff_cold, so neither is repeated here. The crossings were
+run on the fourth revision (the equaliser's probe at the OTA's output and
+the board trap of section 6). The results are given in the following table,
 as the worst over the six crossings with the corner that gave it.
 
 .. list-table::
@@ -82,19 +86,28 @@ as the worst over the six crossings with the corner that gave it.
      - 88.3 deg, ss_cold_passives_low
    * - equaliser_phase_margin
      - >= 45 deg
-     - 94.1 deg, ff_cold_passives_high
-   * - equaliser_error (2.4 to 3.6 V, -40, 25 and 85 C)
+     - 86.3 deg, ff_hot_passives_high
+   * - equaliser_crossover
+     - <= 100 MHz
+     - 1.38 MHz, ff_cold_passives_high
+   * - equaliser_loop_sign (phase at 1 Hz)
+     - -20 to 20 deg
+     - -0.63 deg, ff_cold_passives_high
+   * - equaliser_loop_gain (at 1 Hz)
+     - >= 40 dB
+     - 74.4 dB, ff_hot_low_rails
+   * - equaliser_error (2.4, 3.0 and 3.6 V, -40, 25 and 85 C)
      - <= 5 mV
-     - 1.53 mV, ff_cold_passives_high and ff_hot_passives_high
+     - 1.53 mV, ff_hot_passives_high
    * - equaliser_offset (d1 from 0.4 to 1.1 V)
      - <= 5 mV
      - 1.61 mV, ff_hot_passives_high
    * - gain_small_signal
      - >= 12 dB
-     - 13.8 dB, ff_hot_low_rails
+     - 14.0 dB, ff_hot_low_rails
    * - rollett_k
      - > 1
-     - 11.2, ss_cold_high_rails
+     - 8.33, ss_cold_high_rails
    * - startup_settle
      - <= 5 us
      - 0.25 us, ss_cold_high_rails
@@ -110,7 +123,7 @@ as the worst over the six crossings with the corner that gave it.
    * - Trimmed current, nominal sample, at the corner's own battery
      - 1.84 to 2.16 mA
      - 1.976 mA, ss_hot_passives_low, to 2.034 mA, ff_hot_passives_high
-   * - vds_quiescent (2.4 to 3.6 V, -40, 25 and 85 C)
+   * - vds_quiescent (2.4, 3.0 and 3.6 V, -40, 25 and 85 C)
      - <= 25 %
      - 29.2 %, ss_cold_high_rails (missed at all six)
 
@@ -129,8 +142,8 @@ declares that figure as printed in mV.
 
 The whole sign-off run (make check, in .ci/run on a clean clone) draws 12
 fixed-seed mismatch samples in four rows, with pa_stack, pa_ladder and
-pa_trim_dac extracted and the drain-equalised mirror. The results
-are given in the following table.
+pa_trim_dac extracted, the drain-equalised mirror and the board trap of
+section 6. The results are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -141,10 +154,10 @@ are given in the following table.
      - Result
    * - vpeak_rated_mismatch (function, 0 dBm, 3.6 V)
      - 12 at ff_cold
-     - 1.971 to 1.984 V, every sample under 2.0 V
+     - 1.901 to 1.916 V, every sample under 2.0 V
    * - swing_symmetry_mismatch (function, 0 dBm, 3.0 V)
      - 12 at tt
-     - sigma of the swing spread 0.63 % (spread 27.0 % at the nominal sample of the compression bench)
+     - sigma of the swing spread 0.59 % (spread 23.0 % at the nominal sample of the compression bench)
    * - iq_trimmed (trim, 2.4, 3.0 and 3.6 V)
      - 12 at each of 5 corners
      - 1.935 to 2.069 mA, every one of the 180 inside 1.84 to 2.16 mA
@@ -165,64 +178,187 @@ gave a worst step of 3.73 to 4.36 % of the code-8 current.
 The function bench was run at every corner at 3.0 V with its own 450 cycles
 of carrier and with 4880 cycles (2 us), nominal sample, by ``make long-runs
 CORNER=corner`` (``signoff sim signoff/kelstack.toml function --corner
-corner --at vbat=3.0 --at cycles=450,4880 --samples 0``), on the
-drain-equalised mirror with the stack, ladder and DAC extracted and the
-junction capacitance counted once (section 4). The five corners ran side by
-side, and at ff_cold and ff_hot the post-processing of the 2 us run ran out
-of memory (about 6 GB each for a 526 MB record). Those two were processed
-again by hand from the same records, one at a time, with
-``SIGNOFF_DIR=run folder SIGNOFF_VDD=1.98 tclsh benches/function_post.tcl``.
-The gate means are over the last 20 cycles of each run. The results are
-given in the following table.
+corner --at vbat=3.0 --at cycles=450,4880 --samples 0``, then
+``benches/long_runs.tcl`` on the two run folders), once with the board
+network without a trap and once with the 4.26 nH trap of section 6. The
+stack, ladder and DAC were extracted, with the junction capacitance counted
+once (section 4), and the driver and mirror came from their schematics. The
+ten corners ran side by side, each in its own copy of the tree, and their
+posts five at a time (97 s and 1.4 GB each for a 2 us record).
+
+For each gate the following table gives the offset still left after 450
+cycles, as the 2 us run's last 20-cycle mean less the 450-cycle run's, and
+the 450-cycle run's own estimate of it, in mV as left / estimated.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 18 18 14 18 18
+   :widths: 16 19 13 13 13 13 13
 
-   * - Corner
-     - Pout, 450 cycles
-     - Pout, 2 us
-     - Difference
-     - Largest gate difference
-     - Offset left at 450 cycles
-   * - tt
-     - 12.529 dBm
-     - 12.563 dBm
-     - 0.034 dB
-     - 4.8 mV (g1)
-     - 1.8 mV
-   * - ss_hot
-     - 11.505 dBm
-     - 11.556 dBm
-     - 0.051 dB
-     - 5.0 mV (g1)
-     - 3.9 mV
-   * - ss_cold
-     - 12.848 dBm
-     - 12.884 dBm
-     - 0.035 dB
-     - 4.7 mV (g1)
-     - 2.6 mV
-   * - ff_cold
-     - 13.130 dBm
-     - 13.147 dBm
-     - 0.016 dB
-     - 3.7 mV (g1)
-     - 1.5 mV
-   * - ff_hot
-     - 12.044 dBm
-     - 12.077 dBm
-     - 0.032 dB
-     - 5.0 mV (g1)
-     - 2.4 mV
+   * - Corner and board
+     - Pout, 450 cycles and 2 us (dBm)
+     - Driver
+     - g1
+     - g2
+     - g3
+     - g4
+   * - tt, no trap
+     - 12.5293, 12.5632
+     - -0.13 / 1.00
+     - 4.80 / 7.44
+     - 2.05 / 5.92
+     - 0.57 / 2.31
+     - 0.07 / 1.00
+   * - tt, trap
+     - 12.7443, 12.7740
+     - -0.17 / 1.00
+     - 5.16 / 8.62
+     - 1.70 / 6.26
+     - 0.36 / 2.67
+     - 0.18 / 1.00
+   * - ss_hot, no trap
+     - 11.5050, 11.5559
+     - -0.17 / 2.59
+     - 5.00 / 6.33
+     - 2.91 / 6.62
+     - 0.94 / 2.75
+     - 0.10 / 1.76
+   * - ss_hot, trap
+     - 11.7886, 11.8380
+     - -0.18 / 2.58
+     - 4.84 / 6.71
+     - 3.07 / 6.55
+     - 0.78 / 2.71
+     - 0.03 / 1.00
+   * - ss_cold, no trap
+     - 12.8484, 12.8838
+     - -0.15 / 2.61
+     - 4.72 / 6.66
+     - 2.13 / 5.51
+     - 0.50 / 2.29
+     - 0.01 / 1.00
+   * - ss_cold, trap
+     - 13.1147, 13.1441
+     - -0.17 / 2.32
+     - 4.34 / 6.04
+     - 1.99 / 5.57
+     - 0.32 / 2.26
+     - 0.02 / 1.00
+   * - ff_cold, no trap
+     - 13.1304, 13.1467
+     - 0.02 / 2.68
+     - 3.70 / 10.50
+     - 0.54 / 4.05
+     - 0.02 / 1.65
+     - 0.08 / 1.00
+   * - ff_cold, trap
+     - 13.2228, 13.2354
+     - -0.04 / 2.78
+     - 3.65 / 10.73
+     - 0.76 / 4.08
+     - -0.03 / 1.66
+     - 0.01 / 1.00
+   * - ff_hot, no trap
+     - 12.0444, 12.0768
+     - -0.03 / 1.59
+     - 4.96 / 10.47
+     - 1.39 / 5.77
+     - 0.18 / 2.39
+     - 0.01 / 1.00
+   * - ff_hot, trap
+     - 12.2671, 12.2950
+     - -0.06 / 1.00
+     - 4.95 / 10.33
+     - 1.38 / 5.94
+     - -0.01 / 2.35
+     - 0.00 / 1.00
 
-Every corner agrees within the plan's 0.2 dB and 20 mV, so the 450-cycle
-runs of CI stand. The largest difference has moved from g2 to g1: under the
-carrier the mean of d1 shifts, and the equaliser follows it through its
-200 ns filter, so g1 still rises by about 5 mV after 450 cycles. The offset
-that each 450-cycle run estimates for itself (the last column) reads that
-tail low by up to a factor of 2.7 (tt), because its three windows 150 cycles
-apart see nearly equal steps of a tail that slow. The 2 us runs bound it.
+No gate reads low at any corner. The estimate takes the step between the
+last two 20-cycle means, 150 cycles apart, as one exponential with the
+slowest time constant of that gate: 400 ns on the driver and g1, whose tails
+the equaliser's loop through M1 and d1 sets (280 to 360 ns late in the
+runs), and 150 ns on g2 to g4, whose ladder taps settle within about 90 ns.
+A faster tail then reads high, and below 1 mV the estimate reads 1 mV, the
+scatter of a settled gate's 20-cycle means over 2 us. The estimate reads g1
+1.3 to 2.9 times high and g2 to g4 up to 4.6 mV above what is left, and its
+largest value, 10.7 mV on g1 at ff_cold with the trap, keeps 9.3 mV of the
+20 mV of the settled rows. The output power moves by 0.013 to 0.051 dB
+between 450 cycles and 2 us, within the plan's 0.2 dB.
+
+3.1 Compression runs
+--------------------
+
+The compression bench's own runs start from the operating point with the
+carrier on, so the run with the largest estimate at each condition of the
+settled rows, and the saturation run, were continued to 2 us by hand, from
+the decks of ``signoff sim signoff/kelstack.toml compression --corner
+CORNER --at vbat=VBAT --samples 0`` with the trap fitted and only the stop
+time changed. The results are given in the following table, in mV as left
+/ estimated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 13 13 13 13 13
+
+   * - Corner and battery
+     - Drive
+     - Driver
+     - g1
+     - g2
+     - g3
+     - g4
+   * - ss_cold, 3.0 V
+     - 1 dBm
+     - -0.22 / 2.35
+     - 5.48 / 6.16
+     - 2.39 / 5.91
+     - 0.44 / 2.46
+     - 0.04 / 1.00
+   * - ss_cold, 3.0 V
+     - 1.44 dBm (saturation)
+     - -0.18 / 4.16
+     - 4.59 / 9.50
+     - 2.71 / 5.66
+     - 0.66 / 2.19
+     - 0.04 / 1.00
+   * - ss_hot, 2.4 V
+     - -1 dBm
+     - -0.12 / 1.71
+     - 4.67 / 6.32
+     - 2.77 / 5.57
+     - 0.65 / 2.01
+     - 0.03 / 1.00
+   * - ss_hot, 2.4 V
+     - 3 dBm
+     - -0.34 / 7.71
+     - 6.53 / 11.03
+     - 3.13 / 5.69
+     - 0.74 / 2.03
+     - 0.04 / 1.00
+   * - ss_hot, 2.4 V
+     - -2.02 dBm (saturation)
+     - -0.11 / 1.10
+     - 4.83 / 5.31
+     - 2.67 / 5.39
+     - 0.58 / 1.94
+     - 0.03 / 1.00
+   * - ff_cold, 3.6 V
+     - -1 dBm
+     - -0.01 / 1.31
+     - 3.42 / 10.00
+     - 0.98 / 5.28
+     - 0.06 / 2.19
+     - 0.15 / 1.00
+   * - ff_cold, 3.6 V
+     - -0.19 dBm (saturation)
+     - -0.05 / 2.26
+     - 3.46 / 10.03
+     - 1.10 / 5.27
+     - 0.20 / 2.71
+     - 0.19 / 1.00
+
+No gate reads low here either. The closest is g1 in the saturation run at
+ss_hot and 2.4 V, 4.83 mV left against 5.31 mV estimated. Only these seven
+runs were continued; the other drives and the model bench's runs were not.
 
 4. Deep n-well junctions on the extracted stack
 ===============================================
@@ -560,12 +696,20 @@ sits 11 % below nominal, so 1.2 times the ff_cold value is 1.03 to 1.06
 times the nominal one. The first cut's figures for this test in the design
 review findings (R2, 1.935 and 1.865 V) do not hold for the extracted stack.
 
+With the trap of section 6 fitted, the same three cases read 1.835 V
+(0.8 times), 1.908 V (nominal) and 1.954 V (1.2 times), each across M3's
+drain and source, with a swing spread of 44.0, 23.8 and 21.9 % and H2 of
+-40.1 to -39.5 dBc (``signoff sim signoff/kelstack.toml compression
+--corner ff_cold --at vbat=3.6 --samples 0`` in a copy of the tree for
+each case, the schematic's C3 scaled by the same factor). The 1.2 case then
+keeps 46 mV of the 2.0 V limit.
+
 Only ff_cold at 3.6 V was run, on the nominal sample, with the three
 capacitors scaled together. The function bench's rated-drive stress, the
 other corners and each capacitor scaled alone were not run. The scaled
 netlists were scratch copies and are not kept.
 
-6. Second-harmonic trap off the core
+6. Second-harmonic trap on the board
 ====================================
 
 A series L-C from rf_drain to ground, resonant at 4.88 GHz, was added to a
@@ -734,7 +878,8 @@ following table, from ``signoff sim signoff/kelstack.toml compression
 --corner CORNER --at vbat=VBAT --samples 0`` and the sparam runs of
 section 6.2, with the stack, ladder and DAC extracted and the driver and
 mirror from their schematics. Each cell gives the figure without the trap
-first.
+first. The gate_offset_mv column and those of section 6.2 come from the
+earlier three-window geometric estimate, not from that of section 3.
 
 .. list-table::
    :header-rows: 1
@@ -803,29 +948,196 @@ had brought it to -1.80 at ss_hot. At ff_hot and 3.0 V the stress rises from
 1.455 to 1.534 V, a condition that no row limits. Every limit row of output
 power, PAE, stress and gain holds at every corner.
 
-The bias does not settle within the bench's 450 cycles at ss_cold, where the
-row settled_compression reads 123.27 mV on g3 at 1 dBm of drive against its
-20 mV. The 20-cycle mean of g3 dips by about 18 mV in the first 80 ns and
-then climbs by about 0.2 mV every 20 cycles to the end of the run. The
-bench's estimate takes each step between its three means as one step of a
-geometric series. With the trap the later step is the larger and the ratio
-is bounded at 0.99, while without it g3 climbs alike but the later step is
-the smaller, and the row reads 3.40 mV. The same row reads 116.53 and
-118.77 mV with 3.3 and 3.6 nH. A scratch run of the 4.26 nH trap at ss_cold
-with the bench's carrier doubled to 900 cycles settled g3 to 0.16 mV but
-read 53.05 mV on g1 at 3 dBm of drive, while its figures moved by no more
-than 0.08 dB (H2), 0.02 dB (output power) and 0.06 points (PAE). With
-3.6 nH the row also read 47.21 mV at ff_cold and 3.6 V, on g4, whose
-20-cycle mean scattered by 0.5 mV with no trend.
+With the three-window geometric estimate of that time, the row
+settled_compression read 123.27 mV on g3 at ss_cold and 1 dBm of drive,
+because the later of its two steps was the larger and the ratio was bounded
+at 0.99, and the trap was not fitted. With the estimate of section 3, which
+bounds each gate's tail by its slowest time constant, the compression bench
+with the trap reads 9.50 mV at ss_cold and 3.0 V (g1, saturation run),
+11.03 mV at ss_hot and 2.4 V (g1, 3 dBm) and 10.03 mV at ff_cold and 3.6 V
+(g1, saturation run), and the 2 us runs of section 3 show that no gate is
+read low there. The trap is therefore fitted in pa_offcore.spice, and the
+sign-off runs every bench with it.
 
-The trap's figures are therefore not settled figures at ss_cold, and with
-it the sign-off's settled_compression row fails there with every L tried.
-The trap is recorded as tried and not fitted, and the off-core network is
-unchanged. A fit needs a carrier at ss_cold long enough for every gate at
-every drive, which 900 cycles did not give, at a cost that the CI budget
-holds.
+6.4 Board tolerance
+-------------------
 
-The function, model, trim, startup and powerdown benches, the mismatch
-samples and the 2 us carrier were not run with the trap. The 3.3 and
-3.6 nH traps were run on the compression bench at tt and ss_cold only, and
-3.6 nH also at ff_cold and 3.6 V.
+The trap's L and C were each moved by 5 % in the four combinations, with
+the series resistance following L and the shunt capacitor held at
+0.1158 pF, in a copy of the tree for each case. The figures are given in
+the following table, from ``signoff sim signoff/kelstack.toml compression
+--corner CORNER --at vbat=3.0 --samples 0`` and the sparam bench at the
+same point, with the stack, ladder and DAC extracted. The trap resonates at
+4.65 GHz with both parts high and at 5.13 GHz with both low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 14 14 14 14 16
+
+   * - L and C
+     - Corner
+     - h2_dbc
+     - pout_3db_dbm
+     - pae_3db_pct
+     - vpeak_sat_v
+     - Least K, gain (dB)
+   * - nominal
+     - tt
+     - -39.68
+     - 12.467
+     - 31.04
+     - 1.423
+     - 10.81, 18.65
+   * - nominal
+     - ss_hot
+     - -37.94
+     - 11.673
+     - 29.97
+     - 1.380
+     - 7.66, 15.28
+   * - +5 %, +5 %
+     - tt
+     - -34.92
+     - 12.409
+     - 30.48
+     - 1.456
+     - 11.16, 18.55
+   * - +5 %, +5 %
+     - ss_hot
+     - -33.02
+     - 11.592
+     - 29.30
+     - 1.408
+     - 8.10, 15.17
+   * - +5 %, -5 %
+     - tt
+     - -39.30
+     - 12.466
+     - 31.11
+     - 1.424
+     - 10.68, 18.66
+   * - +5 %, -5 %
+     - ss_hot
+     - -37.57
+     - 11.681
+     - 30.10
+     - 1.376
+     - 7.47, 15.30
+   * - -5 %, +5 %
+     - tt
+     - -40.11
+     - 12.467
+     - 30.96
+     - 1.435
+     - 10.93, 18.63
+   * - -5 %, +5 %
+     - ss_hot
+     - -38.38
+     - 11.662
+     - 29.83
+     - 1.392
+     - 7.84, 15.25
+   * - -5 %, -5 %
+     - tt
+     - -36.96
+     - 12.512
+     - 31.47
+     - 1.452
+     - 10.50, 18.70
+   * - -5 %, -5 %
+     - ss_hot
+     - -35.38
+     - 11.735
+     - 30.48
+     - 1.379
+     - 7.24, 15.34
+
+H2 is the figure that moves: with both parts 5 % high the notch falls to
+4.65 GHz and H2 rises by 4.8 to 4.9 dB, to -33.02 dBc at ss_hot, which
+still meets the stretch row's -30 dBc. The PAE at tt stays at 30.48 % or
+more, the least K at 7.24 or more and the gain within 0.1 dB. Only tt and
+ss_hot at 3.0 V were run, on the nominal sample; the shunt capacitor's own
+tolerance was not run.
+
+7. Start-up and the equaliser under the carrier
+===============================================
+
+7.1 Dead state at every battery
+-------------------------------
+
+The bias_sweep bench runs one operating point at each of 2.4, 3.0 and
+3.6 V, each started by .nodeset from the equaliser's dead state (M1 hard
+on, rep_g and g1 at 1.3 V, d1 at 0.15 V, rep_d at ground). At every corner
+and at -40, 25 and 85 C each point reached the biased state, with
+|rep_d - d1| at most 1.50 mV (ff, 85 C) and rep_d from 0.453 V (ss, -40 C,
+2.4 V) to 0.991 V (ff, 85 C, 3.6 V), from ``signoff sim
+signoff/kelstack.toml bias_sweep --corner CORNER --at vbat=3.0 --samples
+0``. The figures equal those of the earlier dc sweep at tt, ss_hot and
+ff_hot, because the kit's start-up file (ngbehavior=hsa) already reapplied
+the .nodeset at each point of that sweep; the operating point at each
+battery now makes the seed explicit.
+
+7.2 Release with low passives
+-----------------------------
+
+The locked corners ff_cold and ff_hot already have low resistors and low
+capacitors, so the startup bench of the sign-off releases pd there on every
+CI run. At ff_cold every gate was within 20 mV 0.24 us after the release
+(``signoff sim signoff/kelstack.toml startup --corner ff_cold --samples
+0``). No crossing was added for it.
+
+7.3 Step of the bias reference under the saturation drive
+---------------------------------------------------------
+
+The bias_step bench steps iref by 0.2 uA (2 %) with a 1 ns edge after 6000
+cycles of the saturation drive (3 dB beyond the compression drive) and runs
+3000 cycles more, with the stack, ladder and DAC extracted and the board
+trap fitted. It was run by ``make bias-step`` (``signoff sim
+crossings/kelstack_crossings.toml bias_step --corner CORNER --samples 0
+--at vbat=VBAT --at drive_dbm=DRIVE``). The settling of rep_g and g1 is
+given in the following table, from 20-cycle window means, with the
+settling time to within 10 % of the step at the centre of its window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - ss_hot, 2.4 V, rep_g
+     - ss_hot, 2.4 V, g1
+     - ff_cold, 3.6 V, rep_g
+     - ff_cold, 3.6 V, g1
+   * - Drive at the source
+     - -2.02 dBm
+     - -2.02 dBm
+     - -0.19 dBm
+     - -0.19 dBm
+   * - Step
+     - 1.398 mV
+     - 1.383 mV
+     - 1.048 mV
+     - 1.018 mV
+   * - Overshoot
+     - 0.01 %
+     - 0.01 %
+     - 0.05 %
+     - 1.11 %
+   * - First move the wrong way
+     - 0.29 %
+     - 2.21 %
+     - 0
+     - 0
+   * - Settling to 10 %
+     - 143 ns
+     - 242 ns
+     - 86 ns
+     - 143 ns
+
+Both nodes settle without ringing: the window means turn once at most, g1
+at ss_hot by 31 uV in its first window before it rises steadily. The other
+gates move by 0.16 mV or less, which leaves their window means at the level
+of the integrator's scatter. The loop under the carrier is therefore well
+damped at both ends of the battery. The bench ran 6000 cycles before the
+step because at ss_hot, 2.4 V the gates still rose by 0.6 mV between 1500
+and 2000 cycles of carrier. Each run took about 9 CPU-minutes. Only the
+nominal sample at these two corners was run.

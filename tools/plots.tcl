@@ -237,7 +237,7 @@ unset multiplot
 
 set loops {}
 foreach name {equaliser_bode miller_bode} {
-    set path [file join $spec equaliser_loop tt_vbat_3.0 $name.txt]
+    set path [file join $spec equaliser_loop tt $name.txt]
     set lines [split [string trim [slurp $path]] "\n"]
     set rows {}
     foreach line [lrange $lines 1 end] {
@@ -261,12 +261,12 @@ set grid
 set logscale x
 set format x '1e%L'
 set xlabel 'Frequency (Hz)'
-set key bottom left
+set key bottom left Left reverse
 set ylabel 'Gain (dB)'
-plot '$equaliser' using 1:2 with lines lw 1.5 title 'at the OTA output (equaliser)', '$miller' using 1:2 with lines lw 1.5 title 'at the replica gate (Miller crossing)', 0 with lines dt 2 lc rgb '#000000' notitle
+plot '$equaliser' using 1:2 with lines lw 1.5 title 'equaliser, OTA output', '$miller' using 1:2 with lines lw 1.5 title 'Miller, replica gate', 0 with lines dt 2 lc rgb '#000000' notitle
 set ylabel 'Phase (deg)'
-set key bottom left
-plot '$equaliser' using 1:3 with lines lw 1.5 title 'at the OTA output (equaliser)', '$miller' using 1:3 with lines lw 1.5 title 'at the replica gate (Miller crossing)', -180 with lines dt 2 lc rgb '#000000' notitle
+set key bottom left Left reverse
+plot '$equaliser' using 1:3 with lines lw 1.5 title 'equaliser, OTA output', '$miller' using 1:3 with lines lw 1.5 title 'Miller, replica gate', -180 with lines dt 2 lc rgb '#000000' notitle
 unset multiplot
 "
 

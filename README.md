@@ -15,8 +15,9 @@ phase. A replica of M1 with a 4-bit trim DAC sets the quiescent current from
 a 10 uA reference. The DAC drives the replica's drain, and an OTA on the core
 rail holds that drain at the filtered mean of M1's drain by driving the
 replica's gate, which also feeds M1's gate through a resistor, so the replica
-copies M1 at the same drain voltage over the whole battery range. The choke and the low-pass L-match (Q = 12 each) are board
-parts outside the drawn core. A small control block, kelstack_ctrl,
+copies M1 at the same drain voltage over the whole battery range. The choke,
+a series trap at the second harmonic and the low-pass L-match (Q = 12 each)
+are board parts outside the drawn core. A small control block, kelstack_ctrl,
 synchronises the enable, sequences power-up and holds the trim code. The
 stack, the ladder and the DAC are drawn in Magic and signed off extracted,
 the control block goes through the stock OpenROAD flow, and a Verilog-A
@@ -33,7 +34,7 @@ The signal path and the bias paths are shown below.
  rf_in --C--[pa_driver]--C--+--> g1    [pa_ladder]--+        choke (Q 12, board)
  (50 ohm)     | Rf   pd     |           keeper 2.4 Mohm          |
                             |           active /30 --x-- pd      +-- rf_drain --[L-match, Q 12]-- 50 ohm
-                            |           | g2 g3 g4               |
+                            |           | g2 g3 g4               +-- trap 4.88 GHz (Q 12, board)
                             |           v  v  v                  |
  iref --[pa_trim_dac]--[pa_mirror]--Rfeed--+  [pa_stack: M1..M4, C2..C4, replica of M1]
           trim[3:0]   pd        rep_g, rep_d, d1       M2..M4: p-well on source,
@@ -105,33 +106,36 @@ block's timing are in the datasheet (doc/datasheet.rst).
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| Output power at 3 dB compression | >= 9.5 dBm | 12.19 dBm | 11.37 dBm, ss_hot | compression |
-| Output power at 3 dB compression, 2.4 V | >= 6.0 dBm at ss_hot | | 7.48 dBm, ss_hot | compression |
-| PAE at 3 dB compression | >= 20 % | 29.1 % | 22.8 %, ff_hot | compression |
-| DC power at 3 dB compression | <= 80 mW at tt | 55.7 mW | | compression |
-| Peak terminal-pair voltage at saturation, 3.6 V | <= 2.0 V at ff_cold | | 1.974 V, ff_cold | compression |
-| Output power at 0 dBm drive, powered up by kelstack_ctrl | >= 9.5 dBm | 12.53 dBm | 11.51 dBm, ss_hot | function |
+| Output power at 3 dB compression | >= 9.5 dBm | 12.47 dBm | 11.67 dBm, ss_hot | compression |
+| Output power at 3 dB compression, 2.4 V | >= 6.0 dBm at ss_hot | | 7.74 dBm, ss_hot | compression |
+| PAE at 3 dB compression | >= 20 % | 31.0 % | 24.2 %, ff_hot | compression |
+| DC power at 3 dB compression | <= 80 mW at tt | 55.6 mW | | compression |
+| Peak terminal-pair voltage at saturation, 3.6 V | <= 2.0 V at ff_cold | | 1.908 V, ff_cold | compression |
+| Output power at 0 dBm drive, powered up by kelstack_ctrl | >= 9.5 dBm | 12.74 dBm | 11.79 dBm, ss_hot | function |
 | Quiescent battery current, trimmed, 2.4 to 3.6 V, 12 samples | 1.84 to 2.16 mA | | 1.935 to 2.069 mA over 180 runs | trim |
 | Power-down battery current, 3.6 V | <= 5 uA at ff_hot | | 1.61 uA, ff_hot | powerdown |
-| Small-signal gain at 2.44 GHz | >= 12 dB | 18.5 dB | 14.9 dB, ss_hot | sparam |
-| Least Rollett K, 0.1 to 10 GHz | > 1 | 13.2 | 10.3, ss_hot | sparam |
+| Small-signal gain at 2.44 GHz | >= 12 dB | 18.6 dB | 15.1 dB, ss_hot | sparam |
+| Least Rollett K, 0.1 to 10 GHz | > 1 | 10.8 | 7.71, ss_hot | sparam |
 | Driver loop phase margin | >= 45 deg | 93.7 deg | 90.0 deg, ss_cold | driver_loop |
 | Driver and g1 settling after pd release | <= 5 us | 0.24 us | 0.29 us, ss_cold | startup |
-| Model's output power at 3 dB compression against the transistors | <= 1 dB | 0.044 dB | 0.051 dB, ff_cold | model |
+| Model's output power at 3 dB compression against the transistors | <= 1 dB | 0.039 dB | 0.043 dB, ss_hot | model |
 | Failed checks and unknown outputs of the control block's testbench | 0 | 0 and 0 | | logic |
 | Setup and hold slack of the routed control block, slow and fast, 5 % derate | >= 0 ns | | 1.573 ns setup (slow), 0.119 ns hold (fast) | flow |
 | Routing and DRC violations of the routed control block | 0 | 0 | | flow |
-| Equaliser loop phase margin (project) | >= 45 deg | 94.9 deg | 94.4 deg, ff_cold | equaliser_loop |
+| Equaliser loop phase margin (project) | >= 45 deg | 86.3 deg | 84.2 deg, ff_hot | equaliser_loop |
+| Equaliser loop crossover (project) | <= 100 MHz | 1.26 MHz | 2.15 MHz, ff_cold | equaliser_loop |
+| Equaliser loop gain and phase at 1 Hz (project) | >= 40 dB, within 20 deg of 0 | 79.5 dB, -0.44 deg | 75.1 dB and -0.50 deg, ss_hot | equaliser_loop |
 | Quiescent \|rep_d - d1\|, 2.4 to 3.6 V, -40 to 85 C (project) | <= 5 mV | 0.81 mV at 25 C | 1.50 mV, ff, 85 C | bias_sweep |
-| Second harmonic after the match (stretch) | <= -30 dBc | -26.3 dBc | -23.3 dBc, ss_hot (missed) | compression |
-| PAE at 3 dB compression, tt (stretch) | >= 30 % | 29.1 % (missed) | | compression |
+| Gate bias still to settle, compression, function and model runs (project) | <= 20 mV | 8.9, 8.6 and 10.4 mV | 11.25 mV, ss_hot (compression and model) | compression, function, model |
+| Second harmonic after the match (stretch) | <= -30 dBc | -39.7 dBc | -37.9 dBc, ss_hot | compression |
+| PAE at 3 dB compression, tt (stretch) | >= 30 % | 31.0 % | | compression |
 
 The three drawn cells also pass their own sign-off (`signoff run
 signoff/pa_stack.toml` and the same for pa_ladder and pa_trim_dac): zero DRC
 errors in KLayout's deck and Magic's full rules, an LVS match, and one row on
-each cell alone. The stretch rows still missed and the cases found outside
-the sign-off are listed with their figures in `signoff/pending`, which every
-CI run prints.
+each cell alone. Both stretch rows are met with the board trap. The cases
+found outside the sign-off and the parts not built yet are listed in
+`signoff/pending`, which every CI run prints.
 
 ## 4. Getting started
 
@@ -164,7 +168,8 @@ doc/.
 | `make envelope` | the model bench at tt, then the fitted model on the long GFSK and OFDM records (envelope model records) |
 | `make plots` | the datasheet's plots and corner table from a whole sign-off run (run first if there is none), with gnuplot from the distribution and the layout views with `PYTHON_EXE` set to a Python that has the klayout module |
 | `make crossings` | the short benches at the crossing corners (verification records) |
-| `make long-runs CORNER=tt` | the 2 us carrier against the CI carrier (verification records) |
+| `make long-runs CORNER=tt` | the function bench with 450 cycles and with 2 us of carrier at one corner, then each gate's 2 us mean against the 450-cycle estimate (verification records). The post keeps only the last 340 cycles of the record (97 s and 1.4 GB for 2 us), so five corners fit side by side in 24 GB, each in its own copy of the tree |
+| `make bias-step` | a 2 % step of iref under the saturation drive at ss_hot, 2.4 V and at ff_cold, 3.6 V, one after the other (19 CPU-minutes for the two) |
 | `make logic`, `make flow` | the control block's testbench and its stock flow, in build/ |
 
 ## 5. Repository
@@ -175,7 +180,7 @@ The sources are laid out as in the following table.
 |---|---|
 | xschem/ | leaf schematics: pa_driver, pa_stack, pa_ladder, pa_trim_dac, pa_mirror |
 | layout/ | Magic Tcl scripts of the drawn cells: pa_stack, pa_ladder, pa_trim_dac |
-| spice/ | kelstack_core (the macro), pa_wire_loads (deep n-well junctions and wiring between the cells), pa_offcore (choke, L-match, DC block) |
+| spice/ | kelstack_core (the macro), pa_wire_loads (deep n-well junctions and wiring between the cells), pa_offcore (choke, trap, L-match, DC block) |
 | rtl/ | kelstack_ctrl, the control block |
 | model/ | kelstack_env, the Verilog-A envelope model |
 | flow/ | the stock OpenROAD flow's settings, constraints and script for kelstack_ctrl |
@@ -191,7 +196,10 @@ The sources are laid out as in the following table.
 
 Each bench prints its figures as `name = value` lines. Every large-signal
 bench runs its carrier for 450 cycles or more and prints the gate bias still
-to settle, estimated from three 20-cycle means 150 cycles apart. The CPU
+to settle. The step between the last two of three 20-cycle means, 150
+cycles apart, is taken as one exponential with the slowest time constant of
+that gate (400 ns on the driver and g1, 150 ns on g2 to g4), with a floor
+of 1 mV, and 2 us runs at every corner check that no gate reads low. The CPU
 time of one run of each bench is given in the following table, from
 `signoff sim signoff/kelstack.toml BENCH --corner CORNER` on this machine
 with the drawn cells extracted (user plus system time, all processes), and
@@ -199,24 +207,25 @@ the number of runs of each in a whole sign-off.
 
 | Bench | Corner timed | CPU time of one run | Runs in a sign-off | What it measures |
 |---|---|---|---|---|
-| function | tt, 3.0 V | 113 s | 31 (24 of them mismatch samples) | kelstack_ctrl in the loop through d_cosim: reset, trim write with the clock stopped, power-up from pd, then 450 cycles of the 0 dBm drive: output power, stack stress, swings and phases, pd release, ready and the code read back |
-| compression | ss_cold, 3.0 V | 277 s (9 simulations, 31 s each) | 7 | eight drive levels side by side and one at saturation: 3 dB point, PAE, DC power, H2, stress, swings and phases |
+| function | tt, 3.0 V | 121 s | 31 (24 of them mismatch samples) | kelstack_ctrl in the loop through d_cosim: reset, trim write with the clock stopped, power-up from pd, then 450 cycles of the 0 dBm drive: output power, stack stress, swings and phases, pd release, ready and the code read back |
+| compression | ss_cold, 3.0 V | 309 s (9 simulations, 34 s each) | 7 | eight drive levels side by side and one at saturation: 3 dB point, PAE, DC power, H2, stress, swings and phases |
 | model | ss_cold, 3.0 V | 351 s (12 simulations) | 6 (1 with a planted fault) | 12 transistor runs at 2.4, 3.0 and 3.6 V and codes 0, 8 and 15, the model's fit, the fitted model in ngspice, and its 3 dB point against the transistors' |
 | trim | tt, 3 batteries, 12 samples | 271 s (36 runs) | 180 | production trim search at 3.0 V, 25 C and 1.80 V, then the trimmed and code-8 currents |
 | powerdown | tt | 6.3 s | 5 | power-down entered from the active state: battery current, ladder and stack apart, tap voltages, M1's drain-gate voltage, stack stress |
 | sparam | tt | 6.2 s | 5 | gain at 2.44 GHz by stage and least Rollett K |
 | driver_loop | tt | 6.4 s | 5 | driver feedback loop gain through a Tian probe |
-| equaliser_loop | tt | 7.5 s | 10 (5 with a planted fault) | drain equaliser loop gain through a two-injection probe at the OTA's output |
+| equaliser_loop | tt | 6.8 s | 10 (5 with a planted fault) | equaliser loop gain from 1 Hz through a two-injection probe at the OTA's output (crossover, margin, gain and phase at 1 Hz), and the Miller loop's crossing at the replica's gate |
 | equaliser_sweep | ss_cold | 3.9 s | 2 | equaliser offset with d1 forced from 0.4 to 1.1 V |
 | startup | tt | 11.3 s | 5 | supply ramp and pd release: settling of the driver and every gate bias, battery current during the release |
-| bias_sweep | tt | 7.2 s (3 temperatures) | 15 | quiescent Vds of M1 to M4 and rep_d - d1 from 2.4 to 3.6 V, started from the equaliser's dead state |
+| bias_sweep | tt | 7.3 s (3 temperatures) | 15 | quiescent Vds of M1 to M4 and rep_d - d1 at 2.4, 3.0 and 3.6 V, each operating point started from the equaliser's dead state |
+| bias_step | ss_hot 2.4 V and ff_cold 3.6 V | 1131 s for the two runs | 0 (make bias-step) | a 2 % step of iref after 6000 cycles of the saturation drive: step, overshoot, turns and settling of rep_g, g1 and the other gates |
 | logic | none | 1 s | 2 (1 with a planted fault) | Icarus testbench of kelstack_ctrl against its reference model |
 | flow | none | 91 s (78 s wall, 2 cores) | 1 | stock OpenROAD flow of kelstack_ctrl on sky130hd: slack at slow and fast, violations |
 
-The whole `.ci/run` on a clean clone with an empty HOME took 23 minutes on
-8 cores (163 CPU-minutes, user plus system time of every process, from
+The whole `.ci/run` on a clean clone with an empty HOME took 23.6 minutes on
+8 cores (165 CPU-minutes, user plus system time of every process, from
 `/usr/bin/time -v bash .ci/run`), of which the kelstack sign-off's rows
-took 21 minutes and its three planted faults 1.6 minutes; the three drawn cells' own configurations
+took 21 minutes and its three planted faults 1.7 minutes; the three drawn cells' own configurations
 take under a minute together.
 
 ## 7. Tools
