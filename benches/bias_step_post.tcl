@@ -25,36 +25,12 @@ set width  [expr {$window / $f0}]
 # Window means
 # ----------------------------------------------------------------------------
 
-# Trapezoid means of count windows of the given width from start, in one pass
+# Means of count consecutive windows of the given width from start
 proc window_means {times values start width count} {
-    measure::check_record $times $values
-    set stop [expr {$start + $count * $width}]
-    if {$start < [lindex $times 0] - 1e-15 || $stop > [lindex $times end] + 1e-15} {
-        measure::fail "windows from $start to $stop leave the record"
-    }
     set means {}
-    set index 0
     for {set k 0} {$k < $count} {incr k} {
-        set left  [expr {$start + $k * $width}]
-        set right [expr {$left + $width}]
-        while {$index < [llength $times] - 2 && [lindex $times [expr {$index + 1}]] <= $left} {
-            incr index
-        }
-        set area 0.0
-        set t0 $left
-        set v0 [measure::at $times $values $left]
-        set next [expr {$index + 1}]
-        while {$next < [llength $times] && [lindex $times $next] < $right} {
-            set t1 [lindex $times $next]
-            set v1 [lindex $values $next]
-            set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
-            set t0 $t1
-            set v0 $v1
-            incr next
-        }
-        set v1 [measure::at $times $values $right]
-        set area [expr {$area + 0.5 * ($v0 + $v1) * ($right - $t0)}]
-        lappend means [expr {$area / $width}]
+        set left [expr {$start + $k * $width}]
+        lappend means [measure::mean $times $values $left [expr {$left + $width}]]
     }
     return $means
 }

@@ -38,12 +38,16 @@ puts "ibat_ma = [format %.4f [expr {$battery * 1e3}]]"
 puts "idd_ma = [format %.4f [expr {$core * 1e3}]]"
 
 # bias still to settle under the carrier
+set worst ""
 dict for {gate tau} $gate_tails {
     set values [measure::column $table $gate]
     set left [measure::residual $times $values $stop [expr {$cycles / $f0}] [expr {$spacing / $f0}] $tau]
     puts "$gate over the last $cycles cycles: mean [format %.5f [measure::mean $times $values $start $stop]] V, [format %.3f [expr {$left * 1e3}]] mV still to settle"
+    if {$worst eq "" || $left > $offset} {
+        set offset $left
+        set worst $gate
+    }
 }
-lassign [measure::worst_residual $table $gate_tails $stop [expr {$cycles / $f0}] [expr {$spacing / $f0}]] offset worst
 puts "gate_offset_mv = [format %.3f [expr {$offset * 1e3}]]"
 puts "largest gate offset still to settle: $worst"
 

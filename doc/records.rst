@@ -1124,7 +1124,7 @@ settling time to within 10 % of the step at the centre of its window.
      - 1.11 %
    * - First move the wrong way
      - 0.29 %
-     - 2.21 %
+     - 2.22 %
      - 0
      - 0
    * - Settling to 10 %

@@ -38,6 +38,21 @@ proc spill {path text} {
     close $stream
 }
 
+# Rows of a numeric table under one header line, each of the given width
+proc table_rows {path width least what} {
+    set rows {}
+    foreach line [lrange [split [string trim [slurp $path]] "\n"] 1 end] {
+        if {[llength $line] != $width || [catch {foreach value $line {expr {double($value)}}}]} {
+            fail "$path has a garbled line: $line"
+        }
+        lappend rows $line
+    }
+    if {[llength $rows] < $least} {
+        fail "$path has [llength $rows] $what"
+    }
+    return $rows
+}
+
 proc gnuplot {script} {
     if {[catch {exec gnuplot << $script} message]} {
         fail "gnuplot: $message"
@@ -202,18 +217,7 @@ plot '[file join $work iq_untrimmed.dat]' using 1:2 with points pt 6 ps 0.6 lc r
 # Envelope model against the transistors
 # ----------------------------------------------------------------------------
 
-set curves [file join $spec model tt_vbat_3.0 am_curves.txt]
-set lines [split [string trim [slurp $curves]] "\n"]
-set rows {}
-foreach line [lrange $lines 1 end] {
-    if {[llength $line] != 5 || [catch {foreach value $line {expr {double($value)}}}]} {
-        fail "$curves has a garbled line: $line"
-    }
-    lappend rows $line
-}
-if {[llength $rows] < 8} {
-    fail "$curves has [llength $rows] drive levels"
-}
+set rows [table_rows [file join $spec model tt_vbat_3.0 am_curves.txt] 5 8 "drive levels"]
 spill [file join $work am_curves.dat] "[join $rows \n]\n"
 set file [file join $work am_curves.dat]
 gnuplot "
@@ -237,18 +241,7 @@ unset multiplot
 
 set loops {}
 foreach name {equaliser_bode miller_bode} {
-    set path [file join $spec equaliser_loop tt $name.txt]
-    set lines [split [string trim [slurp $path]] "\n"]
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        if {[llength $line] != 3 || [catch {foreach value $line {expr {double($value)}}}]} {
-            fail "$path has a garbled line: $line"
-        }
-        lappend rows $line
-    }
-    if {[llength $rows] < 100} {
-        fail "$path has [llength $rows] frequencies"
-    }
+    set rows [table_rows [file join $spec equaliser_loop tt $name.txt] 3 100 frequencies]
     spill [file join $work $name.dat] "[join $rows \n]\n"
     lappend loops [file join $work $name.dat]
 }
