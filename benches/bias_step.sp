@@ -10,6 +10,7 @@ kelstack bias step: reference current step under a saturated carrier
 .param vbat          = 3.0
 .param vdd           = 1.8
 .param code          = 8
+.param high          = 1
 .param pd_start      = 0
 .param t_enable      = 0
 .param f0            = 2.44e9
@@ -30,7 +31,7 @@ kelstack bias step: reference current step under a saturated carrier
 .csparam drive_dbm = {drive_dbm}
 
 * amplifier and its load
-xcore rf_in rf_drain vbat vdd 0 iref pd trim3 trim2 trim1 trim0 kelstack_core
+xcore rf_in rf_drain vbat vdd 0 iref pd trim3 trim2 trim1 trim0 high kelstack_core
 xoff  rf_drain vbat_board rf_out pa_offcore
 rload rf_out 0 50
 

@@ -10,10 +10,11 @@ kelstack bias sweep: quiescent Vds of each stacked device over the battery range
 .param vbat     = 3.0
 .param vdd      = 1.8
 .param code     = 8
+.param high     = 1
 .param pd_start = 0
 .param t_enable = 0
 
-xcore rf_in rf_drain vbat vdd 0 iref pd trim3 trim2 trim1 trim0 kelstack_core
+xcore rf_in rf_drain vbat vdd 0 iref pd trim3 trim2 trim1 trim0 high kelstack_core
 xoff  rf_drain vbat_board rf_out pa_offcore
 rload rf_out 0 50
 rrf   rf_in  0 50

@@ -19,6 +19,7 @@ set spacing   150
 set load      50.0
 set source    50.0
 set code      8
+set driver    i(v.xcore.xloops.vdriver)
 set levels    {-24 -14 -9 -6 -3 -1 1 3}
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VBAT SIGNOFF_VDD} {
@@ -30,10 +31,28 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VBAT SIGNOFF_VD
 set folder $env(SIGNOFF_DIR)
 set vbat   $env(SIGNOFF_VBAT)
 set vdd    $env(SIGNOFF_VDD)
+set high   1
+if {[info exists env(SIGNOFF_HIGH)]} {
+    set high $env(SIGNOFF_HIGH)
+}
+if {![string is double -strict $high] || ($high != 0 && $high != 1)} {
+    puts stderr "compression: the setting is 1 (high) or 0 (low), not '$high'"
+    exit 1
+}
+set high [expr {int($high)}]
 cd $folder
 
-set saved [concat [list v(rf_out) i(vbat) i(vcore)] [dict keys $gate_tails]]
-dict for {device nodes} $stack_devices {
+# The low setting has about 8 dB less gain, so its sweep starts 6 dB higher.
+# Its strongest drives pump the driver input and g1 through a fast tail
+# that the slow-tail estimate reads six times over at 450 cycles, so its
+# carrier runs 750.
+if {!$high} {
+    set levels {-18 -8 -3 0 3 5 7 9}
+    set cycles 750
+}
+
+set saved [concat [list v(rf_out) i(vbat) i(vcore) $driver] [dict keys $gate_tails]]
+dict for {device nodes} $stress_devices {
     foreach node $nodes {
         if {$node ne "0" && $node ni $saved} {
             lappend saved $node
@@ -46,9 +65,9 @@ dict for {device nodes} $stack_devices {
 # ----------------------------------------------------------------------------
 
 proc write_deck {name drive} {
-    global f0 cycles code saved
+    global f0 cycles code high saved
     runs::write_deck $name "kelstack compression run $name at $drive dBm" $drive \
-        [dict create folder $::folder f0 $f0 cycles $cycles code $code source $::source saved $saved]
+        [dict create folder $::folder f0 $f0 cycles $cycles code $code high $high source $::source saved $saved]
 }
 
 # Runs the decks side by side and fails on any ngspice error
@@ -62,7 +81,7 @@ proc run_all {names} {
 
 # Output, supply and stress figures of one run, as a dict
 proc figures {name drive} {
-    global f0 measured spacing load vbat vdd stack_devices gate_tails
+    global f0 measured spacing load vbat vdd gate_tails driver
     set table [measure::read_table [file join $::folder $name.txt]]
     set times [measure::column $table time]
     set stop  [lindex $times end]
@@ -74,13 +93,14 @@ proc figures {name drive} {
     set pout [expr {$first * $first / (2.0 * $load)}]
     set battery [expr {-[measure::mean $times [measure::column $table i(vbat)] $start $stop]}]
     set core    [expr {-[measure::mean $times [measure::column $table i(vcore)] $start $stop]}]
+    set inverter [expr {[measure::mean $times [measure::column $table $driver] $start $stop]}]
     set pdc [expr {$vbat * $battery + $vdd * $core}]
 
     lassign [measure::worst_residual $table $gate_tails $stop [expr {$measured / $f0}] \
         [expr {$spacing / $f0}]] offset worst
 
     set result [dict create pout_dbm [measure::dbm $pout] pdc_mw [expr {$pdc * 1e3}] \
-        pae_pct [measure::pae $pout [measure::watts $drive] $pdc] \
+        pae_pct [measure::pae $pout [measure::watts $drive] $pdc] driver_ma [expr {$inverter * 1e3}] \
         h2_dbc [expr {20.0 * log10($second / $first)}] table $table start $start stop $stop \
         offset_mv [expr {$offset * 1e3}] offset_gate $worst]
     return $result
@@ -103,6 +123,7 @@ set outputs {}
 set pae {}
 set pdc {}
 set h2 {}
+set drivers {}
 set offsets {}
 foreach name $names drive $levels {
     set found [figures $name $drive]
@@ -111,8 +132,10 @@ foreach name $names drive $levels {
     lappend pae [dict get $found pae_pct]
     lappend pdc [dict get $found pdc_mw]
     lappend h2 [dict get $found h2_dbc]
-    puts [format "drive %6.2f dBm: pout %7.3f dBm, PAE %6.2f %%, PDC %7.3f mW, H2 %7.2f dBc" $drive \
-        [dict get $found pout_dbm] [dict get $found pae_pct] [dict get $found pdc_mw] [dict get $found h2_dbc]]
+    lappend drivers [dict get $found driver_ma]
+    puts [format "drive %6.2f dBm: pout %7.3f dBm, PAE %6.2f %%, PDC %7.3f mW, H2 %7.2f dBc, driver %6.3f mA" \
+        $drive [dict get $found pout_dbm] [dict get $found pae_pct] [dict get $found pdc_mw] \
+        [dict get $found h2_dbc] [dict get $found driver_ma]]
 }
 
 set point [measure::compression $levels $outputs 3.0]
@@ -124,6 +147,8 @@ puts "pout_3db_dbm = [format %.4f [dict get $point output]]"
 puts "pae_3db_pct = [format %.4f [measure::between $pae $below $fraction]]"
 puts "pdc_3db_mw = [format %.4f [measure::between $pdc $below $fraction]]"
 puts "h2_dbc = [format %.4f [measure::between $h2 $below $fraction]]"
+puts "driver_small_ma = [format %.4f [lindex $drivers 0]]"
+puts "driver_3db_ma = [format %.4f [measure::between $drivers $below $fraction]]"
 
 # ----------------------------------------------------------------------------
 # Saturation
@@ -142,7 +167,7 @@ set times [measure::column $table time]
 set start [dict get $found start]
 set stop  [dict get $found stop]
 
-set peaks [measure::terminal_peaks $table $stack_devices $start $stop]
+set peaks [measure::terminal_peaks $table $stress_devices $start $stop]
 lassign [measure::worst $peaks] pair peak
 puts "vpeak_sat_v = [format %.4f $peak]"
 puts "m1_vdg_sat_v = [format %.4f [dict get $peaks m1_dg]]"

@@ -3,8 +3,9 @@
 * ----------------------------------------------------------------------------
 * Battery and core rail with their source resistance, the 10 uA reference
 * with its output resistance and a compliance that ends at the core rail, and
-* pd and trim[3:0] as 1 ns edges through 1 kohm. The deck sets code, t_enable
-* and pd_start (the level of pd before t_enable). The battery reaches the core
+* pd, trim[3:0] and high as 1 ns edges through 1 kohm. The deck sets code,
+* high (1 for the high power setting, 0 for the low), t_enable and pd_start
+* (the level of pd before t_enable). The battery reaches the core
 * and the board choke through separate zero-volt sources so their currents
 * read apart.
 
@@ -33,3 +34,7 @@ rtrim3 trim3_source trim3 1k
 rtrim2 trim2_source trim2 1k
 rtrim1 trim1_source trim1 1k
 rtrim0 trim0_source trim0 1k
+
+* power setting
+vhigh  high_source  0 {vdd * high}
+rhigh  high_source  high 1k

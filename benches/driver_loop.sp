@@ -14,12 +14,13 @@ kelstack driver loop bench: loop gain of the driver's feedback resistor
 .param vbat     = 3.0
 .param vdd      = 1.8
 .param code     = 8
+.param high     = 1
 .param pd_start = 0
 .param t_enable = 0
 .param vac      = 1
 .param iac      = 0
 
-xbody  rf_in rf_drain vbat vdd 0 iref pd trim3 trim2 trim1 trim0 drive fb rep_g rep_g rep_g
+xbody  rf_in rf_drain vbat vdd 0 iref pd trim3 trim2 trim1 trim0 high drive fb rep_g rep_g rep_g
 + kelstack_loops
 xoff   rf_drain vbat_board rf_out pa_offcore
 rload  rf_out 0 50

@@ -21,6 +21,7 @@ kelstack equaliser loop bench: loop gain of the replica's drain equaliser
 .param vbat     = 3.0
 .param vdd      = 1.8
 .param code     = 8
+.param high     = 1
 .param pd_start = 0
 .param t_enable = 0
 .param veq      = 1
@@ -28,7 +29,7 @@ kelstack equaliser loop bench: loop gain of the replica's drain equaliser
 .param vmil     = 0
 .param imil     = 0
 
-xbody  rf_in rf_drain vbat vdd 0 iref pd trim3 trim2 trim1 trim0 drive drive ota_out rep_g rep_gate
+xbody  rf_in rf_drain vbat vdd 0 iref pd trim3 trim2 trim1 trim0 high drive drive ota_out rep_g rep_gate
 + kelstack_loops
 xoff   rf_drain vbat_board rf_out pa_offcore
 rload  rf_out 0 50

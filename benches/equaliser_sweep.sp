@@ -11,6 +11,7 @@ kelstack equaliser sweep: OTA offset over its input range
 .param vbat     = 3.0
 .param vdd      = 1.8
 .param code     = 8
+.param high     = 1
 .param pd_start = 0
 .param t_enable = 0
 

@@ -15,6 +15,8 @@ set stream [open [file join $env(SIGNOFF_DIR) function_settings.txt] r]
 set settings [dict create {*}[read $stream]]
 close $stream
 set code      [measure::number [dict get $settings code] code]
+set code_low  [measure::number [dict get $settings code_low] code_low]
+set t_mode    [measure::number [dict get $settings t_mode] t_mode]
 set t_carrier [measure::number [dict get $settings t_carrier] t_carrier]
 set t_stop    [measure::number [dict get $settings t_stop] t_stop]
 
@@ -100,19 +102,58 @@ if {[lindex [measure::range_from $times $pd $t_carrier] 1] > $half} {
     lappend failures "pd was asserted during the carrier"
 }
 
-# ready before the carrier
+# ready in the low setting, cleared by the change to the high setting, and
+# ready again before the carrier
 set ready [measure::column $control v(ready_ctrl)]
-set rise [measure::crossing $times $ready $half 1]
-if {$rise eq ""} {
-    lappend failures "ready never rose"
+set high  [measure::column $control v(high_ctrl)]
+set first [measure::crossing $times $ready $half 1]
+if {$first eq "" || $first >= $t_mode} {
+    lappend failures "ready did not rise in the low setting before the mode change"
 } else {
-    puts "ready_us = [format %.4f [expr {$rise * 1e6}]]"
-    if {$rise >= $t_carrier} {
-        lappend failures "ready rose at [format %.4f [expr {$rise * 1e6}]] us, after the carrier started at [format %.4f [expr {$t_carrier * 1e6}]] us"
+    puts "ready_us = [format %.4f [expr {$first * 1e6}]]"
+}
+if {[measure::at $times $high [expr {$t_mode - 10e-9}]] >= $half} {
+    lappend failures "the amplifier was not in the low setting before the mode change"
+}
+set switched [measure::crossing $times $high $half 1]
+if {$switched eq "" || $switched < $t_mode || $switched >= $t_carrier} {
+    lappend failures "high did not rise between the mode change and the carrier"
+} else {
+    puts "mode_switch_us = [format %.4f [expr {($switched - $t_mode) * 1e6}]]"
+    lassign [measure::range_from $times $ready $switched] ready_low
+    if {$ready_low >= $half} {
+        lappend failures "ready stayed high through the mode change"
     }
+    set again ""
+    foreach time $times value $ready {
+        if {$time > $switched && $value >= $half && $again eq ""} {
+            set again $time
+        }
+    }
+    if {$again eq "" || $again >= $t_carrier} {
+        lappend failures "ready did not rise again before the carrier"
+    } else {
+        puts "mode_ready_us = [format %.4f [expr {($again - $t_mode) * 1e6}]]"
+    }
+}
+if {[lindex [measure::range_from $times $high $t_carrier] 0] < $half} {
+    lappend failures "high was low during the carrier"
 }
 if {[lindex [measure::range_from $times $ready $t_carrier] 0] < $half} {
     lappend failures "ready was low during the carrier"
+}
+
+# low setting's code on the pins before the mode change
+set read 0
+foreach bit {3 2 1 0} {
+    set values [measure::column $control v(trim${bit}_ctrl)]
+    if {[measure::at $times $values [expr {$t_mode - 10e-9}]] > $half} {
+        incr read [expr {1 << $bit}]
+    }
+}
+puts "trim_code_low = $read"
+if {$read != $code_low} {
+    lappend failures "the trim pins read code $read in the low setting, not the code $code_low that was written"
 }
 
 # trim code on the pins under the carrier
@@ -128,6 +169,23 @@ foreach bit {3 2 1 0} {
 puts "trim_code = $read"
 if {$read != $code} {
     lappend failures "the trim pins read code $read during the carrier, not the code $code that was written"
+}
+
+# gate biases after the change, up to the carrier
+if {$switched ne ""} {
+    set window [measure::read_table [file join $env(SIGNOFF_DIR) function.txt] $switched $t_carrier]
+    set window_times [measure::column $window time]
+    set first_row [lindex $window_times 0]
+    set slowest 0.0
+    foreach gate [dict keys $gate_tails] {
+        set values [measure::column $window $gate]
+        set final [lindex $values end]
+        set settle [expr {[measure::settle $window_times $values $first_row [expr {0.020 / abs($final)}]] \
+            + $first_row - $switched}]
+        puts "$gate after the mode change: [format %.4f $final] V before the carrier, within 20 mV after [format %.4f [expr {$settle * 1e6}]] us"
+        set slowest [expr {max($slowest, $settle)}]
+    }
+    puts "mode_gates_us = [format %.4f [expr {$slowest * 1e6}]]"
 }
 
 foreach failure $failures {

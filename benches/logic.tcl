@@ -50,7 +50,7 @@ close $stream
 # Mismatch messages and the start-up cycle counts go to the log as they are.
 
 foreach line [split $output "\n"] {
-    if {[regexp {^(mismatch|unknown output|.* failed at|release_cycles|ready_cycles|random steps)} $line]} {
+    if {[regexp {^(mismatch|unknown output|.* failed at|release_cycles|ready_cycles|mode_switch_cycles|mode_ready_cycles|random )} $line]} {
         puts $line
     }
 }

@@ -70,8 +70,8 @@ set index 0
 foreach point $points {
     lassign $point drive supply trim
     set name point$index
-    set options [dict create folder $folder f0 $f0 cycles $cycles code $trim source $source saved $saved \
-        solver klu]
+    set options [dict create folder $folder f0 $f0 cycles $cycles code $trim high 1 source $source \
+        saved $saved solver klu]
     if {abs($supply - $vbat) > 1e-6} {
         dict set options vbat $supply
     }

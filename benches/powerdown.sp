@@ -14,11 +14,12 @@ kelstack power-down bench: entry from the active state, then battery current and
 .param vbat     = 3.6
 .param vdd      = 1.8
 .param code     = 8
+.param high     = 1
 .param pd_start = 0
 .param t_enable = 1
 .param t_entry  = 1u
 
-xcore rf_in rf_drain vbat vdd 0 iref pd_macro trim3 trim2 trim1 trim0 kelstack_core
+xcore rf_in rf_drain vbat vdd 0 iref pd_macro trim3 trim2 trim1 trim0 high kelstack_core
 xoff  rf_drain vbat_board rf_out pa_offcore
 rload rf_out 0 50
 rrf   rf_in  0 50

@@ -10,10 +10,11 @@ kelstack S-parameter bench: gain at 2.44 GHz and Rollett K from 0.1 to 10 GHz
 .param vbat     = 3.0
 .param vdd      = 1.8
 .param code     = 8
+.param high     = 1
 .param pd_start = 0
 .param t_enable = 0
 
-xcore rf_in rf_drain vbat vdd 0 iref pd trim3 trim2 trim1 trim0 kelstack_core
+xcore rf_in rf_drain vbat vdd 0 iref pd trim3 trim2 trim1 trim0 high kelstack_core
 xoff  rf_drain vbat_board rf_out pa_offcore
 vport1 rf_in  0 dc 0 ac 1 portnum 1 z0 50
 vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50

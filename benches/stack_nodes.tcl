@@ -11,6 +11,12 @@ set stack_devices {
     m4 {v(rf_drain)  v(xcore.xloops.xstack.gate4) v(xcore.xloops.d3) v(xcore.xloops.d3)}
 }
 
+# M1b shares M1's drain and source and takes g1b, which follows g1 in the
+# high setting and sits at vss in the low one, so only the stress counts it.
+set stress_devices [dict merge $stack_devices {
+    m1b {v(xcore.xloops.d1)  v(xcore.xloops.xstack.g1b) 0 0}
+}]
+
 # Gate biases under the carrier, each with the slowest time constant of its
 # tail. The equaliser's loop through M1 and d1 leaves g1 and the driver a
 # tail of 280 to 360 ns in the 2 us runs, and the ladder taps settle C2 to C4

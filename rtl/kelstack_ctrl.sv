@@ -11,9 +11,12 @@ module kelstack_ctrl #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
+    input  logic       mode,
     input  logic       trim_we,
+    input  logic       trim_sel,
     input  logic [3:0] trim_d,
     output logic       pd,
+    output logic       high,
     output logic [3:0] trim,
     output logic       ready
 );
@@ -46,17 +49,50 @@ module kelstack_ctrl #(
     end
 
     // ------------------------------------------------------------------------
+    // Mode synchroniser
+    // ------------------------------------------------------------------------
+    // The stages run on clk whatever en is and only rst_n sets them, so high
+    // moves only at a clk edge, follows mode while disabled, and the amplifier
+    // powers up in the requested setting. high is a third stage so that the
+    // count sees a change on the edge that makes it. A change landing after
+    // the pd release clears ready and restarts the count with pd held low;
+    // one made with clk stopped before en rises lands one edge after the
+    // release.
+
+    logic mode_meta;
+    logic mode_sync;
+    logic mode_change;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            mode_meta <= 1'b1;
+            mode_sync <= 1'b1;
+            high      <= 1'b1;
+        end else begin
+            mode_meta <= mode;
+            mode_sync <= mode_meta;
+            high      <= mode_sync;
+        end
+    end
+
+    assign mode_change = mode_sync ^ high;
+
+    // ------------------------------------------------------------------------
     // Bias settle count
     // ------------------------------------------------------------------------
-    // 64 cycles of the 32 MHz clock (2.0 us) from the pd release. The slowest
-    // gate bias measured by the startup bench settles to 20 mV in 0.41 us
-    // (ss_hot) and the driver in 0.28 us, so the count leaves a margin of
-    // about five and stays inside the 2 us start-up budget.
+    // 64 cycles of the 32 MHz clock (2.0 us) from the pd release or from a
+    // change of high. The slowest gate bias measured by the startup bench
+    // settles to 20 mV in 0.41 us (ss_hot) and the driver in 0.28 us, so the
+    // count leaves a margin of about five and stays inside the 2 us start-up
+    // budget.
 
     logic [COUNT_BITS-1:0] count;
 
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
+            count <= '0;
+            ready <= 1'b0;
+        end else if (mode_change) begin
             count <= '0;
             ready <= 1'b0;
         end else if (!pd && !ready) begin
@@ -67,15 +103,26 @@ module kelstack_ctrl #(
     end
 
     // ------------------------------------------------------------------------
-    // Trim register
+    // Trim registers
     // ------------------------------------------------------------------------
     // Clocked by trim_we so that a code written with clk stopped still lands.
+    // trim is selected by the high register, so it moves only at a clk edge
+    // or at the write of the active code.
+
+    logic [3:0] trim_high;
+    logic [3:0] trim_low;
 
     always_ff @(posedge trim_we or negedge rst_n) begin
-        if (!rst_n)
-            trim <= TRIM_RESET;
-        else
-            trim <= trim_d;
+        if (!rst_n) begin
+            trim_high <= TRIM_RESET;
+            trim_low  <= TRIM_RESET;
+        end else if (trim_sel) begin
+            trim_high <= trim_d;
+        end else begin
+            trim_low  <= trim_d;
+        end
     end
+
+    assign trim = high ? trim_high : trim_low;
 
 endmodule

@@ -15,14 +15,17 @@
 * three nets of the drain equaliser, so the loop benches can insert their
 * probes: ota_out (the OTA's output devices), rep_g (the node that carries the
 * Miller capacitor to rep_d) and rep_gate (the replica's gate and the g1
-* feed). kelstack_core ties the three together and closes both loops.
+* feed). kelstack_core ties the three together and closes both loops. high
+* selects the power setting (at vdd the whole stack bottom and driver, at vss
+* their first halves), and vdriver reads the driver's core-rail current.
 
-.subckt kelstack_loops rf_in rf_drain vbat vdd vss iref pd trim3 trim2 trim1 trim0
+.subckt kelstack_loops rf_in rf_drain vbat vdd vss iref pd trim3 trim2 trim1 trim0 high
 + drive fb ota_out rep_g rep_gate
 
 * signal path
-xdriver rf_in g1 drive fb vdd vss pd                          pa_driver
-xstack  rf_drain d3 d2 d1 g1 g2 g3 g4 rep_d rep_gate vss dnw2 dnw3 dnw4 pa_stack
+xdriver rf_in g1 drive fb driver_vdd vss pd high              pa_driver
+xstack  rf_drain d3 d2 d1 g1 g2 g3 g4 rep_d rep_gate vss dnw2 dnw3 dnw4 high vdd pa_stack
+vdriver vdd driver_vdd 0
 
 * bias
 xladder vbat g2 g3 g4 pd vdd vss                              pa_ladder
@@ -37,7 +40,7 @@ xloads  rf_drain d3 d2 d1 g1 g2 g3 g4 drive dnw2 dnw3 dnw4 vss pa_wire_loads
 * Macro
 * ----------------------------------------------------------------------------
 
-.subckt kelstack_core rf_in rf_drain vbat vdd vss iref pd trim3 trim2 trim1 trim0
-xloops rf_in rf_drain vbat vdd vss iref pd trim3 trim2 trim1 trim0 drive drive rep_g rep_g rep_g
-+ kelstack_loops
+.subckt kelstack_core rf_in rf_drain vbat vdd vss iref pd trim3 trim2 trim1 trim0 high
+xloops rf_in rf_drain vbat vdd vss iref pd trim3 trim2 trim1 trim0 high drive drive rep_g rep_g
++ rep_g kelstack_loops
 .ends kelstack_core

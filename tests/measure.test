@@ -438,6 +438,19 @@ test table-5 {a table without a header fails} -body {
     measure::read_table $path
 } -returnCodes error -match glob -result {*no header*}
 
+test table-6 {a window keeps the rows from its start to its end and reads no further} -body {
+    set path [makeFile {} table.txt]
+    write_file $path "time v(out)\n0 0.1\n1e-9 0.2\n2e-9 0.3\n3e-9 0.4\n4e-9 garbled\n"
+    set table [measure::read_table $path 1e-9 3e-9]
+    list [measure::column $table time] [measure::column $table v(out)]
+} -result {{1e-9 2e-9 3e-9} {0.2 0.3 0.4}}
+
+test table-7 {a window that holds fewer than two rows fails} -body {
+    set path [makeFile {} table.txt]
+    write_file $path "time v(out)\n0 0.1\n1e-9 0.2\n2e-9 0.3\n"
+    measure::read_table $path 1.5e-9 1.8e-9
+} -returnCodes error -match glob -result {*fewer than two rows*}
+
 # ----------------------------------------------------------------------------
 # Terminal pairs
 # ----------------------------------------------------------------------------

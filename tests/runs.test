@@ -10,7 +10,7 @@ source [file join [file dirname [file normalize [info script]]] .. tools runs.tc
 set env(SIGNOFF_HEADER) header.spice
 set env(SIGNOFF_NETLIST) cells.spice
 set folder [makeDirectory decks]
-set options [dict create folder $folder f0 2.44e9 cycles 450 code 8 source 50.0 saved {v(rf_out)}]
+set options [dict create folder $folder f0 2.44e9 cycles 450 code 8 high 1 source 50.0 saved {v(rf_out)}]
 
 proc deck {name options} {
     set stream [open [runs::write_deck $name "deck $name" 0 $options] r]

@@ -28,14 +28,18 @@ proc measure::number {value what} {
 # Written with wr_singlescale and wr_vecnames set: one header line of vector
 # names, then one row of numbers per time point.
 
-# Rows before the time from are dropped as they are read, so a long record
-# costs only the memory of the part that is kept.
-proc measure::read_table {path {from ""}} {
+# Rows before the time from are dropped as they are read, and reading stops
+# at the first row after until, so a long record costs only the memory of
+# the part that is kept.
+proc measure::read_table {path {from ""} {until ""}} {
     if {![file readable $path]} {
         fail "no table $path"
     }
     if {$from ne ""} {
         number $from "the start of the table"
+    }
+    if {$until ne ""} {
+        number $until "the end of the table"
     }
     set stream [open $path r]
     set line ""
@@ -68,7 +72,11 @@ proc measure::read_table {path {from ""}} {
             close $stream
             fail "$path: row $row has [llength $words] values for [llength $names] columns"
         }
-        if {$from ne "" && [number [lindex $words 0] "$path row $row, [lindex $names 0]"] < $from} {
+        set time [number [lindex $words 0] "$path row $row, [lindex $names 0]"]
+        if {$until ne "" && $time > $until} {
+            break
+        }
+        if {$from ne "" && $time < $from} {
             continue
         }
         foreach name $names word $words {

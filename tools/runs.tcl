@@ -14,15 +14,16 @@ namespace eval runs {
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-# options is a dict: folder, f0, cycles, code, source (ohm), saved (vectors)
-# and, only where the run leaves the corner's battery, vbat. An optional
+# options is a dict: folder, f0, cycles, code, high (1 or 0, the power
+# setting), source (ohm), saved (vectors) and, only where the run leaves the
+# corner's battery, vbat. An optional
 # solver (klu or sparse) picks ngspice's linear solver; without it the deck
 # keeps ngspice's default.
 
 proc runs::write_deck {name title drive options} {
     global env
     variable root
-    foreach key {folder f0 cycles code source saved} {
+    foreach key {folder f0 cycles code high source saved} {
         if {![dict exists $options $key]} {
             error "a carrier deck needs $key"
         }
@@ -42,8 +43,8 @@ proc runs::write_deck {name title drive options} {
     puts $stream ".include [file join $root spice kelstack_core.spice]"
     puts $stream ".include [file join $root spice pa_offcore.spice]"
     puts $stream ".include [file join $root benches drive_sources.spice]"
-    puts $stream ".param code = $code  t_enable = 0  pd_start = 0"
-    puts $stream "xcore rf_in rf_drain vbat vdd 0 iref pd trim3 trim2 trim1 trim0 kelstack_core"
+    puts $stream ".param code = $code  high = $high  t_enable = 0  pd_start = 0"
+    puts $stream "xcore rf_in rf_drain vbat vdd 0 iref pd trim3 trim2 trim1 trim0 high kelstack_core"
     puts $stream "xoff  rf_drain vbat_board rf_out pa_offcore"
     puts $stream "rload rf_out 0 50"
     puts $stream "vrf rf_source 0 dc 0 sin(0 [measure::source_peak $drive $source] $f0 0)"

@@ -4,12 +4,12 @@
 package require Tcl 8.6
 
 namespace eval ::trim {
-    variable target     2.0e-3
+    variable targets    {high 2.0e-3 low 1.0e-3}
     variable tolerance  0.03
     variable lastCode   15
     variable searchAt   {vdd 1.80 vbat 3.0 temp 25}
 
-    namespace export search pick final run
+    namespace export search search_settings sweep pick final run
 }
 
 # ----------------------------------------------------------------------------
@@ -17,12 +17,31 @@ namespace eval ::trim {
 # ----------------------------------------------------------------------------
 
 # An instrument is a command prefix answering: supply NAME VOLTS,
-# temperature DEGREES, powerdown 0|1, code N, ibat (amperes), close.
-proc ::trim::search {instrument} {
+# temperature DEGREES, powerdown 0|1, setting high|low, code N,
+# ibat (amperes), close.
+
+# One search per setting, in the order of the targets (high first).
+proc ::trim::search_settings {instrument} {
+    variable targets
+    set result [dict create]
+    foreach setting [dict keys $targets] {
+        dict set result $setting [search $instrument $setting]
+    }
+    return $result
+}
+
+proc ::trim::search {instrument setting} {
+    return [pick [sweep $instrument $setting] $setting]
+}
+
+# Read codes 0 to 15 at the trim conditions in one setting.
+proc ::trim::sweep {instrument setting} {
     variable searchAt
     variable lastCode
 
+    require_setting $setting
     apply_conditions $instrument $searchAt
+    {*}$instrument setting $setting
     {*}$instrument powerdown 0
 
     set table {}
@@ -30,26 +49,29 @@ proc ::trim::search {instrument} {
         {*}$instrument code $code
         lappend table $code [{*}$instrument ibat]
     }
-    return [pick $table]
+    return $table
 }
 
-# The table is a flat list of code and reading pairs, in the order read.
-proc ::trim::pick {table} {
-    variable target
+# The table is a flat list of code and reading pairs, in the order read;
+# the setting names the target.
+proc ::trim::pick {table setting} {
     variable tolerance
     variable lastCode
 
+    set target [target_of $setting]
+    set where  "$setting setting"
+
     # shape
     if {[llength $table] % 2 != 0} {
-        fail GARBLED "odd number of words in the code table"
+        fail GARBLED "$where: odd number of words in the code table"
     }
     set readings [dict create]
     foreach {code reading} $table {
         if {![string is integer -strict $code] || $code < 0 || $code > $lastCode} {
-            fail GARBLED "code \"$code\" is not an integer from 0 to $lastCode"
+            fail GARBLED "$where: code \"$code\" is not an integer from 0 to $lastCode"
         }
         if {[dict exists $readings $code]} {
-            fail GARBLED "code $code read twice"
+            fail GARBLED "$where: code $code read twice"
         }
         dict set readings $code $reading
     }
@@ -60,13 +82,13 @@ proc ::trim::pick {table} {
         }
     }
     if {[llength $missing] > 0} {
-        fail TRUNCATED "no reading at code [join $missing {, }]"
+        fail TRUNCATED "$where: no reading at code [join $missing {, }]"
     }
 
     # values
     dict for {code reading} $readings {
         if {![is_number $reading] || $reading <= 0} {
-            fail GARBLED "reading \"$reading\" at code $code is not a positive current"
+            fail GARBLED "$where: reading \"$reading\" at code $code is not a positive current"
         }
     }
 
@@ -75,8 +97,8 @@ proc ::trim::pick {table} {
         set below [dict get $readings [expr {$code - 1}]]
         set here  [dict get $readings $code]
         if {$here <= $below} {
-            fail NOT_RISING [format "current does not rise with the code: %s at code %d, %s at code %d" \
-                [milliamps $below] [expr {$code - 1}] [milliamps $here] $code]
+            fail NOT_RISING [format "%s: current does not rise with the code: %s at code %d, %s at code %d" \
+                $where [milliamps $below] [expr {$code - 1}] [milliamps $here] $code]
         }
     }
 
@@ -97,9 +119,9 @@ proc ::trim::pick {table} {
         set message [format "code %d reads %s, %.1f%% from %s" \
             $best [milliamps $current] [expr {100.0 * $offset}] [milliamps $target]]
         if {$best == 0 || $best == $lastCode} {
-            fail OUT_OF_RANGE "part outside the trim range: $message"
+            fail OUT_OF_RANGE "$where: part outside the trim range: $message"
         }
-        fail OFF_TARGET "no code within [expr {100.0 * $tolerance}]%: $message"
+        fail OFF_TARGET "$where: no code within [expr {100.0 * $tolerance}]%: $message"
     }
 
     set ordered {}
@@ -110,25 +132,29 @@ proc ::trim::pick {table} {
 }
 
 # Conditions is a dict with any of vdd, vbat and temp.
-proc ::trim::final {instrument code conditions} {
+proc ::trim::final {instrument setting code conditions} {
+    require_setting $setting
     {*}$instrument code $code
+    {*}$instrument setting $setting
     apply_conditions $instrument $conditions
     {*}$instrument powerdown 0
     set reading [{*}$instrument ibat]
     if {![is_number $reading]} {
-        fail GARBLED "final reading \"$reading\" at code $code is not a current"
+        fail GARBLED "final reading \"$reading\" at code $code in the $setting setting is not a current"
     }
     return $reading
 }
 
-# Search at the trim conditions, then one final reading per corner.
+# Search both settings, then one final reading per setting and corner.
 proc ::trim::run {instrument corners} {
-    set result [search $instrument]
-    set finals {}
-    foreach conditions $corners {
-        lappend finals $conditions [final $instrument [dict get $result code] $conditions]
+    set result [search_settings $instrument]
+    dict for {setting found} $result {
+        set finals {}
+        foreach conditions $corners {
+            lappend finals $conditions [final $instrument $setting [dict get $found code] $conditions]
+        }
+        dict set result $setting finals $finals
     }
-    dict set result finals $finals
     return $result
 }
 
@@ -144,6 +170,20 @@ proc ::trim::apply_conditions {instrument conditions} {
             default    { fail USAGE "unknown condition \"$name\"" }
         }
     }
+}
+
+proc ::trim::require_setting {setting} {
+    variable targets
+    if {![dict exists $targets $setting]} {
+        return -code error -errorcode {TRIM USAGE} \
+            "trim: unknown setting \"$setting\", not one of [join [dict keys $targets] {, }]"
+    }
+}
+
+proc ::trim::target_of {setting} {
+    variable targets
+    require_setting $setting
+    return [dict get $targets $setting]
 }
 
 proc ::trim::fail {kind message} {
@@ -175,6 +215,8 @@ namespace eval ::trim::table {
 }
 
 # Each line of the file holds "code current_A", and # starts a comment.
+# A line "setting high" or "setting low" opens the table of that setting;
+# a file without one holds a single table that answers in both settings.
 # Extra words stay in the reading, so the search reports them as garbled.
 proc ::trim::table::open {path} {
     variable state
@@ -184,23 +226,45 @@ proc ::trim::table::open {path} {
     set text [read $channel]
     close $channel
 
-    set readings [dict create]
+    # sections
+    set sections [dict create]
+    set section  ""
+    set number   0
     foreach line [split $text \n] {
+        incr number
         set line [string trim [regsub {#.*} $line {}]]
         if {$line eq ""} {
             continue
         }
         set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq "setting"} {
+            set section [lindex $words 1]
+            if {[llength $words] != 2 || $section ni [dict keys $::trim::targets]} {
+                ::trim::fail GARBLED "$path line $number: \"$line\" is not a setting line"
+            }
+            if {[dict exists $sections $section]} {
+                ::trim::fail GARBLED "$path line $number: setting $section opened twice"
+            }
+            dict set sections $section [dict create]
+            continue
+        }
+
         set code  [lindex $words 0]
         set value [lrange $words 1 end]
         if {[string is integer -strict $code]} {
             set code [expr {$code}]
         }
-        dict set readings $code [join $value " "]
+        if {[dict exists $sections $section $code]} {
+            ::trim::fail GARBLED "$path line $number: code $code written twice"
+        }
+        dict set sections $section $code [join $value " "]
+    }
+    if {[dict exists $sections ""] && [dict size $sections] > 1} {
+        ::trim::fail GARBLED "$path: readings before the first setting line"
     }
 
     set id [incr count]
-    set state($id) [dict create readings $readings code {} log {}]
+    set state($id) [dict create sections $sections setting high code {} log {}]
     return [list ::trim::table::instrument $id]
 }
 
@@ -213,17 +277,26 @@ proc ::trim::table::instrument {id method args} {
         supply - temperature - powerdown {
             return
         }
+        setting {
+            ::trim::require_setting [lindex $args 0]
+            dict set state($id) setting [lindex $args 0]
+            return
+        }
         code {
             dict set state($id) code [lindex $args 0]
             return
         }
         ibat {
+            set sections [dict get $state($id) sections]
+            set section  [dict get $state($id) setting]
+            if {[dict exists $sections ""]} {
+                set section ""
+            }
             set code [dict get $state($id) code]
-            set readings [dict get $state($id) readings]
-            if {![dict exists $readings $code]} {
+            if {![dict exists $sections $section $code]} {
                 return ""
             }
-            return [dict get $readings $code]
+            return [dict get $sections $section $code]
         }
         log {
             return [dict get $state($id) log]
@@ -256,9 +329,9 @@ namespace eval ::trim::ngspice {
     }
 }
 
-# The deck names its sources vdd, vbat, vt3 to vt0 (trim bits) and vpd
-# (a pulse that releases power-down at -release), and the quiescent
-# battery current flows through the -sense branch.
+# The deck names its sources vdd, vbat, vt3 to vt0 (trim bits), vhigh
+# (power setting) and vpd (a pulse that releases power-down at -release),
+# and the quiescent battery current flows through the -sense branch.
 proc ::trim::ngspice::open {deck args} {
     variable state
     variable count
@@ -269,7 +342,7 @@ proc ::trim::ngspice::open {deck args} {
     fconfigure $channel -buffering line -translation lf
 
     set id [incr count]
-    set state($id) [dict merge $options [dict create channel $channel vdd 1.8 code 0 powerdown 1 reading 0]]
+    set state($id) [dict merge $options [dict create channel $channel vdd 1.8 code 0 high 1 powerdown 1 reading 0]]
     set handle [list ::trim::ngspice::instrument $id]
     send $id {}
     return $handle
@@ -283,14 +356,22 @@ proc ::trim::ngspice::instrument {id method args} {
             if {$name ni {vdd vbat}} {
                 return -code error -errorcode {TRIM USAGE} "trim: unknown supply \"$name\""
             }
-            send $id [list "alter $name dc=$volts"]
+            command $id [list "alter $name dc=$volts"]
             if {$name eq "vdd"} {
                 dict set state($id) vdd $volts
                 drive_logic $id
             }
         }
         temperature {
-            send $id [list "option temp=[lindex $args 0]"]
+            command $id [list "option temp=[lindex $args 0]"]
+        }
+        setting {
+            set setting [lindex $args 0]
+            if {$setting ni {high low}} {
+                return -code error -errorcode {TRIM USAGE} "trim: unknown setting \"$setting\""
+            }
+            dict set state($id) high [expr {$setting eq "high"}]
+            drive_logic $id
         }
         powerdown {
             dict set state($id) powerdown [expr {[lindex $args 0] ? 1 : 0}]
@@ -320,17 +401,29 @@ proc ::trim::ngspice::drive_logic {id} {
     variable state
     set vdd     [dict get $state($id) vdd]
     set code    [dict get $state($id) code]
+    set high    [dict get $state($id) high]
     set release [dict get $state($id) -release]
     set commands {}
     foreach bit {3 2 1 0} {
         set level [expr {($code >> $bit) & 1 ? $vdd : 0}]
         lappend commands "alter vt$bit dc=$level"
     }
+    lappend commands "alter vhigh dc=[expr {$high ? $vdd : 0}]"
 
     # pd starts high in every run, so each reading is a power-up
     set low [expr {[dict get $state($id) powerdown] ? $vdd : 0}]
     lappend commands "alter @vpd\[pulse\] = \[ $vdd $low $release 10n 10n 1 2 \]"
-    send $id $commands
+    command $id $commands
+}
+
+# A source the deck lacks only gets an error line from ngspice, so every
+# setting command is checked, or a part would be read with its logic unset.
+proc ::trim::ngspice::command {id commands} {
+    foreach line [send $id $commands] {
+        if {[regexp -nocase {^\s*error\M} $line]} {
+            return -code error -errorcode {TRIM INSTRUMENT} "trim: ngspice refused a setting: [string trim $line]"
+        }
+    }
 }
 
 # A failed meas keeps the old value, so every reading gets a new name.

@@ -9,7 +9,7 @@ pa_driver.sch  self-biased inverter driver for the bottom gate
 ------------------------------------------------------------} -40 -560 0 0 0.4 0.4 {}
 T {Ports} -40 -440 0 0 0.3 0.3 {}
 T {Input coupling and feedback} 20 -260 0 0 0.3 0.3 {}
-T {Inverter and power-down header} 360 -440 0 0 0.3 0.3 {}
+T {Inverter, first half, and power-down header} 360 -440 0 0 0.3 0.3 {}
 T {Output coupling} 640 -140 0 0 0.3 0.3 {}
 C {ipin.sym} -20 -400 0 0 {name=p1 lab=rf_in}
 C {opin.sym} 120 -400 0 0 {name=p2 lab=drv_out}
@@ -18,6 +18,7 @@ C {ipin.sym} -20 -370 0 0 {name=p4 lab=fb}
 C {iopin.sym} -20 -340 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -20 -310 0 0 {name=p6 lab=vss}
 C {ipin.sym} -20 -280 0 0 {name=p7 lab=pd}
+C {ipin.sym} -20 -250 0 0 {name=p8 lab=high}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {lab_pin.sym} 100 -30 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} 100 30 0 0 {name=l2 sig_type=std_logic lab=rf_in}
@@ -32,42 +33,183 @@ C {lab_pin.sym} 230 -150 0 0 {name=l5 sig_type=std_logic lab=vss}
 T {Rf about 10 kohm: 1% of load on the
 inverter output, and with C1 the loop's
 dominant pole (unity gain near 50 MHz).} 20 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=M3 L=0.25 W=640 nf=128 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=M3a L=0.25 W=320 nf=64 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -330 0 0 {name=l6 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 380 -300 0 0 {name=l7 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 420 -270 0 0 {name=l8 sig_type=std_logic lab=vint}
-C {lab_pin.sym} 420 -300 0 0 {name=l9 sig_type=std_logic lab=vdd}
-T {W 640: about 8 ohm on, 60 mV at tt.
-L 0.25, not 0.15: at ff, 85 C the short
-device leaks about 8 nA/um with its gate
-at vdd, the longer one well under 1 pA/um.} 460 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -150 0 0 {name=M2 L=0.35 W=300 nf=60 mult=1
+C {lab_pin.sym} 420 -330 0 0 {name=l101 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 -300 0 0 {name=l102 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 420 -270 0 0 {name=l103 sig_type=std_logic lab=vint_a}
+C {lab_pin.sym} 420 -300 0 0 {name=l104 sig_type=std_logic lab=vdd}
+T {M3a and M3b W 320 each, the former
+header halved: about 16 ohm on, 60 mV
+at tt. L 0.25, not 0.15: at ff, 85 C the
+short device leaks about 8 nA/um with
+its gate at vdd, the longer one well
+under 1 pA/um.} 460 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -150 0 0 {name=M2a L=0.35 W=150 nf=30 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 -180 0 0 {name=l10 sig_type=std_logic lab=vint}
-C {lab_pin.sym} 380 -150 0 0 {name=l11 sig_type=std_logic lab=in}
-C {lab_pin.sym} 420 -120 0 0 {name=l12 sig_type=std_logic lab=inv_out}
-C {lab_pin.sym} 420 -150 0 0 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 -180 0 0 {name=l105 sig_type=std_logic lab=vint_a}
+C {lab_pin.sym} 380 -150 0 0 {name=l106 sig_type=std_logic lab=in}
+C {lab_pin.sym} 420 -120 0 0 {name=l107 sig_type=std_logic lab=inv_out}
+C {lab_pin.sym} 420 -150 0 0 {name=l108 sig_type=std_logic lab=vdd}
 T {Low Vt, L 0.35 (its least length). With
 pfet_01v8 the inverter starves at ss, 1.62 V,
 -40 C (0.3 mA), since Vtn + |Vtp| nears vdd.
-W 300: 7 mA at tt with M1. Half as wide
-left the slow hot gain at 11.1 dB with
-the drawn stack's node capacitance.} 460 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M1 L=0.15 W=200 nf=40 mult=1
+W 150 a half, 300 in all: 7 mA at tt in the
+high setting. Half as wide left the slow
+hot gain at 11.1 dB with the drawn stack.} 460 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M1a L=0.15 W=100 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=l14 sig_type=std_logic lab=inv_out}
-C {lab_pin.sym} 380 0 0 0 {name=l15 sig_type=std_logic lab=in}
-C {lab_pin.sym} 420 30 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 0 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {W 200 in 5 um fingers: trip point 0.87 V
-at tt, as with M2 at half the widths.} 440 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 -30 0 0 {name=l109 sig_type=std_logic lab=inv_out}
+C {lab_pin.sym} 380 0 0 0 {name=l110 sig_type=std_logic lab=in}
+C {lab_pin.sym} 420 30 0 0 {name=l111 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 0 0 0 {name=l112 sig_type=std_logic lab=vss}
+T {W 100 a half in 5 um fingers: trip
+point 0.87 V at tt, as with M2a and M2b
+at half the widths.} 440 40 0 0 0.2 0.2 {}
+T {Second half, off in the low setting} 1000 -440 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=M3b L=0.25 W=320 nf=64 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -330 0 0 {name=l113 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 -300 0 0 {name=l114 sig_type=std_logic lab=off_b}
+C {lab_pin.sym} 1020 -270 0 0 {name=l115 sig_type=std_logic lab=vint_b}
+C {lab_pin.sym} 1020 -300 0 0 {name=l116 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -150 0 0 {name=M2b L=0.35 W=150 nf=30 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 -180 0 0 {name=l117 sig_type=std_logic lab=vint_b}
+C {lab_pin.sym} 980 -150 0 0 {name=l118 sig_type=std_logic lab=in_b}
+C {lab_pin.sym} 1020 -120 0 0 {name=l119 sig_type=std_logic lab=inv_out}
+C {lab_pin.sym} 1020 -150 0 0 {name=l120 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M1b L=0.15 W=100 nf=20 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 0 {name=l121 sig_type=std_logic lab=inv_out}
+C {lab_pin.sym} 980 0 0 0 {name=l122 sig_type=std_logic lab=in_b}
+C {lab_pin.sym} 1020 30 0 0 {name=l123 sig_type=std_logic lab=foot_b}
+C {lab_pin.sym} 1020 0 0 0 {name=l124 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=M4 L=0.15 W=200 nf=40 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 120 0 0 {name=l125 sig_type=std_logic lab=foot_b}
+C {lab_pin.sym} 980 150 0 0 {name=l126 sig_type=std_logic lab=on_b}
+C {lab_pin.sym} 1020 180 0 0 {name=l127 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 150 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {M4 W 200: the second half's foot, 2.3 ohm
+on. A half cut at its header alone still
+biases its NMOS from the shared input and
+output, and the current falls only to
+about 0.7 of the whole.} 1060 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 300 0 0 {name=MSN L=0.15 W=100 nf=20 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 270 0 0 {name=l129 sig_type=std_logic lab=in}
+C {lab_pin.sym} 980 300 0 0 {name=l130 sig_type=std_logic lab=high}
+C {lab_pin.sym} 1020 330 0 0 {name=l131 sig_type=std_logic lab=in_b}
+C {lab_pin.sym} 1020 300 0 0 {name=l132 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 450 0 0 {name=MSP L=0.35 W=100 nf=20 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 420 0 0 {name=l133 sig_type=std_logic lab=in}
+C {lab_pin.sym} 980 450 0 0 {name=l134 sig_type=std_logic lab=high_n}
+C {lab_pin.sym} 1020 480 0 0 {name=l135 sig_type=std_logic lab=in_b}
+C {lab_pin.sym} 1020 450 0 0 {name=l136 sig_type=std_logic lab=vdd}
+T {MSN and MSP join in_b to in in the high
+setting. Low Vt, because in sits at the
+0.87 V trip point where a 1.8 V gate
+gives little overdrive: about 14 ohm
+against the 230 ohm of a half's gate at
+2.44 GHz.} 1060 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MSH L=0.15 W=5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 570 0 0 {name=l137 sig_type=std_logic lab=in_b}
+C {lab_pin.sym} 980 600 0 0 {name=l138 sig_type=std_logic lab=high_n}
+C {lab_pin.sym} 1020 630 0 0 {name=l139 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 600 0 0 {name=l140 sig_type=std_logic lab=vss}
+T {MSH holds in_b at vss in the low
+setting, so the second half takes no
+current and does not amplify.} 1060 580 0 0 0.2 0.2 {}
+T {Setting logic} 1500 -440 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=MIP L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -330 0 0 {name=l141 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1480 -300 0 0 {name=l142 sig_type=std_logic lab=high}
+C {lab_pin.sym} 1520 -270 0 0 {name=l143 sig_type=std_logic lab=high_n}
+C {lab_pin.sym} 1520 -300 0 0 {name=l144 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -200 0 0 {name=MIN L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -230 0 0 {name=l145 sig_type=std_logic lab=high_n}
+C {lab_pin.sym} 1480 -200 0 0 {name=l146 sig_type=std_logic lab=high}
+C {lab_pin.sym} 1520 -170 0 0 {name=l147 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 -200 0 0 {name=l148 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -50 0 0 {name=MRP1 L=0.15 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -80 0 0 {name=l149 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1480 -50 0 0 {name=l150 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1520 -20 0 0 {name=l151 sig_type=std_logic lab=nor_mid}
+C {lab_pin.sym} 1520 -50 0 0 {name=l152 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 50 0 0 {name=MRP2 L=0.15 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 20 0 0 {name=l153 sig_type=std_logic lab=nor_mid}
+C {lab_pin.sym} 1480 50 0 0 {name=l154 sig_type=std_logic lab=high_n}
+C {lab_pin.sym} 1520 80 0 0 {name=l155 sig_type=std_logic lab=on_b}
+C {lab_pin.sym} 1520 50 0 0 {name=l156 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 150 0 0 {name=MRN1 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 120 0 0 {name=l157 sig_type=std_logic lab=on_b}
+C {lab_pin.sym} 1480 150 0 0 {name=l158 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1520 180 0 0 {name=l159 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 150 0 0 {name=l160 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 250 0 0 {name=MRN2 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 220 0 0 {name=l161 sig_type=std_logic lab=on_b}
+C {lab_pin.sym} 1480 250 0 0 {name=l162 sig_type=std_logic lab=high_n}
+C {lab_pin.sym} 1520 280 0 0 {name=l163 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 250 0 0 {name=l164 sig_type=std_logic lab=vss}
+T {on_b = high and not pd, a NOR of pd
+and high_n; off_b is its inverse.} 1560 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=MOP L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 370 0 0 {name=l165 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1480 400 0 0 {name=l166 sig_type=std_logic lab=on_b}
+C {lab_pin.sym} 1520 430 0 0 {name=l167 sig_type=std_logic lab=off_b}
+C {lab_pin.sym} 1520 400 0 0 {name=l168 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=MON L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 470 0 0 {name=l169 sig_type=std_logic lab=off_b}
+C {lab_pin.sym} 1480 500 0 0 {name=l170 sig_type=std_logic lab=on_b}
+C {lab_pin.sym} 1520 530 0 0 {name=l171 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 500 0 0 {name=l172 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l18 sig_type=std_logic lab=drv_out}
 C {lab_pin.sym} 600 30 0 0 {name=l19 sig_type=std_logic lab=inv_out}

@@ -22,7 +22,7 @@ C {devices/iopin.sym} -400 -340 0 0 {name=p12 lab=dnw2}
 C {devices/iopin.sym} -400 -320 0 0 {name=p13 lab=dnw3}
 C {devices/iopin.sym} -400 -300 0 0 {name=p14 lab=dnw4}
 T {Stack devices} -400 -300 0 0 0.4 0.4 {}
-T {M2 to M4 each sit in their own p-well on deep n-well, body tied to source, DNW (ports dnw2 to dnw4) tied to the device's own drain through RW2 to RW4. M1 sits in the substrate with its source at vss.} -400 -270 0 0 0.3 0.3 {}
+T {M2 to M4 each sit in their own p-well on deep n-well, body tied to source, DNW (ports dnw2 to dnw4) tied to the device's own drain through RW2 to RW4. M1a and M1b sit in the substrate with their sources at vss.} -400 -270 0 0 0.3 0.3 {}
 T {The pw2dn and ps2dn junctions are added one level up on the dnw nets (p-well 625 um2 / 100 um and DNW 1100 um2 / 132 um for M2 and M3, 940 / 125 and 1540 / 157 for M4).} -400 -245 0 0 0.3 0.3 {}
 T {Deep n-well ties} 1900 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 1900 -650 0 0 {name=RW4 W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
@@ -58,18 +58,24 @@ C {devices/lab_pin.sym} -20 -200 0 0 {name=l21 sig_type=std_logic lab=gate2}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l22 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l23 sig_type=std_logic lab=d1}
 T {M2 W 400 (160 x 2.5): gm R_opt 2.2 at 3 dB compression with the floating deep n-well (58 mS fundamental at tt)} 60 -220 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=400 nf=160 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1a L=0.15 W=200 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l24 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l25 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {M1 W 400 (160 x 2.5): same finger as the replica; no gate stopper, the feed resistor and coupling cap damp g1} 60 -20 0 0 0.3 0.3 {}
+T {M1a W 200 (80 x 2.5): half of M1, on in both settings; ratio 5 to the replica} 60 -20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M1b L=0.15 W=200 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 70 0 0 {name=l60 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l61 sig_type=std_logic lab=g1b}
+C {devices/lab_pin.sym} 20 130 0 0 {name=l62 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 100 0 0 {name=l63 sig_type=std_logic lab=vss}
+T {M1b W 200 (80 x 2.5): the other half, interleaved with M1a about MR; its gate follows g1 in the high setting (ratio 10) and is held at vss in the low one. No gate stopper, the feed resistor and coupling cap damp g1} 60 80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MR L=0.15 W=40 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l28 sig_type=std_logic lab=rep_d}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l29 sig_type=std_logic lab=rep_g}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {MR W 40 (16 x 2.5): M1 finger, ratio 10, own mismatch} 60 180 0 0 0.3 0.3 {}
+T {MR W 40 (16 x 2.5): M1 finger, own mismatch, ratio 10 to M1a and M1b together} 60 180 0 0 0.3 0.3 {}
 T {Gate capacitors C_k, eq. 3.5 with Cgd and node capacitance} 700 -760 0 0 0.4 0.4 {}
 T {tools/stack_caps.tcl --gm "58.1m 66.7m 76.1m" --cgs "292f 315f 482f" --cgd "168f 171f 241f" --ropt 37.5 --cnode "230f 228f 251f" gives 896 / 285 / 220 fF (tt, 3.0 V, -3 dBm drive at 3 dB compression; gm fundamental from the transient, Cgs and Cgd as measured on the same devices before the well change; cnode is the drain junction below, the series pw2dn and ps2dn of the floating well and 30 fF of wiring, without the well junction across the device)} 700 -730 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -650 0 0 {name=C4 model=cap_mim_m3_1 W=4.92 L=4.92 MF=2 spiceprefix=X}
@@ -99,3 +105,35 @@ C {devices/lab_pin.sym} 1400 -380 0 0 {name=l44 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 1400 -320 0 0 {name=l45 sig_type=std_logic lab=gate2}
 C {devices/lab_pin.sym} 1380 -350 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {R2 12.7 ohm stopper, L 0.51 as the shortest body that the full DRC passes: 300 ohm in series with C_k wrecks the stacking} 1440 -370 0 0 0.3 0.3 {}
+T {Setting switches on the core rail} -900 -200 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} -900 -100 0 0 {name=MSN L=0.15 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -880 -130 0 0 {name=l70 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} -920 -100 0 0 {name=l71 sig_type=std_logic lab=high}
+C {devices/lab_pin.sym} -880 -70 0 0 {name=l72 sig_type=std_logic lab=g1b}
+C {devices/lab_pin.sym} -880 -100 0 0 {name=l73 sig_type=std_logic lab=vss}
+T {MSN W 60: 14 ohm at g1 = 0.5 V, a pole near 35 GHz with M1b's 320 fF of gate load, 4 deg at 2.44 GHz} -840 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} -900 0 0 0 {name=MSP L=0.15 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -880 -30 0 0 {name=l80 sig_type=std_logic lab=g1b}
+C {devices/lab_pin.sym} -920 0 0 0 {name=l81 sig_type=std_logic lab=high_n}
+C {devices/lab_pin.sym} -880 30 0 0 {name=l82 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} -880 0 0 0 {name=l83 sig_type=std_logic lab=vdd}
+T {MSP W 60: carries the g1 peaks above 1 V, where MSN runs out of overdrive} -840 -20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} -900 100 0 0 {name=MSH L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -880 70 0 0 {name=l90 sig_type=std_logic lab=g1b}
+C {devices/lab_pin.sym} -920 100 0 0 {name=l91 sig_type=std_logic lab=high_n}
+C {devices/lab_pin.sym} -880 130 0 0 {name=l92 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -880 100 0 0 {name=l93 sig_type=std_logic lab=vss}
+T {MSH W 10: holds g1b within 15 mV of vss against 0.6 mA of d1 swing through M1b's Cgd in the low setting} -840 80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} -900 200 0 0 {name=MIP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -880 170 0 0 {name=l100 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -920 200 0 0 {name=l101 sig_type=std_logic lab=high}
+C {devices/lab_pin.sym} -880 230 0 0 {name=l102 sig_type=std_logic lab=high_n}
+C {devices/lab_pin.sym} -880 200 0 0 {name=l103 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -900 300 0 0 {name=MIN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -880 270 0 0 {name=l110 sig_type=std_logic lab=high_n}
+C {devices/lab_pin.sym} -920 300 0 0 {name=l111 sig_type=std_logic lab=high}
+C {devices/lab_pin.sym} -880 330 0 0 {name=l112 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -880 300 0 0 {name=l113 sig_type=std_logic lab=vss}
+T {MIP and MIN: high_n for the switches, a minimum inverter} -840 280 0 0 0.3 0.3 {}
+C {devices/ipin.sym} -400 -280 0 0 {name=p15 lab=high}
+C {devices/iopin.sym} -400 -260 0 0 {name=p16 lab=vdd}
