@@ -4,11 +4,17 @@ kelstack stack cell bench: M1 against its replica at equal bias
 * ----------------------------------------------------------------------------
 * The replica's drain source is reset twice from the last operating point, so
 * that rep_d sits on d1 and M1 and MR see the same gate and drain voltages.
+* The high setting runs first, then high drops to 0 and the same steps rerun
+* for the low setting, in which M1b is off.
 
 .param vbat  = 3.0
 .param vbias = 0.73
 
-xstack rf_drain d3 d2 d1 g1 g2 g3 g4 rep_d rep_g 0 dnw2 dnw3 dnw4 pa_stack
+xstack rf_drain d3 d2 d1 g1 g2 g3 g4 rep_d rep_g 0 dnw2 dnw3 dnw4 high vdd pa_stack
+
+* core rail and setting
+vvdd   vdd  0 {vdd}
+vhigh  high 0 {vdd}
 
 * battery through the choke's resistance
 vbat   battery 0 {vbat}
@@ -32,6 +38,7 @@ vrep   rep_source 0 0.75
 rrepd  rep_source rep_d 100
 
 .control
+* high setting
 op
 alter vrep dc = v(d1) - 100 * i(vrep)
 op
@@ -43,4 +50,18 @@ let current_ratio  = i(vbat) / i(vrep)
 let drain_error_mv = 1e3 * (v(d1) - v(rep_d))
 let vd1_v          = v(d1)
 print m1_ma replica_ua current_ratio drain_error_mv vd1_v
+
+* low setting
+alter vhigh dc = 0
+op
+alter vrep dc = v(d1) - 100 * i(vrep)
+op
+alter vrep dc = v(d1) - 100 * i(vrep)
+op
+let m1_low_ma          = -1e3 * i(vbat)
+let replica_low_ua     = -1e6 * i(vrep)
+let current_ratio_low  = i(vbat) / i(vrep)
+let drain_error_low_mv = 1e3 * (v(d1) - v(rep_d))
+let g1b_low_mv         = 1e3 * v(xstack.g1b)
+print m1_low_ma replica_low_ua current_ratio_low drain_error_low_mv g1b_low_mv
 .endc

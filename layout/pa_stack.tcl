@@ -9,7 +9,8 @@
 # carry the same. Every gate capacitor is a set of square cap_mim_m3_1 units,
 # half of them on each side of the stack, and so is every gate stopper.
 
-set fingers(M1)     160
+set fingers(M1a)    80
+set fingers(M1b)    80
 set fingers(M2)     160
 set fingers(M3)     160
 set fingers(M4)     240
@@ -31,6 +32,14 @@ set cap_side(C4)    4.92
 set stopper_units   8
 set stopper_length  0.51
 set tie_length      22
+
+# Setting switches and their inverter, as total width (um) and fingers, all at
+# the stack's gate length.
+set switch(MSN)     {60 12}
+set switch(MSP)     {60 12}
+set switch(MSH)     {10 2}
+set switch(MIP)     {2 1}
+set switch(MIN)     {1 1}
 
 # ----------------------------------------------------------------------------
 # Pitches and spacings (um)
@@ -54,6 +63,8 @@ set bus_height      4.0
 set well_gap        6.5
 set side_gap        1.5
 set rail_width      3.0
+set switch_floor    1.4
+set switch_gap      2.0
 
 # ----------------------------------------------------------------------------
 # Drawing procedures
@@ -134,15 +145,53 @@ proc place {cell x y {orient ""}} {
     getcell $cell {*}$orient child 0 0 parent [grid $x]um [grid $y]um
 }
 
+# Switch of several fingers with column 0 at x0, centred on yc. Even columns
+# join the lower m2 strap and odd ones the upper; the generator puts the gate
+# contacts of even fingers below and of odd fingers above, and both bars run
+# out to x_end on the gate rail.
+proc switch_device {device x0 yc x_end} {
+    global nf half device_type pitch
+    set gap [expr {$device_type($device) eq "pfet" ? 0.205 : 0.16}]
+    set span $half($device)
+    place pa_stack_[string tolower $device] [expr {$x0 + $nf($device) * $pitch / 2.0}] $yc
+    set strap(0) [list [expr {$yc - $span}] [expr {$yc - 0.1}]]
+    set strap(1) [list [expr {$yc + 0.1}] [expr {$yc + $span}]]
+    for {set j 0} {$j <= $nf($device)} {incr j} {
+        lassign $strap([expr {$j % 2}]) y1 y2
+        via via1 [expr {$x0 + $j * $pitch}] [expr {($y1 + $y2) / 2}] 0.26 [expr {$y2 - $y1 - 0.1}]
+    }
+    foreach side {0 1} {
+        set last [expr {$nf($device) - ($nf($device) - $side) % 2}]
+        rect m2 [expr {$x0 + $side * $pitch - 0.18}] [lindex $strap($side) 0] \
+                [expr {$x0 + $last * $pitch + 0.18}] [lindex $strap($side) 1]
+    }
+    rect m1 [expr {$x0 + 0.5 * $pitch - 0.145}] [expr {$yc - $span - 0.5}] $x_end [expr {$yc - $span - $gap}]
+    rect m1 [expr {$x0 + 1.5 * $pitch - 0.145}] [expr {$yc + $span + $gap}] $x_end [expr {$yc + $span + 0.5}]
+}
+
+# tap strip inside a box, its contacts along the middle
+proc tap_strip {diffusion contact box} {
+    rect $diffusion {*}$box
+    rect locali {*}$box
+    rect $contact {*}[grow $box -0.12]
+}
+
 # ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 
+if {$fingers(M1a) != $fingers(M1b)} {
+    error "M1a and M1b: $fingers(M1a) and $fingers(M1b) fingers do not interleave"
+}
+set fingers(M1) [expr {$fingers(M1a) + $fingers(M1b)}]
 foreach device {M1 M2 M3 M4} {
     set rows($device) [expr {$fingers($device) / $row_fingers}]
     if {$rows($device) * $row_fingers != $fingers($device)} {
         error "$device: $fingers($device) fingers do not fill rows of $row_fingers"
     }
+}
+if {$rows(M1) % 2} {
+    error "M1: $rows(M1) rows do not split into lower and upper halves"
 }
 set rep_fingers  [expr {$fingers(MR) / $rows(M1)}]
 set side_fingers [expr {$row_fingers / 2}]
@@ -157,6 +206,16 @@ foreach cap {C2 C3 C4} {
 if {$stopper_units % 2} {
     error "stoppers: $stopper_units units do not split between the two sides"
 }
+foreach device {MSN MSP MSH MIN MIP} {
+    lassign $switch($device) width count
+    set finger_size [expr {round(100.0 * $width / $count) / 100.0}]
+    if {abs($finger_size * $count - $width) > 1e-6} {
+        error "$device: $width um does not split into $count fingers on a 10 nm grid"
+    }
+    if {($count == 1) != ($device in {MIN MIP})} {
+        error "$device: the inverter takes one finger a device and the switches several, not $count"
+    }
+}
 
 # ----------------------------------------------------------------------------
 # Generated devices
@@ -168,6 +227,14 @@ generate pa_stack_mr sky130_fd_pr__nfet_01v8 [dict merge $finger [dict create nf
 foreach device {M2 M3 M4} {
     generate pa_stack_[string tolower $device] sky130_fd_pr__nfet_01v8 \
         [dict merge $finger [dict create nf $row_fingers m $rows($device)]]
+}
+foreach device {MSN MSP MSH MIN MIP} type {nfet pfet nfet nfet pfet} {
+    lassign $switch($device) width count
+    set device_type($device) $type
+    set nf($device)          $count
+    set half($device)        [expr {$width / 2.0 / $count}]
+    generate pa_stack_[string tolower $device] sky130_fd_pr__${type}_01v8 \
+        [dict merge $finger [dict create w [expr {2 * $half($device)}] nf $count]]
 }
 foreach cap {C2 C3 C4} {
     generate pa_stack_[string tolower $cap] sky130_fd_pr__cap_mim_m3_1 \
@@ -194,12 +261,19 @@ load pa_stack
 # sources down from the highest source strap, on into the buses. M1's rows
 # hold MR's fingers at their centre, with MR's own drain strap pieces and gate
 # bar pieces, which rep_d (centre) and rep_g (both sides) pick up on m3.
+#
+# M1a takes the left halves of M1's lower rows and the right halves of its
+# upper rows, M1b the rest, so that both centroids sit on MR's. Between the
+# lower and upper rows each side's bar is drawn twice, once on each row's own
+# gate pads, and the gate rails are cut there; the lower and upper pieces of
+# each rail are tapped at the next bar below and above.
 
 proc block {device xc y0} {
     global rows row_fingers rep_fingers side_fingers pitch row_pitch finger_width
-    global comb_pitch comb_width rep_line diffusion ymid comb
+    global comb_pitch comb_width rep_line diffusion ymid comb gate_taps
     set n $rows($device)
     set half [expr {$finger_width / 2.0}]
+    set pad_height 0.23
     set middle [expr {$y0 + $half + ($n - 1) * $row_pitch / 2.0}]
     set bottom $y0
     set top [expr {$y0 + ($n - 1) * $row_pitch + $finger_width}]
@@ -255,15 +329,35 @@ proc block {device xc y0} {
         lassign $bar($b) y1 y2
         if {$device eq "M1"} {
             set inner [expr {$left + ($side_fingers - 0.5) * $pitch + 0.145}]
-            rect m1 [expr {$xc - $rail - 0.5}] $y1 $inner $y2
-            rect m1 [expr {2 * $xc - $inner}] $y1 [expr {$xc + $rail + 0.5}] $y2
+            if {$b == $n / 2} {
+                set spans [list $y1 [expr {$y1 + $pad_height}] [expr {$y2 - $pad_height}] $y2]
+            } else {
+                set spans [list $y1 $y2]
+            }
+            foreach {low high} $spans {
+                rect m1 [expr {$xc - $rail - 0.5}] $low $inner $high
+                rect m1 [expr {2 * $xc - $inner}] $low [expr {$xc + $rail + 0.5}] $high
+            }
             rect m1 [expr {$xc - $mr_bar}] $y1 [expr {$xc + $mr_bar}] $y2
         } else {
             rect m1 [expr {$xc - $rail - 0.5}] $y1 [expr {$xc + $rail + 0.5}] $y2
         }
     }
-    rect m1 [expr {$xc - $rail - 0.5}] [expr {$bottom - 0.5}] [expr {$xc - $rail}] [expr {$top + 0.5}]
-    rect m1 [expr {$xc + $rail}] [expr {$bottom - 0.5}] [expr {$xc + $rail + 0.5}] [expr {$top + 0.5}]
+    if {$device eq "M1"} {
+        lassign $bar([expr {$n / 2}]) y1 y2
+        set rail_spans [list [expr {$bottom - 0.5}] [expr {$y1 + $pad_height}] \
+                             [expr {$y2 - $pad_height}] [expr {$top + 0.5}]]
+        set gate_taps {}
+        foreach b [list [expr {$n / 2 - 1}] [expr {$n / 2 + 1}]] {
+            lappend gate_taps [expr {([lindex $bar($b) 0] + [lindex $bar($b) 1]) / 2}]
+        }
+    } else {
+        set rail_spans [list [expr {$bottom - 0.5}] [expr {$top + 0.5}]]
+    }
+    foreach {y1 y2} $rail_spans {
+        rect m1 [expr {$xc - $rail - 0.5}] $y1 [expr {$xc - $rail}] $y2
+        rect m1 [expr {$xc + $rail}] $y1 [expr {$xc + $rail + 0.5}] $y2
+    }
 
     # drain and source comb
     set stripes {}
@@ -394,21 +488,39 @@ foreach device {M2 M3 M4} net {dnw2 dnw3 dnw4} {
 # ----------------------------------------------------------------------------
 # Bottom edge
 # ----------------------------------------------------------------------------
-# g1 leaves M1's two gate rails on m1, drops on m2 beside the guard ring and
-# joins under the vss bus. The replica lines turn to m4 above the bus and
-# cross it to the cell's bottom edge.
+# Each gate rail of M1 leaves on m1 twice: its lower piece to a near m2 line
+# beside the guard ring and its upper piece to a far one. On the left the
+# lower piece is g1 and the upper g1b, on the right the other way round. All
+# four lines drop to the links under the vss bus, g1 on m2 and g1b on m1,
+# which run on to the setting switches on the right. The replica lines turn
+# to m4 above the bus and cross it to the cell's bottom edge.
 
-# g1 link
-set link [list 1.0 2.2]
-set g1_x [expr {[lindex $guard 2] - $xc + 0.6}]
-foreach sign {-1 1} {
-    set x [expr {$xc + $sign * $g1_x}]
-    rect m1 [expr {$xc + $sign * ([lindex $diffusion(M1) 2] - $xc + 0.455)}] [expr {$ymid(M1) - 0.4}] \
-            [expr {$x + $sign * 0.3}] [expr {$ymid(M1) + 0.4}]
-    via via1 $x $ymid(M1) 0.5 0.5
-    rect m2 [expr {$x - 0.3}] [lindex $link 0] [expr {$x + 0.3}] [expr {$ymid(M1) + 0.3}]
+# g1 and g1b lines
+set link(g1)  {1.0 2.2}
+set link(g1b) {2.6 3.4}
+set near_x    [expr {[lindex $guard 2] - $xc + 0.6}]
+set far_x     [expr {$near_x + 0.9}]
+set drop      [expr {([lindex $link(g1b) 0] + [lindex $link(g1b) 1]) / 2}]
+foreach sign {-1 1} nets {{g1 g1b} {g1b g1}} {
+    foreach net $nets offset [list $near_x $far_x] y $gate_taps {
+        set x [expr {$xc + $sign * $offset}]
+        rect m1 [expr {$xc + $sign * ([lindex $diffusion(M1) 2] - $xc + 0.455)}] [expr {$y - 0.4}] \
+                [expr {$x + $sign * 0.3}] [expr {$y + 0.4}]
+        via via1 $x $y 0.5 0.5
+        if {$net eq "g1"} {
+            rect m2 [expr {$x - 0.3}] [lindex $link(g1) 0] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        } else {
+            via via1 $x $drop 0.4 0.4
+            rect m2 [expr {$x - 0.3}] $drop [expr {$x + 0.3}] [expr {$y + 0.3}]
+        }
+    }
 }
-rect m2 [expr {$xc - $g1_x - 0.3}] [lindex $link 0] [expr {$xc + $g1_x + 0.3}] [lindex $link 1]
+
+# links
+set switch_x [expr {$xc + $far_x + 1.8}]
+set riser_x  [expr {$xc + $far_x + 1.0}]
+rect m2 [expr {$xc - $near_x - 0.3}] [lindex $link(g1) 0] $switch_x [lindex $link(g1) 1]
+rect m1 [expr {$xc - $far_x - 0.3}] [lindex $link(g1b) 0] [expr {$riser_x + 0.3}] [lindex $link(g1b) 1]
 
 # replica lines
 set turn [expr {[lindex $diffusion(M1) 1] - 1.9}]
@@ -425,7 +537,8 @@ foreach x [list [expr {$xc - $rep_line}] $xc [expr {$xc + $rep_line}]] {
 # stopper's inner heads are gate_k and its outer heads g_k. The capacitors'
 # bottom plates run into the vss rails, which rise from the vss bus.
 
-set stopper_x [expr {max($column, $g1_x + 0.3) + $side_gap + $head_outer + 0.06}]
+# The far g1 lines end below M2, so the stoppers only clear the near ones.
+set stopper_x [expr {max($column, $near_x + 0.3) + $side_gap + $head_outer + 0.06}]
 set zone [expr {$stopper_x + $head_outer + 1.66}]
 set widest [expr {max($cap_side(C2), $cap_side(C3), $cap_side(C4))}]
 set rail_x [expr {$zone + $widest + 1.86}]
@@ -477,6 +590,126 @@ foreach sign {-1 1} {
 rect m3 [expr {$xc - $rail_x - $rail_width}] 0.0 [expr {$xc + $rail_x + $rail_width}] $bus_height
 
 # ----------------------------------------------------------------------------
+# Setting switches
+# ----------------------------------------------------------------------------
+# Right of the g1 lines and below C2: MSN, MSH and MIN on the substrate in the
+# lower row, partly under the vss bus, and MSP and MIP in an n-well above.
+# The lower strap of MSN takes g1 from its link and the upper strap of MSP
+# takes it from the far line; g1b rises from its link to the facing straps
+# between them. The gates run on m1 rails to the right of the devices, MIN
+# and MIP stand one above the other with their gates joined on m1, and high
+# crosses to them on m2 between the rows. A p-tap strip and column hold the
+# substrate at vss, and an n-tap column under the vdd rail holds the well.
+# high and vdd drop on m2 to the bottom edge under the vss bus, as g1 does.
+
+# rows
+set row_height           [expr {2 * max($half(MSN), $half(MSH))}]
+set yc(MSN)              [expr {$switch_floor + $row_height / 2}]
+set yc(MSH)              $yc(MSN)
+set lower_top            [expr {$switch_floor + $row_height}]
+set yc(MIN)              [expr {$lower_top - $half(MIN)}]
+set high_line            [list [expr {$lower_top + 0.7}] [expr {$lower_top + 1.2}]]
+set upper_base           [expr {$lower_top + $switch_gap}]
+set yc(MSP)              [expr {$upper_base + $half(MSP)}]
+set yc(MIP)              [expr {$upper_base + $half(MIP)}]
+set well_top             [expr {$upper_base + 2 * max($half(MSP), $half(MIP)) + 0.9}]
+
+# columns
+set left_column(MSN)     $switch_x
+set right_column(MSN)    [expr {$left_column(MSN) + $nf(MSN) * $pitch}]
+set left_column(MSH)     [expr {$right_column(MSN) + 1.2}]
+set right_column(MSH)    [expr {$left_column(MSH) + $nf(MSH) * $pitch}]
+set left_column(MSP)     [expr {max($left_column(MSN), $right_column(MSH) - $nf(MSP) * $pitch)}]
+set right_column(MSP)    [expr {$left_column(MSP) + $nf(MSP) * $pitch}]
+set high_rail            [expr {$right_column(MSN) + 0.35}]
+set high_n_rail          [expr {max($right_column(MSH), $right_column(MSP)) + 0.35}]
+set inverter_x           [expr {$high_n_rail + 1.4}]
+set tap_x                [expr {$inverter_x + 1.07}]
+set high_x               [expr {$tap_x + 1.0}]
+set vdd_x                [expr {$tap_x + 2.0}]
+if {$vdd_x + 0.3 > $xc + $rail_x - 1.0 || $well_top > $ymid(M2) - $stopper_half - 1.0} {
+    error "switches: no room below M2's stoppers and inside the vss rail"
+}
+
+# devices
+switch_device MSN $left_column(MSN) $yc(MSN) [expr {$high_rail + 0.5}]
+switch_device MSH $left_column(MSH) $yc(MSH) [expr {$high_n_rail + 0.5}]
+switch_device MSP $left_column(MSP) $yc(MSP) [expr {$high_n_rail + 0.5}]
+place pa_stack_min $inverter_x $yc(MIN)
+place pa_stack_mip $inverter_x $yc(MIP)
+
+# gate rails and high
+rect m1 $high_rail [expr {$yc(MSN) - $half(MSN) - 0.5}] [expr {$high_rail + 0.5}] [lindex $high_line 1]
+rect m1 $high_n_rail [expr {min($yc(MSN) - $half(MSN), $yc(MSH) - $half(MSH)) - 0.5}] \
+        [expr {$high_n_rail + 0.5}] [expr {$yc(MSP) + $half(MSP) + 0.5}]
+set y [expr {([lindex $high_line 0] + [lindex $high_line 1]) / 2}]
+via via1 [expr {$high_rail + 0.25}] $y 0.4 0.4
+via via1 $inverter_x $y 0.26 0.4
+rect m1 [expr {$inverter_x - 0.145}] [expr {$lower_top + 0.16}] \
+        [expr {$inverter_x + 0.145}] [expr {$upper_base - 0.205}]
+rect m2 $high_rail [lindex $high_line 0] [expr {$high_x + 0.3}] [lindex $high_line 1]
+rect m2 [expr {$high_x - 0.3}] 0.0 [expr {$high_x + 0.3}] [lindex $high_line 1]
+
+# g1 to MSP, g1b to MSN, MSH and MSP
+rect m2 [expr {$xc + $far_x - 0.3}] [expr {$yc(MSP) + 0.1}] \
+        [expr {$left_column(MSP) + $pitch}] [expr {$yc(MSP) + $half(MSP)}]
+rect m1 [expr {$riser_x - 0.3}] [lindex $link(g1b) 0] [expr {$riser_x + 0.3}] [expr {$yc(MSN) + 0.85}]
+via via1 $riser_x [expr {$yc(MSN) + 0.6}] 0.4 0.4
+rect m2 [expr {$riser_x - 0.3}] [expr {$yc(MSN) + 0.1}] [expr {$riser_x + 0.3}] [expr {$yc(MSP) - 0.1}]
+rect m2 [expr {$riser_x - 0.3}] [expr {$yc(MSN) + 0.1}] \
+        [expr {$left_column(MSN) + $pitch}] [expr {$yc(MSN) + $half(MSN)}]
+rect m2 [expr {$riser_x - 0.3}] [expr {$yc(MSP) - $half(MSP)}] $left_column(MSP) [expr {$yc(MSP) - 0.1}]
+rect m2 [expr {$left_column(MSN) + $pitch}] [expr {$yc(MSN) + 0.1}] [expr {$left_column(MSH) + $pitch}] \
+        [expr {$yc(MSN) + min($half(MSN), $half(MSH))}]
+
+# A plain label, not a port, so that benches can probe g1b on the extracted
+# netlist.
+area [expr {$riser_x - 0.1}] [expr {$yc(MSN) + 1.4}] [expr {$riser_x + 0.1}] [expr {$yc(MSN) + 1.6}]
+label g1b c m2
+
+# MSH to the vss bus
+area $left_column(MSH) [expr {$yc(MSH) - $half(MSH) + 0.1}] \
+     $right_column(MSH) [expr {min($yc(MSH) - 0.1, $bus_height) - 0.2}]
+sky130::via2_draw
+
+# inverter outputs and supplies
+foreach device {MIN MIP} {
+    set y $yc($device)
+    set stub [expr {min(0.3, $half($device))}]
+    rect m1 $high_n_rail [expr {$y - $stub}] [expr {$inverter_x - 0.22}] [expr {$y + $stub}]
+    rect m1 [expr {$inverter_x + 0.22}] [expr {$y - $stub}] [expr {$tap_x + 0.3}] [expr {$y + $stub}]
+}
+via mcon $tap_x $yc(MIN) 0.17 [expr {2 * min(0.3, $half(MIN)) - 0.12}]
+
+# The inverter's outer gate pads are left alone, and on their own they fall
+# short of m1's minimum area, so they are lengthened outwards.
+foreach {device sign gap} {MIN -1 0.16 MIP 1 0.205} {
+    set y [expr {$yc($device) + $sign * $half($device)}]
+    rect m1 [expr {$inverter_x - 0.145}] [expr {$y + $sign * $gap}] \
+            [expr {$inverter_x + 0.145}] [expr {$y + $sign * 0.55}]
+}
+
+# p-taps
+tap_strip psd psc [list [expr {$left_column(MSN) - 0.3}] 0.2 [expr {$tap_x + 0.205}] 0.61]
+tap_strip psd psc [list [expr {$tap_x - 0.205}] 0.2 [expr {$tap_x + 0.205}] $lower_top]
+for {set x [expr {$left_column(MSN) + 0.5}]} {$x < $tap_x} {set x [expr {$x + 3.0}]} {
+    lift $x 0.405 li
+}
+
+# n-well, n-tap and vdd rail
+set well_tap [list [expr {$tap_x - 0.205}] [expr {$upper_base - 0.4}] \
+                   [expr {$tap_x + 0.205}] [expr {$well_top - 0.4}]]
+rect nwell [expr {$left_column(MSP) - 0.745}] [expr {$lower_top + 0.9}] [expr {$tap_x + 0.605}] $well_top
+tap_strip nsd nsc $well_tap
+rect m1 [expr {$tap_x - 0.3}] [lindex $well_tap 1] [expr {$tap_x + 0.3}] [lindex $well_tap 3]
+via mcon $tap_x [expr {([lindex $well_tap 1] + [lindex $well_tap 3]) / 2}] 0.17 \
+    [expr {[lindex $well_tap 3] - [lindex $well_tap 1] - 0.4}]
+set y [expr {[lindex $well_tap 3] - 0.6}]
+rect m1 $tap_x [expr {$y - 0.3}] [expr {$vdd_x + 0.3}] [expr {$y + 0.3}]
+via via1 $vdd_x $y 0.4 0.4
+rect m2 [expr {$vdd_x - 0.3}] 0.0 [expr {$vdd_x + 0.3}] [expr {$y + 0.25}]
+
+# ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 
@@ -494,6 +727,8 @@ port_label vss      m3 11 [expr {$xc + 3.0}] 2.0
 port_label dnw2     m1 12 {*}$tie(dnw2)
 port_label dnw3     m1 13 {*}$tie(dnw3)
 port_label dnw4     m1 14 {*}$tie(dnw4)
+port_label high     m2 15 $high_x 1.6
+port_label vdd      m2 16 $vdd_x 1.6
 
 gds write pa_stack
 quit -noprompt

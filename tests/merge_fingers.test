@@ -60,4 +60,16 @@ test merge-8 {a missing netlist fails} -body {
     merge_fingers::main [list /nonexistent/cell.spice [file join [temporaryDirectory] merged.spice]]
 } -returnCodes error -match glob -result {*no netlist*}
 
+test merge-9 {the two sides of a transmission gate stay two devices} -body {
+    set gate {.subckt cell a b on off vss vdd
+X0 a on b vss sky130_fd_pr__nfet_01v8 ad=0.4 pd=2.8 as=0.4 ps=2.8 w=5 l=0.15
+X1 b on a vss sky130_fd_pr__nfet_01v8 ad=0.4 pd=2.8 as=0.4 ps=2.8 w=5 l=0.15
+X2 b off a vdd sky130_fd_pr__pfet_01v8 ad=0.4 pd=2.8 as=0.4 ps=2.8 w=5 l=0.15
+X3 a off b vdd sky130_fd_pr__pfet_01v8 ad=0.4 pd=2.8 as=0.4 ps=2.8 w=5 l=0.15
+.ends cell
+}
+    set merged [merge_fingers::merge $gate]
+    list [device $merged X0] [device $merged X2]
+} -result {{X0 a on b vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=0.8 as=0.8 pd=5.6 ps=5.6} {X2 a off b vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=0.8 as=0.8 pd=5.6 ps=5.6}}
+
 cleanupTests

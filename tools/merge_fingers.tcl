@@ -2,7 +2,7 @@
 # merge_fingers.tcl  parallel MOSFET fingers of an extracted netlist as one
 # ----------------------------------------------------------------------------
 # Magic extracts every gate stripe as a device of its own, so the drawn stack
-# reaches ngspice as 736 fingers, which makes each large-signal run many times
+# reaches ngspice as 764 fingers, which makes each large-signal run many times
 # slower. Fingers with the same nets, model, width and length become one
 # device with nf and summed junction areas, the form of the schematic.
 # Usage: tclsh merge_fingers.tcl EXTRACTED.spice MERGED.spice

@@ -63,20 +63,26 @@ proc gnuplot {script} {
 # Output power, gain and PAE against drive
 # ----------------------------------------------------------------------------
 
-set pattern {^drive\s+(\S+) dBm: pout\s+(\S+) dBm, PAE\s+(\S+) %}
-foreach corner $corners {
-    set text [slurp [file join $spec compression ${corner}_vbat_3.0 command.log]]
+set pattern {^drive\s+(\S+) dBm: pout\s+(\S+) dBm, PAE\s+(\S+) %, PDC\s+(\S+) mW}
+
+# Drive, output, gain, PAE and DC power of one compression run folder
+proc sweep {folder target} {
     set rows {}
-    foreach line [split $text "\n"] {
-        if {[regexp $pattern $line -> drive pout pae]} {
-            lappend rows [format "%8.3f %8.3f %8.3f %8.3f" $drive $pout [expr {$pout - $drive}] $pae]
+    foreach line [split [slurp [file join $folder command.log]] "\n"] {
+        if {[regexp $::pattern $line -> drive pout pae pdc]} {
+            lappend rows [format "%8.3f %8.3f %8.3f %8.3f %8.3f" $drive $pout [expr {$pout - $drive}] $pae $pdc]
         }
     }
     if {[llength $rows] != 8} {
-        fail "compression at $corner has [llength $rows] drive levels, not 8"
+        fail "$folder has [llength $rows] drive levels, not 8"
     }
-    spill [file join $work compression_$corner.dat] "[join $rows \n]\n"
+    spill $target "[join $rows \n]\n"
 }
+
+foreach corner $corners {
+    sweep [file join $spec compression ${corner}_vbat_3.0] [file join $work compression_$corner.dat]
+}
+sweep [file join $spec compression tt_high_0.0_vbat_3.0] [file join $work compression_tt_low.dat]
 
 set lines {}
 foreach column {2 3 4} {
@@ -88,10 +94,13 @@ foreach column {2 3 4} {
     lappend lines "plot [join $curves {, }]"
 }
 lassign $lines pout gain pae
+set settings "plot '$work/compression_tt.dat' using 2:4 with linespoints lc rgb '#000000' pt 7 ps 0.5\
+    title 'high', '$work/compression_tt_low.dat' using 2:4 with linespoints lc rgb '#7d3c98' pt 5 ps 0.5\
+    title 'low'"
 gnuplot "
-set terminal pngcairo size 960,330 font 'sans,9' noenhanced
+set terminal pngcairo size 1280,330 font 'sans,9' noenhanced
 set output '[file join $output plot_compression.png]'
-set multiplot layout 1,3 title \"Compression sweep at 3.0 V, every corner (extracted)\\n$credit\"
+set multiplot layout 1,4 title \"Compression sweep at 3.0 V, every corner, high setting; both settings at tt (extracted)\\n$credit\"
 set grid
 set xlabel 'Input power (dBm)'
 set key bottom right
@@ -103,6 +112,9 @@ $gain
 set ylabel 'PAE (%)'
 set key top left
 $pae
+set xlabel 'Output power (dBm)'
+set title 'tt, both settings'
+$settings
 unset multiplot
 "
 
