@@ -10,7 +10,7 @@ kelstack stack cell bench: M1 against its replica at equal bias
 .param vbat  = 3.0
 .param vbias = 0.73
 
-xstack rf_drain d3 d2 d1 g1 g2 g3 g4 rep_d rep_g 0 dnw2 dnw3 dnw4 high vdd pa_stack
+xstack rf_drain d3 d2 d1 g1 g2 g3 g4 rep_d rep_g 0 dnw2 dnw3 dnw4 high vdd g1b pa_stack
 
 * core rail and setting
 vvdd   vdd  0 {vdd}
@@ -62,6 +62,6 @@ let m1_low_ma          = -1e3 * i(vbat)
 let replica_low_ua     = -1e6 * i(vrep)
 let current_ratio_low  = i(vbat) / i(vrep)
 let drain_error_low_mv = 1e3 * (v(d1) - v(rep_d))
-let g1b_low_mv         = 1e3 * v(xstack.g1b)
+let g1b_low_mv         = 1e3 * v(g1b)
 print m1_low_ma replica_low_ua current_ratio_low drain_error_low_mv g1b_low_mv
 .endc

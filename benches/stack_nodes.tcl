@@ -14,7 +14,7 @@ set stack_devices {
 # M1b shares M1's drain and source and takes g1b, which follows g1 in the
 # high setting and sits at vss in the low one, so only the stress counts it.
 set stress_devices [dict merge $stack_devices {
-    m1b {v(xcore.xloops.d1)  v(xcore.xloops.xstack.g1b) 0 0}
+    m1b {v(xcore.xloops.d1)  v(xcore.xloops.g1b) 0 0}
 }]
 
 # Gate biases under the carrier, each with the slowest time constant of its

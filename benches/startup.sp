@@ -56,13 +56,13 @@ rrf   rf_in  0 50
 
 .control
 save v(xcore.drive) v(xcore.xloops.g1) v(xcore.xloops.g2) v(xcore.xloops.g3) v(xcore.xloops.g4)
-+ v(xcore.xloops.xstack.g1b) v(xcore.xloops.xdriver.in_b)
++ v(xcore.xloops.g1b)
 + v(xcore.rep_g) v(xcore.xloops.rep_d) v(xcore.xloops.d1) v(pd) i(vbat) i(v.xcore.xloops.vdriver)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(xcore.drive) v(xcore.xloops.g1) v(xcore.xloops.g2) v(xcore.xloops.g3) v(xcore.xloops.g4)
-+ v(xcore.xloops.xstack.g1b) v(xcore.xloops.xdriver.in_b)
++ v(xcore.xloops.g1b)
 + v(xcore.rep_g) v(xcore.xloops.rep_d) v(xcore.xloops.d1) v(pd) i(vbat) i(v.xcore.xloops.vdriver)
 echo "t_enable $&t_enable" > startup_settings.txt
 echo "t_low $&t_low" >> startup_settings.txt

@@ -73,13 +73,12 @@ puts "settle_gates_us = [format %.4f [expr {$worst * 1e6}]]"
 # ----------------------------------------------------------------------------
 # Setting changes while enabled
 # ----------------------------------------------------------------------------
-# In the low setting g1b and the driver's second input are held at vss by
-# switches, so they are timed only on the way back to the high setting.
+# In the low setting g1b is held at vss by a switch, so it is timed only on
+# the way back to the high setting.
 
 set end [expr {[lindex $times end] + 1e-12}]
 set low  [settle_gates low $t_low $t_high $gates]
-set high [settle_gates high $t_high $end [concat $gates \
-    {g1b v(xcore.xloops.xstack.g1b) driver_second v(xcore.xloops.xdriver.in_b)}]]
+set high [settle_gates high $t_high $end [concat $gates {g1b v(xcore.xloops.g1b)}]]
 puts "mode_low_us = [format %.4f [expr {$low * 1e6}]]"
 puts "mode_high_us = [format %.4f [expr {$high * 1e6}]]"
 puts "mode_settle_us = [format %.4f [expr {max($low, $high) * 1e6}]]"

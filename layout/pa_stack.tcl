@@ -521,6 +521,7 @@ set switch_x [expr {$xc + $far_x + 1.8}]
 set riser_x  [expr {$xc + $far_x + 1.0}]
 rect m2 [expr {$xc - $near_x - 0.3}] [lindex $link(g1) 0] $switch_x [lindex $link(g1) 1]
 rect m1 [expr {$xc - $far_x - 0.3}] [lindex $link(g1b) 0] [expr {$riser_x + 0.3}] [lindex $link(g1b) 1]
+rect m1 [expr {$xc - $far_x - 0.3}] 0.0 [expr {$xc - $far_x + 0.3}] [lindex $link(g1b) 0]
 
 # replica lines
 set turn [expr {[lindex $diffusion(M1) 1] - 1.9}]
@@ -662,10 +663,6 @@ rect m2 [expr {$riser_x - 0.3}] [expr {$yc(MSP) - $half(MSP)}] $left_column(MSP)
 rect m2 [expr {$left_column(MSN) + $pitch}] [expr {$yc(MSN) + 0.1}] [expr {$left_column(MSH) + $pitch}] \
         [expr {$yc(MSN) + min($half(MSN), $half(MSH))}]
 
-# A plain label, not a port, so that benches can probe g1b on the extracted
-# netlist.
-area [expr {$riser_x - 0.1}] [expr {$yc(MSN) + 1.4}] [expr {$riser_x + 0.1}] [expr {$yc(MSN) + 1.6}]
-label g1b c m2
 
 # MSH to the vss bus
 area $left_column(MSH) [expr {$yc(MSH) - $half(MSH) + 0.1}] \
@@ -729,6 +726,7 @@ port_label dnw3     m1 13 {*}$tie(dnw3)
 port_label dnw4     m1 14 {*}$tie(dnw4)
 port_label high     m2 15 $high_x 1.6
 port_label vdd      m2 16 $vdd_x 1.6
+port_label g1b      m1 17 [expr {$xc - $far_x}] 0.5
 
 gds write pa_stack
 quit -noprompt

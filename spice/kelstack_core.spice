@@ -23,8 +23,9 @@
 + drive fb ota_out rep_g rep_gate
 
 * signal path
-xdriver rf_in g1 drive fb driver_vdd vss pd high              pa_driver
-xstack  rf_drain d3 d2 d1 g1 g2 g3 g4 rep_d rep_gate vss dnw2 dnw3 dnw4 high vdd pa_stack
+xdriver rf_in g1 drive fb driver_vdd vss pd high g1b         pa_driver
+xstack  rf_drain d3 d2 d1 g1 g2 g3 g4 rep_d rep_gate vss dnw2 dnw3 dnw4 high vdd g1b
++       pa_stack
 vdriver vdd driver_vdd 0
 
 * bias

@@ -19,6 +19,7 @@ C {iopin.sym} -20 -340 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -20 -310 0 0 {name=p6 lab=vss}
 C {ipin.sym} -20 -280 0 0 {name=p7 lab=pd}
 C {ipin.sym} -20 -250 0 0 {name=p8 lab=high}
+C {opin.sym} 120 -340 0 0 {name=p9 lab=drv_out_b}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {lab_pin.sym} 100 -30 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} 100 30 0 0 {name=l2 sig_type=std_logic lab=rf_in}
@@ -86,7 +87,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -180 0 0 {name=l117 sig_type=std_logic lab=vint_b}
-C {lab_pin.sym} 980 -150 0 0 {name=l118 sig_type=std_logic lab=in_b}
+C {lab_pin.sym} 980 -150 0 0 {name=l118 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1020 -120 0 0 {name=l119 sig_type=std_logic lab=inv_out}
 C {lab_pin.sym} 1020 -150 0 0 {name=l120 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M1b L=0.15 W=100 nf=20 mult=1
@@ -94,7 +95,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l121 sig_type=std_logic lab=inv_out}
-C {lab_pin.sym} 980 0 0 0 {name=l122 sig_type=std_logic lab=in_b}
+C {lab_pin.sym} 980 0 0 0 {name=l122 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1020 30 0 0 {name=l123 sig_type=std_logic lab=foot_b}
 C {lab_pin.sym} 1020 0 0 0 {name=l124 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=M4 L=0.15 W=200 nf=40 mult=1
@@ -110,39 +111,11 @@ on. A half cut at its header alone still
 biases its NMOS from the shared input and
 output, and the current falls only to
 about 0.7 of the whole.} 1060 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 300 0 0 {name=MSN L=0.15 W=100 nf=20 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1020 270 0 0 {name=l129 sig_type=std_logic lab=in}
-C {lab_pin.sym} 980 300 0 0 {name=l130 sig_type=std_logic lab=high}
-C {lab_pin.sym} 1020 330 0 0 {name=l131 sig_type=std_logic lab=in_b}
-C {lab_pin.sym} 1020 300 0 0 {name=l132 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 450 0 0 {name=MSP L=0.35 W=100 nf=20 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1020 420 0 0 {name=l133 sig_type=std_logic lab=in}
-C {lab_pin.sym} 980 450 0 0 {name=l134 sig_type=std_logic lab=high_n}
-C {lab_pin.sym} 1020 480 0 0 {name=l135 sig_type=std_logic lab=in_b}
-C {lab_pin.sym} 1020 450 0 0 {name=l136 sig_type=std_logic lab=vdd}
-T {MSN and MSP join in_b to in in the high
-setting. Low Vt, because in sits at the
-0.87 V trip point where a 1.8 V gate
-gives little overdrive: about 14 ohm
-against the 230 ohm of a half's gate at
-2.44 GHz.} 1060 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MSH L=0.15 W=5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 570 0 0 {name=l137 sig_type=std_logic lab=in_b}
-C {lab_pin.sym} 980 600 0 0 {name=l138 sig_type=std_logic lab=high_n}
-C {lab_pin.sym} 1020 630 0 0 {name=l139 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 600 0 0 {name=l140 sig_type=std_logic lab=vss}
-T {MSH holds in_b at vss in the low
-setting, so the second half takes no
-current and does not amplify.} 1060 580 0 0 0.2 0.2 {}
+T {The second half's gates stay on in, at
+the trip point that Rf holds. Switches that
+held them at vss in the low setting hung
+their junctions on the input and cost 1 to
+2 dB of the high setting's gain.} 1060 280 0 0 0.2 0.2 {}
 T {Setting logic} 1500 -440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=MIP L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -210,12 +183,19 @@ C {lab_pin.sym} 1520 470 0 0 {name=l169 sig_type=std_logic lab=off_b}
 C {lab_pin.sym} 1480 500 0 0 {name=l170 sig_type=std_logic lab=on_b}
 C {lab_pin.sym} 1520 530 0 0 {name=l171 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 500 0 0 {name=l172 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C2a model=cap_mim_m3_1 W=21.2 L=21.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l18 sig_type=std_logic lab=drv_out}
 C {lab_pin.sym} 600 30 0 0 {name=l19 sig_type=std_logic lab=inv_out}
-T {30x30 (1.8 pF), the largest MIM cell:
-g1 takes 0.77 of the inverter swing at
-ss, 85 C (coupling stage -2.2 dB), which
-lifts the slow hot gain above 12 dB. The
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 150 0 0 {name=C2b model=cap_mim_m3_1 W=21.2 L=21.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 120 0 0 {name=l20 sig_type=std_logic lab=drv_out_b}
+C {lab_pin.sym} 600 180 0 0 {name=l21 sig_type=std_logic lab=inv_out}
+T {C2a and C2b 21.2x21.2 (0.9 pF each), a
+30x30 cell (1.8 pF) halved: each takes one
+gate half of M1, so g1b follows g1 at RF
+with no switch in its path, and the switch
+that joins them carries only their DC. g1
+takes 0.77 of the inverter swing at ss,
+85 C (coupling stage -2.2 dB), which lifts
+the slow hot gain above 12 dB. The
 inverter's own rails bound the g1 swing.
-Bottom plate toward the inverter.} 640 -100 0 0 0.2 0.2 {}
+Bottom plates toward the inverter.} 640 -100 0 0 0.2 0.2 {}

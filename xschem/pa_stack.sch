@@ -111,13 +111,13 @@ C {devices/lab_pin.sym} -880 -130 0 0 {name=l70 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} -920 -100 0 0 {name=l71 sig_type=std_logic lab=high}
 C {devices/lab_pin.sym} -880 -70 0 0 {name=l72 sig_type=std_logic lab=g1b}
 C {devices/lab_pin.sym} -880 -100 0 0 {name=l73 sig_type=std_logic lab=vss}
-T {MSN W 60: 14 ohm at g1 = 0.5 V, a pole near 35 GHz with M1b's 320 fF of gate load, 4 deg at 2.44 GHz} -840 -120 0 0 0.3 0.3 {}
+T {MSN W 60: joins g1b to g1 for DC in the high setting; both take the same RF from their own coupling capacitors in pa_driver, so the switch carries little of it} -840 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -900 0 0 0 {name=MSP L=0.15 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -880 -30 0 0 {name=l80 sig_type=std_logic lab=g1b}
 C {devices/lab_pin.sym} -920 0 0 0 {name=l81 sig_type=std_logic lab=high_n}
 C {devices/lab_pin.sym} -880 30 0 0 {name=l82 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} -880 0 0 0 {name=l83 sig_type=std_logic lab=vdd}
-T {MSP W 60: carries the g1 peaks above 1 V, where MSN runs out of overdrive} -840 -20 0 0 0.3 0.3 {}
+T {MSP W 60: keeps the join closed at the g1 peaks above 1 V, where MSN runs out of overdrive} -840 -20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -900 100 0 0 {name=MSH L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -880 70 0 0 {name=l90 sig_type=std_logic lab=g1b}
 C {devices/lab_pin.sym} -920 100 0 0 {name=l91 sig_type=std_logic lab=high_n}
@@ -137,3 +137,4 @@ C {devices/lab_pin.sym} -880 300 0 0 {name=l113 sig_type=std_logic lab=vss}
 T {MIP and MIN: high_n for the switches, a minimum inverter} -840 280 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -280 0 0 {name=p15 lab=high}
 C {devices/iopin.sym} -400 -260 0 0 {name=p16 lab=vdd}
+C {devices/iopin.sym} -400 -240 0 0 {name=p17 lab=g1b}
