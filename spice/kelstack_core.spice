@@ -34,7 +34,7 @@ xdac    iref rep_d trim3 trim2 trim1 trim0 pd vdd vss         pa_trim_dac
 xmirror rep_d d1 ota_out rep_g rep_gate g1 pd vdd vss         pa_mirror
 
 * estimated wiring and junctions
-xloads  rf_drain d3 d2 d1 g1 g2 g3 g4 drive dnw2 dnw3 dnw4 vss pa_wire_loads
+xloads  rf_drain d3 d2 d1 g1 g1b g2 g3 g4 drive dnw2 dnw3 dnw4 vss pa_wire_loads
 .ends kelstack_loops
 
 * ----------------------------------------------------------------------------

@@ -46,7 +46,7 @@
 + bv    = {16.95/(1+0.2*(sw_func_dnw_sub_cj-1))}  ibv = 0.00106
 + trs   = 0  eg = 1.17  xti = 1.0  tref = 30  tcv = 0  gap1 = 0.000473  gap2 = 1110
 
-.subckt pa_wire_loads rf_drain d3 d2 d1 g1 g2 g3 g4 drive dnw2 dnw3 dnw4 vss
+.subckt pa_wire_loads rf_drain d3 d2 d1 g1 g1b g2 g3 g4 drive dnw2 dnw3 dnw4 vss
 
 * drawn well geometry, um2 and um: 160 fingers for M2 and M3, 240 for M4
 .param well_area  = 363   well_perim  = 77
@@ -63,10 +63,11 @@ dsd3 vss dnw3 pa_ps2dn area={dnw_area}  pj={dnw_perim}
 dsd4 vss dnw4 pa_ps2dn area={dnw_area4} pj={dnw_perim4}
 
 * wiring between the cells, to ground; d1 also carries the equaliser's
-* filter resistor
+* filter resistor, and g1b runs beside g1 from the driver to the stack
 cw_drain rf_drain vss 30f
 cw_d1    d1       vss 15f
 cw_g1    g1       vss 30f
+cw_g1b   g1b      vss 30f
 cw_g2    g2       vss 10f
 cw_g3    g3       vss 10f
 cw_g4    g4       vss 10f

@@ -88,13 +88,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -180 0 0 {name=l117 sig_type=std_logic lab=vint_b}
 C {lab_pin.sym} 980 -150 0 0 {name=l118 sig_type=std_logic lab=in}
-C {lab_pin.sym} 1020 -120 0 0 {name=l119 sig_type=std_logic lab=inv_out}
+C {lab_pin.sym} 1020 -120 0 0 {name=l119 sig_type=std_logic lab=inv_out_b}
 C {lab_pin.sym} 1020 -150 0 0 {name=l120 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M1b L=0.15 W=100 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 0 {name=l121 sig_type=std_logic lab=inv_out}
+C {lab_pin.sym} 1020 -30 0 0 {name=l121 sig_type=std_logic lab=inv_out_b}
 C {lab_pin.sym} 980 0 0 0 {name=l122 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1020 30 0 0 {name=l123 sig_type=std_logic lab=foot_b}
 C {lab_pin.sym} 1020 0 0 0 {name=l124 sig_type=std_logic lab=vss}
@@ -112,10 +112,40 @@ biases its NMOS from the shared input and
 output, and the current falls only to
 about 0.7 of the whole.} 1060 130 0 0 0.2 0.2 {}
 T {The second half's gates stay on in, at
-the trip point that Rf holds. Switches that
-held them at vss in the low setting hung
-their junctions on the input and cost 1 to
-2 dB of the high setting's gain.} 1060 280 0 0 0.2 0.2 {}
+the trip point that Rf holds for the first
+half; matched halves put inv_out_b within a
+few tens of mV of inv_out, which C2b blocks.
+Switches that held them at vss in the low
+setting hung their junctions on the input
+and cost 1 to 2 dB of the high setting's
+gain.} 1060 280 0 0 0.2 0.2 {}
+T {Output tie} 1000 380 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 500 0 0 {name=MTN L=0.15 W=20 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 470 0 0 {name=l301 sig_type=std_logic lab=inv_out}
+C {lab_pin.sym} 980 500 0 0 {name=l302 sig_type=std_logic lab=high}
+C {lab_pin.sym} 1020 530 0 0 {name=l303 sig_type=std_logic lab=inv_out_b}
+C {lab_pin.sym} 1020 500 0 0 {name=l304 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 650 0 0 {name=MTP L=0.35 W=20 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 620 0 0 {name=l305 sig_type=std_logic lab=inv_out}
+C {lab_pin.sym} 980 650 0 0 {name=l306 sig_type=std_logic lab=high_n}
+C {lab_pin.sym} 1020 680 0 0 {name=l307 sig_type=std_logic lab=inv_out_b}
+C {lab_pin.sym} 1020 650 0 0 {name=l308 sig_type=std_logic lab=vdd}
+T {MTN and MTP tie the two inverter outputs
+in the high setting, about 90 ohm at the
+trip point at ss, 1.62 V. The halves swing
+alike, so the tie carries little RF, but it
+holds the second half's open-loop output at
+the first half's DC. Without it that output
+drifted under a strong carrier and left g1
+a slow tail of 32 mV estimated at tt (10.6
+mV with 50 ohm, 21.6 mV with 1 kohm). Low Vt
+for the overdrive at mid-rail.} 1060 480 0 0 0.2 0.2 {}
 T {Setting logic} 1500 -440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=MIP L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -188,14 +218,14 @@ C {lab_pin.sym} 600 -30 0 0 {name=l18 sig_type=std_logic lab=drv_out}
 C {lab_pin.sym} 600 30 0 0 {name=l19 sig_type=std_logic lab=inv_out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 150 0 0 {name=C2b model=cap_mim_m3_1 W=21.2 L=21.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 120 0 0 {name=l20 sig_type=std_logic lab=drv_out_b}
-C {lab_pin.sym} 600 180 0 0 {name=l21 sig_type=std_logic lab=inv_out}
+C {lab_pin.sym} 600 180 0 0 {name=l21 sig_type=std_logic lab=inv_out_b}
 T {C2a and C2b 21.2x21.2 (0.9 pF each), a
-30x30 cell (1.8 pF) halved: each takes one
-gate half of M1, so g1b follows g1 at RF
-with no switch in its path, and the switch
-that joins them carries only their DC. g1
-takes 0.77 of the inverter swing at ss,
-85 C (coupling stage -2.2 dB), which lifts
-the slow hot gain above 12 dB. The
-inverter's own rails bound the g1 swing.
-Bottom plates toward the inverter.} 640 -100 0 0 0.2 0.2 {}
+30x30 cell (1.8 pF) halved. Each half of the
+inverter drives one gate half of M1 through
+its own capacitor, so g1b follows g1 at RF
+with no switch in its path, and in the low
+setting C2b hangs from the dead half instead
+of loading the live one. g1 takes 0.77 of the
+inverter swing at ss, 85 C. The inverter's
+own rails bound the g1 swing. Bottom plates
+toward the inverter.} 640 -100 0 0 0.2 0.2 {}

@@ -17,8 +17,11 @@ rail holds that drain at the filtered mean of M1's drain by driving the
 replica's gate, which also feeds M1's gate through a resistor, so the replica
 copies M1 at the same drain voltage over the whole battery range. The choke,
 a series trap at the second harmonic and the low-pass L-match (Q = 12 each)
-are board parts outside the drawn core. A small control block, kelstack_ctrl,
-synchronises the enable, sequences power-up and holds the trim code. The
+are board parts outside the drawn core. A second, low power setting turns
+off half of M1 (M1b) and half of the driver, which halves the quiescent
+current for a radio that needs only the lower output class. A small control
+block, kelstack_ctrl, synchronises the enable and the setting, sequences
+power-up and holds one trim code for each setting. The
 stack, the ladder and the DAC are drawn in Magic and signed off extracted,
 the control block goes through the stock OpenROAD flow, and a Verilog-A
 envelope model fitted to the transistors at each corner carries the long
@@ -32,6 +35,7 @@ The signal path and the bias paths are shown below.
              vdd (1.8 V)                          vbat (2.4-3.6 V)
               |                                     |          |
  rf_in --C--[pa_driver]--C--+--> g1    [pa_ladder]--+        choke (Q 12, board)
+              |        --C--|---> g1b (M1b's gate, held at vss in the low setting)
  (50 ohm)     | Rf   pd     |           keeper 2.4 Mohm          |
                             |           active /30 --x-- pd      +-- rf_drain --[L-match, Q 12]-- 50 ohm
                             |           | g2 g3 g4               +-- trap 4.88 GHz (Q 12, board)
@@ -39,7 +43,7 @@ The signal path and the bias paths are shown below.
  iref --[pa_trim_dac]--[pa_mirror]--Rfeed--+  [pa_stack: M1..M4, C2..C4, replica of M1]
           trim[3:0]   pd        rep_g, rep_d, d1       M2..M4: p-well on source,
                                                         deep n-well --20k-- own drain
- clk, rst_n, en, trim_we, trim_d[3:0] --[kelstack_ctrl]--> pd, trim[3:0], ready
+ clk, rst_n, en, mode, trim_we, trim_sel, trim_d[3:0] --[kelstack_ctrl]--> pd, high, trim[3:0], ready
 ```
 
 The bottom-gate bias (pa_mirror, the DAC and the replica in pa_stack) is
@@ -73,24 +77,54 @@ crossing.
 | pd | input | power-down, active high: OTA bias off, rep_g, rep_d and g1 to ground |
 | vdd, vss | supply | core rail and ground |
 
-## 2. Control block
+## 2. Control block and power settings
 
 kelstack_ctrl synchronises en from the radio, releases pd, waits 64 periods
 of the 32 MHz clock (2.0 us) for the bias to settle and then raises ready.
 en low or rst_n low asserts pd and clears ready at once, without a clock.
-The trim register is clocked by trim_we, so a code written with the clock
-stopped still lands. The ports are listed in the following table.
+mode selects the power setting. It passes a synchroniser of three stages on
+clk, the last of which is high, the setting presented to the core, and a
+change of high while enabled clears ready and restarts the count with pd
+held low. Each setting has its own trim register, clocked by trim_we, so a
+code written with the clock stopped still lands, and trim_sel picks the
+register that a write loads. trim presents the code of the active setting.
+The ports are listed in the following table.
 
 | Port | Direction | Width | Timing | Description |
 |---|---|---|---|---|
-| clk | input | 1 | 32 MHz (31.25 ns), may stop at any time | clock of the enable synchroniser and the settle count |
-| rst_n | input | 1 | asynchronous, active low | low asserts pd, clears ready and sets trim to 8, with no clock |
+| clk | input | 1 | 32 MHz (31.25 ns), may stop at any time | clock of the synchronisers and the settle count |
+| rst_n | input | 1 | asynchronous, active low | low asserts pd, clears ready, sets high and both trim registers to 8, with no clock |
 | en | input | 1 | asynchronous | low asserts pd and clears ready at once; its rise passes a two-flop synchroniser on clk |
-| trim_we | input | 1 | rising edges at least 31.25 ns apart, 15.6 ns high and low; low while rst_n rises | a rising edge loads trim_d, with clk running or stopped; ignored while rst_n is low |
+| mode | input | 1 | asynchronous | power setting, 1 for high; it reaches high on the third clk edge |
+| trim_we | input | 1 | rising edges at least 31.25 ns apart, 15.6 ns high and low; low while rst_n rises | a rising edge loads trim_d into the register that trim_sel picks, with clk running or stopped; ignored while rst_n is low |
+| trim_sel | input | 1 | setup 2 ns and hold 2 ns to the rise of trim_we | 1 loads the high setting's register, 0 the low setting's |
 | trim_d | input | 4 | setup 2 ns and hold 2 ns to the rise of trim_we | trim code |
 | pd | output | 1 | register on clk with an asynchronous set | power-down; high in reset and whenever en is low; falls on the second clk edge after en rises |
-| trim | output | 4 | changes after trim_we rises | trim code to the DAC, 8 after reset |
-| ready | output | 1 | register on clk with an asynchronous clear | rises 64 clk periods after pd falls; low whenever pd is high |
+| high | output | 1 | register on clk with an asynchronous set | setting to the core, 1 after reset; follows mode whenever clk runs, also while disabled |
+| trim | output | 4 | changes after trim_we rises or with high | active setting's code to the DAC, 8 after reset |
+| ready | output | 1 | register on clk with an asynchronous clear | rises 64 clk periods after pd falls or after high changes; low whenever pd is high |
+
+In the high setting M1a and M1b (each half of M1) and both halves of the
+driver run. In the low setting M1b's gate g1b is parted from g1 and held at
+vss by switches on the core rail, and the driver's second half is cut at
+both rails, while the replica stays as it is, so the stack-to-replica ratio
+falls from 10 to 5 and the same DAC serves a 1.0 mA target. The production
+trim (trim/trim.tcl) searches the high setting and then the low one at 3.0
+V, 25 C and 1.80 V, each against its own target, and returns a trim table
+of two codes. Its table files hold a section for each setting, as in the
+following example, and a file with no section line answers in both.
+
+```
+# code  battery current (A)
+setting high
+0   1.3056e-03
+...
+15  2.4576e-03
+setting low
+0   7.2080e-04
+...
+15  1.3568e-03
+```
 
 ## 3. Results
 
