@@ -240,3 +240,58 @@ constant and checked against 2 us runs (verification records, section 3),
 the trap is fitted, and the sign-off run reads -37.9 dBc at worst (ss_hot)
 and 31.0 % at tt, extracted stack, ladder and DAC. Both rows have left the
 pending list.
+
+8. Second power setting: DC power at 3 dB compression
+=====================================================
+
+The project row pdc_3db_low holds the low setting's DC power at its 3 dB
+compression point to 32 mW at tt and 3.0 V. The plan derived that limit
+from the high setting's figures, on the premise that halving M1 halves the
+largest fundamental current for the same g1 waveform and so puts the low
+setting's 3 dB point about 6 dB lower, near 6 dBm. The compression bench
+does not drive the low setting with the same g1 waveform. It raises the
+drive until the gain has fallen 3 dB from its value at -18 dBm, and the low
+setting's gain first rises by 3 to 4 dB as the rectified current of M1a and
+the upper devices grows, so its 3 dB point lies at saturation, where the
+output is set by the drain swing on the same load line, not by M1's width.
+Below 32 mW the stack's mean current must stay under about 8 mA with 7 mW
+on the core rail, which at the drain efficiency seen here means an output
+near 6 dBm at the 3 dB point. The following table lists the attempts, each
+from ``signoff sim signoff/kelstack.toml compression --corner tt --at
+vbat=3.0 --at high=0 --samples 0``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - No.
+     - Change and run
+     - Result at tt, 3.0 V
+   * - 1
+     - First cut: a transmission gate from g1 to g1b, the driver's halves on
+       one output, every cell from its schematic (``--schematic``), 750
+       cycles.
+     - pdc_3db 44.4 mW at 11.41 dBm, PAE 26.1 %.
+   * - 2
+     - As 1, with a switched 0.7 pF MIM capacitor from g1 to vss in the low
+       setting to cut the g1 swing, sweep from -14 to +13 dBm, 450 cycles.
+     - 39.3 mW at 9.78 dBm, PAE 10.7 %. The gain at -14 dBm fell to 5.6 dB
+       and still expanded, so the 3 dB point moved to +7.2 dBm of drive.
+   * - 3
+     - As 2 with 1.3 pF.
+     - 35.2 mW at 8.24 dBm, PAE -4.4 %: the 3 dB point sits at +9.1 dBm of
+       drive, above the output gained.
+   * - 4
+     - Built design: each half of the driver drives one gate half of M1
+       through its own 0.9 pF capacitor, the outputs tied by a switch in
+       the high setting only, stack, ladder and DAC extracted, 750 cycles.
+     - 39.4 mW at 10.60 dBm, PAE 27.1 %. At 8.75 dBm (-8 dBm of drive) the
+       low setting takes 33.5 mW, against about 41 mW for the high setting
+       at the same output, interpolated from its sweep on the same build.
+
+Attempts 2 and 3 lower the DC power only by moving the 3 dB point to drives
+where the input power exceeds the output gained, and they break the PAE
+stretch row, so neither was kept. The row stays on the pending list with
+the built design's figure. A low setting that meets it needs its gain to
+compress rather than expand, for instance a g1 swing limited in that setting
+or a match of its own, and neither is in the plan.

@@ -85,8 +85,9 @@ The blocks are listed in the following table.
 2. Ports
 ========
 
-The analog core's ports are listed in the following table. Its pd and
-trim[3:0] inputs are driven by kelstack_ctrl through standard-cell buffers.
+The analog core's ports are listed in the following table. Its pd, high
+and trim[3:0] inputs are driven by kelstack_ctrl through standard-cell
+buffers.
 
 .. list-table::
    :header-rows: 1
@@ -128,6 +129,10 @@ trim[3:0] inputs are driven by kelstack_ctrl through standard-cell buffers.
      - input
      - vdd
      - trim code, binary, code 8 nominal
+   * - high
+     - input
+     - vdd
+     - power setting: high for the high setting, low for the low setting
 
 The bias mirror's ports are listed in the following table. kelstack_core
 ties ota_out, rep_g and rep_gate together. The equaliser's loop bench opens
@@ -185,25 +190,36 @@ the core rail (vdd) and are driven and read by the chip's logic.
      - input
      - 1
      - 32 MHz (31.25 ns), may stop at any time
-     - clock of the enable synchroniser and the settle count
+     - clock of the synchronisers and the settle count
    * - rst_n
      - input
      - 1
      - asynchronous, active low
-     - low asserts pd, clears ready and sets trim to 8, with no clock
+     - low asserts pd, clears ready, sets high and both trim registers to 8,
+       with no clock
    * - en
      - input
      - 1
      - asynchronous
      - low asserts pd and clears ready at once; its rise passes a two-flop
        synchroniser on clk
+   * - mode
+     - input
+     - 1
+     - asynchronous
+     - power setting, 1 for high; reaches high on the third clk edge
    * - trim_we
      - input
      - 1
      - rising edges at least 31.25 ns apart, high and low for 15.6 ns each;
        low while rst_n rises
-     - a rising edge loads trim_d, with clk running or stopped; ignored while
-       rst_n is low
+     - a rising edge loads trim_d into the register that trim_sel picks,
+       with clk running or stopped; ignored while rst_n is low
+   * - trim_sel
+     - input
+     - 1
+     - setup 2 ns and hold 2 ns to the rise of trim_we
+     - 1 loads the high setting's register, 0 the low setting's
    * - trim_d
      - input
      - 4
@@ -214,16 +230,22 @@ the core rail (vdd) and are driven and read by the chip's logic.
      - 1
      - register on clk with an asynchronous set
      - power-down to the analog blocks; high in reset and whenever en is low
+   * - high
+     - output
+     - 1
+     - register on clk with an asynchronous set
+     - setting to the core, 1 after reset; follows mode whenever clk runs
    * - trim
      - output
      - 4
-     - changes after trim_we rises
-     - trim code to the DAC, 8 after reset
+     - changes after trim_we rises or with high
+     - active setting's code to the DAC, 8 after reset
    * - ready
      - output
      - 1
      - register on clk with an asynchronous clear
-     - high once the bias has settled; low whenever pd is high
+     - high once the bias has settled; low whenever pd is high and for 64
+       clk periods after high changes
 
 3. Operating conditions
 =======================

@@ -386,3 +386,60 @@ into Tcl lists, about 6 GB each, and two of them were killed. The function
 bench now writes its control pins to a table of their own, and its post
 reads the analog table from 340 cycles before the end only, dropping
 earlier rows as it reads. Ten 2 us runs were then processed five at a time.
+
+33. A switch in M1b's gate path cost the slow corners their gain
+================================================================
+
+The first cut of the second power setting joined M1b's gate to g1 through a
+transmission gate (nfet_01v8 and pfet_01v8, W 60 each) and held the
+second half of the driver's input at vss through low-Vt switches (W 100)
+and a shunt. At ss, 1.62 V the gate sat near g1's 0.7 V with little
+overdrive on either device, so M1b took only part of the drive, and the
+driver's switches hung their junctions on the inverter input. The sparam
+bench with the stack, ladder and DAC extracted (``signoff sim
+signoff/kelstack.toml sparam --samples 0``) read 9.81 dB at ss_hot, 9.82
+dB at ss_cold and 14.94 dB at tt, against 15.08, 16.71 and 18.65 dB on the
+build before the split, and the locked gain row is 12 dB. Each half of the
+inverter now drives one gate half of M1 through its own 0.9 pF capacitor,
+so g1b takes its RF with no switch in the path and the gate switch carries
+only DC, and the second half's gates stay on the shared input, at the trip
+point that Rf holds. The same bench then read 13.22 dB at ss_hot.
+
+34. A shared inverter output loaded the live half in the low setting
+====================================================================
+
+With both coupling capacitors on one inverter output, the low setting holds
+g1b at vss and so hangs C2b (0.9 pF, 72 ohm at 2.44 GHz) from the output of
+the half that still runs. The compression bench at tt in the low setting
+(extracted stack, 750 cycles) read a small-signal gain of 3.9 dB, a 3 dB
+point of 9.58 dBm at +8.6 dBm of drive and a PAE of 4.3 %. The second half
+now has an output of its own, inv_out_b, which carries C2b and floats with
+that half in the low setting. The same run then read 10.60 dBm and 27.1 %.
+
+35. The second half's open-loop output left g1 a slow tail
+==========================================================
+
+With the two outputs apart, only the first half sits in Rf's loop, and the
+second half's output follows the shared input open loop. Under a strong
+carrier its DC drifted, and the g1 estimate of the compression bench at tt,
+3.0 V and +3 dBm rose to 32.2 mV in the high setting, against 8.9 mV on
+the build before the split. Hand runs of that deck with a resistor between
+the two outputs read 21.6 mV with 1 kohm, 13.4 mV with 200 ohm and 10.6 mV
+with 50 ohm. A switch (MTN and MTP, low Vt, W 20, about 90 ohm at ss, 1.62
+V) now ties the outputs in the high setting only, and the whole bench reads
+12.74 mV. The halves swing alike, so the tie carries little RF, and in the
+low setting it is open.
+
+36. The low setting's strongest drives read six times over at 450 cycles
+========================================================================
+
+The low setting reaches its 3 dB point only at +3 to +7 dBm of drive. There
+the driver input and g1 take a fast tail under the carrier, which the
+settled estimate, bound by the 400 ns time constant of the equaliser's
+tail, reads several times over. On the first cut at tt (schematic) the
+saturation run read 70.9 mV at 450 cycles, while the same deck run to 1350
+cycles left 2.6 mV on the driver input and about 4 mV on g1 at cycle 450.
+On the built design the compression bench at ss_hot in the low setting
+read 47.1 mV at 450 cycles (tt 5.7 mV). The low setting's carrier runs 750
+cycles, which costs about 20 CPU-minutes a sign-off, and the slow-tail bound
+is kept.
