@@ -26,8 +26,13 @@ binary-weighted trim DAC. The DAC drives the replica's drain, and an OTA on
 the core rail holds that drain at M1's drain, seen through a 200 ns
 low-pass filter, by driving the replica's gate, which feeds M1's gate
 through a resistor. The replica then copies M1 at its own drain voltage over
-the whole battery range. A small control block (kelstack_ctrl) synchronises
-the enable, sequences power-up and holds the trim code. The choke, a series
+the whole battery range. M1 is drawn as two interleaved halves, M1a and M1b,
+and the driver as two halves, each driving one of them through its own
+capacitor. A low power setting holds M1b's gate at ground and cuts the
+driver's second half at both rails, which halves the quiescent current for
+a radio that needs only the lower output class. A small control block
+(kelstack_ctrl) synchronises the enable and the setting, sequences power-up
+and holds one trim code for each setting. The choke, a series
 trap at the second harmonic and the low-pass L-match (Q = 12 each) are
 board parts outside the drawn core.
 
@@ -38,14 +43,15 @@ The signal and bias paths are shown below.
                vdd (1.8 V)                          vbat (2.4-3.6 V)
                 |                                     |          |
    rf_in --C--[pa_driver]--C--+--> g1    [pa_ladder]--+        choke (Q 12, board)
-   (50 ohm)     | Rf   pd     |           keeper 2.4 Mohm          |
+   (50 ohm)     | Rf   pd  --C--|--> g1b (M1b, held at vss in the low setting)
+                | high        |           keeper 2.4 Mohm          |
                               |           active /30 --x-- pd      +-- rf_drain --[L-match, Q 12]-- 50 ohm
                               |           | g2 g3 g4               +-- trap 4.88 GHz (Q 12, board)
                               |           v  v  v                  |
    iref --[pa_trim_dac]--[pa_mirror]--Rfeed--+  [pa_stack: M1..M4, C2..C4, replica of M1]
             trim[3:0]   pd        rep_g, rep_d, d1       M2..M4: p-well on source,
                                                           deep n-well --20k-- own drain
-   clk, rst_n, en, trim_we, trim_d[3:0] --[kelstack_ctrl]--> pd, trim[3:0], ready
+   clk, rst_n, en, mode, trim_we, trim_sel, trim_d[3:0] --[kelstack_ctrl]--> pd, high, trim[3:0], ready
 
 The blocks are listed in the following table.
 
@@ -58,12 +64,15 @@ The blocks are listed in the following table.
      - Supply
      - View signed off
    * - pa_driver
-     - AC-coupled self-biased inverter, feedback resistor, power-down header
+     - AC-coupled self-biased inverter in two halves, each with its own output
+       coupling capacitor, feedback resistor, power-down headers, the second
+       half's foot, the output tie and the setting logic
      - vdd
      - schematic
    * - pa_stack
-     - M1 to M4, C2 to C4, gate stoppers, deep n-well resistors, replica of M1
-     - vbat
+     - M1a and M1b interleaved about the replica of M1, M2 to M4, C2 to C4,
+       gate stoppers, deep n-well resistors, the setting switches of g1b
+     - vbat, vdd
      - extracted layout
    * - pa_ladder
      - keeper string, switched active string, 5 V switches, level shifter
@@ -78,7 +87,7 @@ The blocks are listed in the following table.
      - vdd
      - schematic
    * - kelstack_ctrl
-     - enable synchroniser, power-up sequencer, trim register
+     - enable and mode synchronisers, power-up sequencer, two trim registers
      - vdd
      - RTL, routed by the stock flow
 
@@ -874,10 +883,17 @@ kelstack_ctrl (rtl/kelstack_ctrl.sv) synchronises en from the radio,
 releases pd, counts 64 periods of the 32 MHz clock (2.0 us) for the bias to
 settle, and then raises ready. en low or rst_n low asserts pd and clears
 ready through the asynchronous set and clear of its registers, without a
-clock, because the radio may stop the clock right after dropping en. The
-trim register is clocked by trim_we, so a code written with the clock
-stopped still lands, and rst_n sets it to code 8. Its timing is given in the
-following table.
+clock, because the radio may stop the clock right after dropping en. mode
+passes two synchroniser stages on clk and a third register, high, which
+presents the setting to the core. The stages run whenever clk runs, also
+while en is low, so the amplifier powers up in the setting asked for, and a
+change of high after the pd release clears ready and restarts the count
+with pd held low. A change made with the clock stopped before en rises
+lands one edge after the release, and ready then comes 65 periods after
+it. Each setting has its own trim register, clocked by trim_we, so a code
+written with the clock stopped still lands. trim_sel picks the register
+that a write loads, rst_n sets both to code 8, and trim presents the code
+of the active setting. Its timing is given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -890,6 +906,10 @@ following table.
    * - en rises to pd low
      - 2 rising edges of clk (31 to 63 ns)
    * - pd low to ready high
+     - 64 periods of clk (2.0 us)
+   * - mode changes to high and trim changed, ready low
+     - 3 rising edges of clk (63 to 94 ns)
+   * - high changed to ready high
      - 64 periods of clk (2.0 us)
    * - trim_we rises to trim
      - gate delay, no clock

@@ -1141,3 +1141,46 @@ damped at both ends of the battery. The bench ran 6000 cycles before the
 step because at ss_hot, 2.4 V the gates still rose by 0.6 mV between 1500
 and 2000 cycles of carrier. Each run took about 9 CPU-minutes. Only the
 nominal sample at these two corners was run.
+
+8. Second power setting
+=======================
+
+The split of M1 and of the driver changes the paths that the settled
+estimate bounds, so the 2 us check of section 3 was run again at tt (``make
+long-runs CORNER=tt``, stack, ladder and DAC extracted, driver and mirror
+from their schematics, high setting). The function bench's output moved by
+0.037 dB between 450 cycles and 2 us. The following table gives each gate's
+offset from its 2 us mean at 450 cycles against the estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Gate
+     - Left at 450 cycles
+     - Estimated
+   * - driver input
+     - -0.07 mV
+     - 1.00 mV
+   * - g1
+     - 5.05 mV
+     - 11.90 mV
+   * - g2
+     - 2.02 mV
+     - 5.92 mV
+   * - g3
+     - 0.15 mV
+     - 2.23 mV
+   * - g4
+     - -0.03 mV
+     - 1.00 mV
+
+No gate reads low. The other four corners were not rerun. The equaliser's
+own loop is the same in both settings (1.26 and 1.28 MHz crossing at tt,
+equaliser_loop bench), so the time constants of stack_nodes.tcl were kept.
+In the low setting the compression bench runs 750 cycles, because its
+strongest drives leave a fast tail that the estimate reads several times
+over (design failure notes, section 36). A 1350-cycle run of the first
+cut's saturation deck at tt left 2.6 mV on the driver input and about 4 mV
+on g1 at cycle 450 against 70.9 mV estimated, so the estimate bounds that
+tail too. No 2 us run of the low setting was made.
