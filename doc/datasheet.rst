@@ -398,7 +398,92 @@ is given in the following table.
      - 12 at tt
      - 3.9 %
 
-4.3 Schematic against extracted
+4.3 Power settings
+------------------
+
+The low setting holds M1b's gate at vss through MSH and parts it from g1
+at MSN and MSP, and it cuts the driver's second half at its header and its
+foot. The replica stays whole, so the same code sets half the stack current,
+and each setting is trimmed to its own target. Both settings' figures are
+given in the following table, from the sign-off run named in section 4.1
+(stack, ladder and DAC extracted, driver and mirror from their schematics).
+The low setting's rows are the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - High setting
+     - Low setting
+     - Low setting's limit
+   * - Quiescent battery current, trimmed, 2.4 to 3.6 V, 12 samples, every corner
+     - @IQH@
+     - @IQL@
+     - 0.92 to 1.08 mA
+   * - Untrimmed quiescent current at code 8, same runs
+     - @UQH@
+     - @UQL@
+     - report
+   * - Driver's quiescent core-rail current, tt
+     - @DRH@
+     - @DRL@
+     - at most 0.55 of the high setting's
+   * - Output power at 3 dB compression, 3.0 V, tt and worst corner
+     - @P3H@
+     - @P3L@
+     - at least 4.0 dBm
+   * - DC power at 3 dB compression, 3.0 V, tt
+     - @PDH@
+     - @PDL@
+     - at most 32 mW (missed, section 13)
+   * - PAE at 3 dB compression, 3.0 V, tt
+     - @PAH@
+     - @PAL@
+     - at least 12.5 % (stretch)
+   * - Peak terminal-pair voltage at saturation, ff_cold, 3.6 V
+     - @VPH@
+     - @VPL@
+     - at most 2.0 V, M1b counted
+   * - Least Rollett K, 0.1 to 10 GHz, every corner
+     - @KH@
+     - @KL@
+     - above 1
+   * - Small-signal gain at 2.44 GHz, tt
+     - @GH@
+     - @GL@
+     - none
+   * - Every gate within 20 mV after a setting change while enabled
+     - @MSH@
+     - @MSL@
+     - at most 5 us
+
+The low setting's gain at small signal is about 9 dB below the high
+setting's, and it rises by 3 to 4 dB under drive before the stack
+compresses, so its 3 dB point lies near saturation and its output there is
+only about 2 dB below the high setting's. Its value is the current saved
+below that point. At equal output the two settings compare as in the
+following table, read from the tt sweeps of the same run at 3.0 V (the last
+panel of the compression plot above).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Output
+     - Setting
+     - DC power
+     - PAE
+@EQUAL@
+
+The driver's halves each drive one gate half through their own coupling
+capacitor, and a switch ties their outputs in the high setting only, so in
+the low setting the dead half's capacitor loads nothing (design failure
+notes, sections 33 to 35). The function bench powers the amplifier up in
+the low setting through kelstack_ctrl, changes to the high setting while
+enabled and starts the carrier once ready has risen again (section 11).
+
+4.4 Schematic against extracted
 -------------------------------
 
 The rows that the specification holds on the extracted layout are compared

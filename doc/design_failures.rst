@@ -425,10 +425,19 @@ carrier its DC drifted, and the g1 estimate of the compression bench at tt,
 3.0 V and +3 dBm rose to 32.2 mV in the high setting, against 8.9 mV on
 the build before the split. Hand runs of that deck with a resistor between
 the two outputs read 21.6 mV with 1 kohm, 13.4 mV with 200 ohm and 10.6 mV
-with 50 ohm. A switch (MTN and MTP, low Vt, W 20, about 90 ohm at ss, 1.62
-V) now ties the outputs in the high setting only, and the whole bench reads
-12.74 mV. The halves swing alike, so the tie carries little RF, and in the
-low setting it is open.
+with 50 ohm. A switch (MTN and MTP, low Vt) now ties the outputs in the high
+setting only. The halves swing alike, so the tie carries little RF, and in
+the low setting it is open. With W 20 the whole bench read 12.74 mV at tt
+but 22.1 mV at ss_hot, 3.0 V, and 20.4 mV at 2.4 V (sign-off run of .ci/run
+on commit 68fb1dd), where the lower gain puts the saturation run at a
+stronger drive. W 80 read 21.1 and 17.0 mV there but took the slow hot gain
+to 11.88 dB, under the locked 12 dB, because the tie's junctions load the
+inverter. The driver keeps W 40 and a foot three times wider, which reads 18.4 mV at
+ss_hot, 3.0 V and 16.8 mV at 2.4 V (compression bench) and 12.65 dB at
+ss_hot (sparam bench), stack, ladder and DAC extracted. Going back to one shared output settled at ss_hot
+(15.3 mV) but left the low setting without a 3 dB point there: its gain
+at ss_hot stayed within 3 dB of its -1.1 dB at -18 dBm up to +9 dBm of
+drive, so the compression bench failed.
 
 36. The low setting's strongest drives read six times over at 450 cycles
 ========================================================================

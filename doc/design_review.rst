@@ -10,9 +10,10 @@ again later by reading alone. Its second revision (floating deep n-wells,
 drive and settled bias) had one more review of the same kind, whose findings
 are R13 to R15. Its third revision (drain equaliser, second power setting,
 whole core drawn) was reviewed once more against the specification, the plan
-and the landed netlists and sign-off logs, with findings R16 to R22. R19 to
-R21 concern parts not built yet; they give the fix that the plan takes and
-the run that will cover it. Its fourth revision (second-harmonic trap,
+and the landed netlists and sign-off logs, with findings R16 to R22. R19 and
+R20 concern the second power setting, which is now built, and R21 the whole
+core drawn, which is not; R21 gives the fix that the plan takes and the run
+that will cover it. Its fourth revision (second-harmonic trap,
 settled figures, the equaliser's own loop) was reviewed in the same way,
 with findings R23 to R28. Each finding below gives the failing case, its
 severity, the fix taken and the test or run that covers it. A state of
@@ -241,9 +242,15 @@ row says. None comes from the model.
        least 4.0 dBm at every corner, DC power at most 32 mW at tt, PAE a
        stretch row of 12.5 % at tt, compared with the high setting's PAE at
        equal output.
-     - compression bench in the low setting at every corner (DC power, PAE)
-       and the datasheet's comparison of both settings. Open: the second
-       power setting is not built (signoff/pending).
+     - compression bench in the low setting at every corner (rows
+       pout_3db_low, pdc_3db_low, pae_3db_low_typical, vpeak_sat_low and
+       their settled rows) and the datasheet's comparison of both settings
+       at equal output (datasheet, section 4.3). The sign-off run meets
+       every row but pdc_3db_low, which reads 39.4 mW at tt: the low
+       setting's gain expands before it compresses, so its 3 dB point lies
+       near saturation at 10.6 dBm, not near 6 dBm as the failing case
+       assumed. Open: on the pending list with four attempts (attempts
+       record, section 8).
    * - R20
      - A driver half switched by its header alone leaves its NMOS biased, so
        the core current falls only to about 0.69 of the whole (3.9 mA
@@ -251,8 +258,15 @@ row says. None comes from the model.
      - moderate
      - Each half of the driver is switched at both rails, or its input is
        held at ground.
-     - compression bench prints the driver's core current in each setting.
-       Open: the second power setting is not built (signoff/pending).
+     - The second half is cut at its header (M3b) and its foot (M4). Its
+       gates stay on the shared input, because switches that held them at
+       vss cost the high setting 1 to 2 dB of gain (design failure notes,
+       section 33). The compression bench prints the driver's core current
+       in each setting (driver_small_ma, driver_3db_ma), the startup bench
+       prints its quiescent value in both and the row driver_current_low
+       holds their ratio to 0.55 at every corner (0.51 at worst). The
+       planted fault driver_half_select_swapped, which turns the second
+       half on in the low setting, fails that row at 1.94. Covered.
    * - R21
      - The assembled core's extraction would lose the deep n-well junctions,
        which live in pa_wire_loads beside the estimated wire capacitors.

@@ -228,12 +228,14 @@ foreach device {M2 M3 M4} {
     generate pa_stack_[string tolower $device] sky130_fd_pr__nfet_01v8 \
         [dict merge $finger [dict create nf $row_fingers m $rows($device)]]
 }
-foreach device {MSN MSP MSH MIN MIP} type {nfet pfet nfet nfet pfet} {
+# MSN is low Vt: at ss, 1.62 V and g1's 0.75 V a standard device is nearly
+# off, and g1b's DC then lags g1's under the carrier.
+foreach device {MSN MSP MSH MIN MIP} type {nfet pfet nfet nfet pfet} flavour {_lvt {} {} {} {}} {
     lassign $switch($device) width count
     set device_type($device) $type
     set nf($device)          $count
     set half($device)        [expr {$width / 2.0 / $count}]
-    generate pa_stack_[string tolower $device] sky130_fd_pr__${type}_01v8 \
+    generate pa_stack_[string tolower $device] sky130_fd_pr__${type}_01v8$flavour \
         [dict merge $finger [dict create w [expr {2 * $half($device)}] nf $count]]
 }
 foreach cap {C2 C3 C4} {

@@ -98,7 +98,7 @@ C {lab_pin.sym} 1020 -30 0 0 {name=l121 sig_type=std_logic lab=inv_out_b}
 C {lab_pin.sym} 980 0 0 0 {name=l122 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1020 30 0 0 {name=l123 sig_type=std_logic lab=foot_b}
 C {lab_pin.sym} 1020 0 0 0 {name=l124 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=M4 L=0.15 W=200 nf=40 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=M4 L=0.15 W=600 nf=120 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -106,8 +106,9 @@ C {lab_pin.sym} 1020 120 0 0 {name=l125 sig_type=std_logic lab=foot_b}
 C {lab_pin.sym} 980 150 0 0 {name=l126 sig_type=std_logic lab=on_b}
 C {lab_pin.sym} 1020 180 0 0 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 150 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {M4 W 200: the second half's foot, 2.3 ohm
-on. A half cut at its header alone still
+T {M4 W 600: the second half's foot, under
+1 ohm on; W 200 cost 0.3 dB of the slow hot
+gain. A half cut at its header alone still
 biases its NMOS from the shared input and
 output, and the current falls only to
 about 0.7 of the whole.} 1060 130 0 0 0.2 0.2 {}
@@ -120,7 +121,7 @@ setting hung their junctions on the input
 and cost 1 to 2 dB of the high setting's
 gain.} 1060 280 0 0 0.2 0.2 {}
 T {Output tie} 1000 380 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 500 0 0 {name=MTN L=0.15 W=20 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 500 0 0 {name=MTN L=0.15 W=40 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -128,7 +129,7 @@ C {lab_pin.sym} 1020 470 0 0 {name=l301 sig_type=std_logic lab=inv_out}
 C {lab_pin.sym} 980 500 0 0 {name=l302 sig_type=std_logic lab=high}
 C {lab_pin.sym} 1020 530 0 0 {name=l303 sig_type=std_logic lab=inv_out_b}
 C {lab_pin.sym} 1020 500 0 0 {name=l304 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 650 0 0 {name=MTP L=0.35 W=20 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 650 0 0 {name=MTP L=0.35 W=40 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -136,16 +137,18 @@ C {lab_pin.sym} 1020 620 0 0 {name=l305 sig_type=std_logic lab=inv_out}
 C {lab_pin.sym} 980 650 0 0 {name=l306 sig_type=std_logic lab=high_n}
 C {lab_pin.sym} 1020 680 0 0 {name=l307 sig_type=std_logic lab=inv_out_b}
 C {lab_pin.sym} 1020 650 0 0 {name=l308 sig_type=std_logic lab=vdd}
-T {MTN and MTP tie the two inverter outputs
-in the high setting, about 90 ohm at the
-trip point at ss, 1.62 V. The halves swing
+T {MTN and MTP, W 40, tie the two inverter
+outputs in the high setting, about 45 ohm at
+the trip point at ss, 1.62 V. The halves swing
 alike, so the tie carries little RF, but it
 holds the second half's open-loop output at
 the first half's DC. Without it that output
-drifted under a strong carrier and left g1
-a slow tail of 32 mV estimated at tt (10.6
-mV with 50 ohm, 21.6 mV with 1 kohm). Low Vt
-for the overdrive at mid-rail.} 1060 480 0 0 0.2 0.2 {}
+drifted under a strong carrier and left g1 a
+slow tail of 32 mV estimated at tt (10.6 mV
+with 50 ohm, 21.6 mV with 1 kohm). W 80 cost
+0.5 dB of the slow hot gain for no better
+settling there. Low Vt for the overdrive at
+mid-rail.} 1060 480 0 0 0.2 0.2 {}
 T {Setting logic} 1500 -440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=MIP L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

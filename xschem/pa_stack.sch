@@ -106,12 +106,12 @@ C {devices/lab_pin.sym} 1400 -320 0 0 {name=l45 sig_type=std_logic lab=gate2}
 C {devices/lab_pin.sym} 1380 -350 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {R2 12.7 ohm stopper, L 0.51 as the shortest body that the full DRC passes: 300 ohm in series with C_k wrecks the stacking} 1440 -370 0 0 0.3 0.3 {}
 T {Setting switches on the core rail} -900 -200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} -900 -100 0 0 {name=MSN L=0.15 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -900 -100 0 0 {name=MSN L=0.15 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -880 -130 0 0 {name=l70 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} -920 -100 0 0 {name=l71 sig_type=std_logic lab=high}
 C {devices/lab_pin.sym} -880 -70 0 0 {name=l72 sig_type=std_logic lab=g1b}
 C {devices/lab_pin.sym} -880 -100 0 0 {name=l73 sig_type=std_logic lab=vss}
-T {MSN W 60: joins g1b to g1 for DC in the high setting; both take the same RF from their own coupling capacitors in pa_driver, so the switch carries little of it} -840 -120 0 0 0.3 0.3 {}
+T {MSN W 60, low Vt, as a standard device is nearly off at ss, 1.62 V and g1's 0.75 V: joins g1b to g1 for DC in the high setting; both take the same RF from their own coupling capacitors in pa_driver, so the switch carries little of it} -840 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -900 0 0 0 {name=MSP L=0.15 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -880 -30 0 0 {name=l80 sig_type=std_logic lab=g1b}
 C {devices/lab_pin.sym} -920 0 0 0 {name=l81 sig_type=std_logic lab=high_n}
