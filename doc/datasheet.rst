@@ -418,44 +418,44 @@ The low setting's rows are the project's own.
      - Low setting
      - Low setting's limit
    * - Quiescent battery current, trimmed, 2.4 to 3.6 V, 12 samples, every corner
-     - @IQH@
-     - @IQL@
+     - 1.944 to 2.056 mA
+     - 0.969 to 1.023 mA
      - 0.92 to 1.08 mA
    * - Untrimmed quiescent current at code 8, same runs
-     - @UQH@
-     - @UQL@
+     - 1.956 to 2.156 mA
+     - 0.980 to 1.096 mA
      - report
    * - Driver's quiescent core-rail current, tt
-     - @DRH@
-     - @DRL@
+     - see the startup bench
+     - 0.502 to 0.505 of the high setting's
      - at most 0.55 of the high setting's
    * - Output power at 3 dB compression, 3.0 V, tt and worst corner
-     - @P3H@
-     - @P3L@
+     - 12.37 dBm, 11.49 dBm at ss_hot
+     - 10.62 dBm, 9.32 dBm at ss_hot
      - at least 4.0 dBm
    * - DC power at 3 dB compression, 3.0 V, tt
-     - @PDH@
-     - @PDL@
+     - 55.1 mW
+     - 39.5 mW
      - at most 32 mW (missed, section 13)
    * - PAE at 3 dB compression, 3.0 V, tt
-     - @PAH@
-     - @PAL@
+     - 30.1 %
+     - 27.0 %
      - at least 12.5 % (stretch)
    * - Peak terminal-pair voltage at saturation, ff_cold, 3.6 V
-     - @VPH@
-     - @VPL@
+     - 1.886 V
+     - 1.708 V
      - at most 2.0 V, M1b counted
    * - Least Rollett K, 0.1 to 10 GHz, every corner
-     - @KH@
-     - @KL@
+     - 10.99 (ss_hot)
+     - 7.74 (ss_hot)
      - above 1
    * - Small-signal gain at 2.44 GHz, tt
-     - @GH@
-     - @GL@
+     - 16.51 dB
+     - 8.42 dB
      - none
    * - Every gate within 20 mV after a setting change while enabled
-     - @MSH@
-     - @MSL@
+     - 0.63 us at tt, 1.25 us at ss_cold (both ways)
+     - the same run
      - at most 5 us
 
 The low setting's gain at small signal is about 9 dB below the high
@@ -474,7 +474,18 @@ panel of the compression plot above).
      - Setting
      - DC power
      - PAE
-@EQUAL@
+   * - 8.75 dBm
+     - low
+     - 33.5 mW
+     - 21.9 %
+   * - 8.75 dBm
+     - high
+     - about 41 mW (interpolated)
+     - about 17 %
+
+These two rows come from the tt sweeps of a run on commit 67cb24d, whose
+low setting differs from the signed-off one only in the output tie and
+the driver's foot.
 
 The driver's halves each drive one gate half through their own coupling
 capacitor, and a switch ties their outputs in the high setting only, so in
@@ -611,17 +622,22 @@ rest of the mismatch.
 6. Trim procedure
 =================
 
-The quiescent current is trimmed once in production by trim/trim.tcl. It
-powers the macro up at 3.0 V, 1.80 V and 25 C, steps the code from 0 to 15,
-reads the quiescent battery current from a transient at each code and picks
-the code nearest 2.0 mA. It fails with a message when the table is truncated
-or garbled, does not rise with the code, or when the chosen reading is more
-than 3 % from 2.0 mA. The code is then written through trim_we and trim_d
-(section 11). The DAC scales the reference by (17 + code)/25, so code 8 is
-nominal and one step is 4.0 % of target.
+The quiescent current is trimmed once in production by trim/trim.tcl, one
+search for each setting. It powers the macro up at 3.0 V, 1.80 V and 25 C
+in the high setting, steps the code from 0 to 15, reads the quiescent
+battery current from a transient at each code and picks the code nearest
+2.0 mA, then does the same in the low setting against 1.0 mA. The result is
+a trim table of two codes. A search fails with a message when its table is
+truncated or garbled, does not rise with the code, or when the chosen
+reading is more than 3 % from its target. The codes are then written
+through trim_we, trim_sel and trim_d (section 11). The DAC scales the
+reference by (17 + code)/25, so code 8 is nominal and one step is 4.0 % of
+either target. Each setting's readings are kept in a table file with a
+section line (setting high, setting low) ahead of its codes.
 
-The table read at tt, sample 1, is given below (trim bench of the sign-off
-run, extracted DAC and stack).
+The high setting's table read at tt, sample 1, is given below (trim bench
+of the sign-off run, extracted DAC and stack); the low setting's readings
+at the same codes were not tabulated here.
 
 .. list-table::
    :header-rows: 1
@@ -1070,19 +1086,21 @@ tools/layout_png.py from the GDS that ``make layout`` writes.
 =============
 
 Every row of the specification is met in the sign-off run, the two stretch
-rows included: with the board trap, H2 reads -37.9 dBc at worst (ss_hot)
-against -30 dBc, and the PAE at tt 31.0 % against 30 %. With C2 to C4 at
-1.2 times, the peak terminal-pair voltage at ff_cold, 3.6 V and saturation
-reads 1.954 V against 2.0 V (verification records, section 5).
+rows included: with the board trap, H2 reads -37.5 dBc at worst (ss_hot)
+against -30 dBc, and the PAE at tt 30.1 % against 30 %. One project row of
+the low power setting is open: its DC power at the 3 dB point reads 39.5 mW at
+tt against 32 mW, because its gain expands before it compresses and the
+point lies near saturation (section 4.3, attempts record, section 8).
 
 The cases that stay open are listed in signoff/pending, which CI prints. At
 the crossing corners (slow and fast process at the temperature ends and the
 battery's extremes) the largest quiescent Vds error of a stacked device from
-a quarter of the battery reads 27.3 to 29.2 %, against the project's 25 %,
-which the sign-off holds at the typical process alone (verification
-records, section 1). With every cell a schematic, 3 of 12 trim samples at tt
-stop at the pd release with a 1e-20 s step in a floating deep n-well's
-junction (design failure notes, section 17); the sign-off's extracted
-netlists complete every trim run. The second power setting, the drawing of
-the driver and the mirror, and the assembled core are later work (design
-review findings, R19 to R21).
+a quarter of the battery read 27.3 to 29.2 % before the second setting,
+against the project's 25 %, which the sign-off holds at the typical process
+alone (verification records, section 1); the crossings were not rerun with
+it. With every cell a schematic, 3 of 12 trim samples at tt stop at the pd
+release with a 1e-20 s step in a floating deep n-well's junction (design
+failure notes, section 17); the sign-off's extracted netlists complete
+every trim run. CI takes longer than the 30 minutes aimed at. The drawing
+of the driver and the mirror and the assembled core are later work (design
+review findings, R21).

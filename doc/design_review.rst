@@ -286,7 +286,9 @@ row says. None comes from the model.
      - README bench table with each bench's CPU time and the whole
        .ci/run's wall and CPU time: the model bench at ss_cold fell from
        749 to 351 CPU-seconds, and the whole .ci/run took 23 minutes and
-       163 CPU-minutes. Covered for this revision.
+       163 CPU-minutes. With the second power setting built, .ci/run
+       took 40.9 minutes and 305 CPU-minutes on a clean clone, and the
+       model bench was not halved. Open (signoff/pending, ci_budget).
    * - R23
      - The loop bench's probe between rep_g and rep_gate also breaks the
        replica's Miller loop (2.5 pF from rep_d to rep_g), so the printed

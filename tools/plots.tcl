@@ -82,7 +82,7 @@ proc sweep {folder target} {
 foreach corner $corners {
     sweep [file join $spec compression ${corner}_vbat_3.0] [file join $work compression_$corner.dat]
 }
-sweep [file join $spec compression tt_high_0.0_vbat_3.0] [file join $work compression_tt_low.dat]
+sweep [file join $spec compression tt_high_0_vbat_3.0] [file join $work compression_tt_low.dat]
 
 set lines {}
 foreach column {2 3 4} {

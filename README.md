@@ -130,7 +130,7 @@ setting low
 
 The main figures are listed in the following table, from one whole sign-off
 run of `make check` (`signoff run signoff/kelstack.toml`, in `.ci/run` on a
-clean clone, verdict SIGNOFF PASS with its three planted faults caught) with
+clean clone of commit 409aaf4, four planted faults caught) with
 pa_stack, pa_ladder and pa_trim_dac extracted from their layouts (capacitance only)
 and pa_driver and pa_mirror simulated from their schematics. The sign-off
 tool labels every row of that run "on the schematic", because two of the
@@ -162,9 +162,26 @@ block's timing are in the datasheet (doc/datasheet.rst).
 | Quiescent \|rep_d - d1\|, 2.4 to 3.6 V, -40 to 85 C (project) | <= 5 mV | 0.81 mV at 25 C | 1.50 mV, ff, 85 C | bias_sweep |
 | Gate bias still to settle, compression, function and model runs (project) | <= 20 mV | 8.9, 8.6 and 10.4 mV | 11.25 mV, ss_hot (compression and model) | compression, function, model |
 | Second harmonic after the match (stretch) | <= -30 dBc | -39.7 dBc | -37.9 dBc, ss_hot | compression |
-| PAE at 3 dB compression, tt (stretch) | >= 30 % | 31.0 % | | compression |
+| PAE at 3 dB compression, tt (stretch) | >= 30 % | 30.1 % | | compression |
+| Low setting: quiescent battery current, trimmed, 2.4 to 3.6 V, 12 samples (project) | 0.92 to 1.08 mA | | 0.969 to 1.023 mA over 180 runs | trim |
+| Low setting: output power at 3 dB compression (project) | >= 4.0 dBm | 10.62 dBm | 9.32 dBm, ss_hot | compression |
+| Low setting: DC power at 3 dB compression (project, open) | <= 32 mW at tt | 39.5 mW | | compression |
+| Low setting: PAE at 3 dB compression, tt (project, stretch) | >= 12.5 % | 27.0 % | | compression |
+| Low setting: peak terminal-pair voltage at saturation, 3.6 V, M1b counted (project) | <= 2.0 V at ff_cold | | 1.708 V, ff_cold | compression |
+| Low setting: least Rollett K (project) | > 1 | 13.3 | 7.74, ss_hot | sparam |
+| Gates within 20 mV after a setting change while enabled, both ways (project) | <= 5 us | 0.63 us | 1.25 us, ss_cold | startup |
+| Driver's quiescent core current, low setting against high (project) | <= 0.55 | 0.504 | 0.505, ff_hot | startup |
 
-The three drawn cells also pass their own sign-off (`signoff run
+The low setting's rows hold at every corner but its DC power at the 3 dB
+point, which stays open with four attempts (attempts record, section 8),
+and that run ended SIGNOFF FAIL, because 3 of the 12 mismatch samples of
+the function bench at ff_cold, 3.6 V stopped with a timestep too small at
+the d_cosim output bridge just after the carrier started (row
+vpeak_rated_mismatch, not measured there). That case is not mended yet. Its gain expands before it
+compresses, so its 3 dB point lies near saturation, about 2 dB below the
+high setting's. Its loop, stability and bias rows (driver and equaliser
+loops, quiescent |rep_d - d1|) are met at every corner and are in the
+datasheet. The three drawn cells also pass their own sign-off (`signoff run
 signoff/pa_stack.toml` and the same for pa_ladder and pa_trim_dac): zero DRC
 errors in KLayout's deck and Magic's full rules, an LVS match, and one row on
 each cell alone. Both stretch rows are met with the board trap. The cases
@@ -241,26 +258,31 @@ the number of runs of each in a whole sign-off.
 
 | Bench | Corner timed | CPU time of one run | Runs in a sign-off | What it measures |
 |---|---|---|---|---|
-| function | tt, 3.0 V | 121 s | 31 (24 of them mismatch samples) | kelstack_ctrl in the loop through d_cosim: reset, trim write with the clock stopped, power-up from pd, then 450 cycles of the 0 dBm drive: output power, stack stress, swings and phases, pd release, ready and the code read back |
-| compression | ss_cold, 3.0 V | 309 s (9 simulations, 34 s each) | 7 | eight drive levels side by side and one at saturation: 3 dB point, PAE, DC power, H2, stress, swings and phases |
+| function | tt, 3.0 V | 141 s | 31 (24 of them mismatch samples) | kelstack_ctrl in the loop through d_cosim: reset, two trim writes with the clock stopped, power-up from pd in the low setting, a change to the high setting while enabled, then 450 cycles of the 0 dBm drive: output power, stack stress, swings and phases, pd release, ready twice, both codes read back and the gates after the change |
+| compression | tt, 3.0 V, both settings | 1062 s (9 simulations of 450 cycles in the high setting and 9 of 750 in the low, about 36 s and 75 s each) | 13 (6 in the low setting) | eight drive levels side by side and one at saturation: 3 dB point, PAE, DC power, H2, the driver's core current, stress (M1b counted), swings and phases |
 | model | ss_cold, 3.0 V | 351 s (12 simulations) | 6 (1 with a planted fault) | 12 transistor runs at 2.4, 3.0 and 3.6 V and codes 0, 8 and 15, the model's fit, the fitted model in ngspice, and its 3 dB point against the transistors' |
-| trim | tt, 3 batteries, 12 samples | 271 s (36 runs) | 180 | production trim search at 3.0 V, 25 C and 1.80 V, then the trimmed and code-8 currents |
+| trim | ss_cold, 2.4 V, nominal sample | 18 s (one run) | 180 | production trim search in each setting at 3.0 V, 25 C and 1.80 V, then the trimmed and code-8 currents of both |
 | powerdown | tt | 6.3 s | 5 | power-down entered from the active state: battery current, ladder and stack apart, tap voltages, M1's drain-gate voltage, stack stress |
-| sparam | tt | 6.2 s | 5 | gain at 2.44 GHz by stage and least Rollett K |
-| driver_loop | tt | 6.4 s | 5 | driver feedback loop gain through a Tian probe |
-| equaliser_loop | tt | 6.8 s | 10 (5 with a planted fault) | equaliser loop gain from 1 Hz through a two-injection probe at the OTA's output (crossover, margin, gain and phase at 1 Hz), and the Miller loop's crossing at the replica's gate |
+| sparam | tt | 6.2 s | 10 (5 in the low setting) | gain at 2.44 GHz by stage and least Rollett K |
+| driver_loop | tt | 6.4 s | 10 (5 in the low setting) | driver feedback loop gain through a Tian probe |
+| equaliser_loop | tt | 6.8 s | 15 (5 in the low setting, 5 with a planted fault) | equaliser loop gain from 1 Hz through a two-injection probe at the OTA's output (crossover, margin, gain and phase at 1 Hz), and the Miller loop's crossing at the replica's gate |
 | equaliser_sweep | ss_cold | 3.9 s | 2 | equaliser offset with d1 forced from 0.4 to 1.1 V |
-| startup | tt | 11.3 s | 5 | supply ramp and pd release: settling of the driver and every gate bias, battery current during the release |
-| bias_sweep | tt | 7.3 s (3 temperatures) | 15 | quiescent Vds of M1 to M4 and rep_d - d1 at 2.4, 3.0 and 3.6 V, each operating point started from the equaliser's dead state |
+| startup | tt | 15.4 s | 10 (5 with a planted fault) | supply ramp and pd release, then a change to the low setting and back while enabled: settling of the driver and every gate bias after each, battery current, the driver's core current in each setting |
+| bias_sweep | tt | 7.3 s (3 temperatures) | 30 (15 in the low setting) | quiescent Vds of M1 to M4 and rep_d - d1 at 2.4, 3.0 and 3.6 V, each operating point started from the equaliser's dead state |
 | bias_step | ss_hot 2.4 V and ff_cold 3.6 V | 1131 s for the two runs | 0 (make bias-step) | a 2 % step of iref after 6000 cycles of the saturation drive: step, overshoot, turns and settling of rep_g, g1 and the other gates |
 | logic | none | 1 s | 2 (1 with a planted fault) | Icarus testbench of kelstack_ctrl against its reference model |
 | flow | none | 91 s (78 s wall, 2 cores) | 1 | stock OpenROAD flow of kelstack_ctrl on sky130hd: slack at slow and fast, violations |
 
-The whole `.ci/run` on a clean clone with an empty HOME took 23.6 minutes on
-8 cores (165 CPU-minutes, user plus system time of every process, from
-`/usr/bin/time -v bash .ci/run`), of which the kelstack sign-off's rows
-took 21 minutes and its three planted faults 1.7 minutes; the three drawn cells' own configurations
-take under a minute together.
+The function, compression, trim and startup times were measured on the
+build with the second power setting; the other benches' times are from the
+build before it and were not measured again. The whole `.ci/run` on a clean
+clone with an empty HOME took 40.9 minutes on 8 cores (305 CPU-minutes,
+user plus system time of every process, from `/usr/bin/time -v bash
+.ci/run`), against 23.6 minutes before the second setting. The low
+setting's compression runs (6 runs of 750 cycles), the second trim search
+in each of the 180 trim runs and the setting change in every function run
+account for the rise, which leaves CI above the 30 minutes aimed at (on
+the pending list).
 
 ## 7. Tools
 
