@@ -228,8 +228,8 @@ foreach device {M2 M3 M4} {
     generate pa_stack_[string tolower $device] sky130_fd_pr__nfet_01v8 \
         [dict merge $finger [dict create nf $row_fingers m $rows($device)]]
 }
-# MSN is low Vt: at ss, 1.62 V and g1's 0.75 V a standard device is nearly
-# off, and g1b's DC then lags g1's under the carrier.
+# MSN is low Vt, because at ss, 1.62 V and g1's 0.75 V a standard device
+# has little overdrive left.
 foreach device {MSN MSP MSH MIN MIP} type {nfet pfet nfet nfet pfet} flavour {_lvt {} {} {} {}} {
     lassign $switch($device) width count
     set device_type($device) $type

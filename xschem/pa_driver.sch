@@ -138,8 +138,8 @@ C {lab_pin.sym} 980 650 0 0 {name=l306 sig_type=std_logic lab=high_n}
 C {lab_pin.sym} 1020 680 0 0 {name=l307 sig_type=std_logic lab=inv_out_b}
 C {lab_pin.sym} 1020 650 0 0 {name=l308 sig_type=std_logic lab=vdd}
 T {MTN and MTP, W 40, tie the two inverter
-outputs in the high setting, about 45 ohm at
-the trip point at ss, 1.62 V. The halves swing
+outputs in the high setting, an estimated
+45 ohm at the trip point at ss, 1.62 V. The halves swing
 alike, so the tie carries little RF, but it
 holds the second half's open-loop output at
 the first half's DC. Without it that output
