@@ -171,6 +171,27 @@ if {$read != $code} {
     lappend failures "the trim pins read code $read during the carrier, not the code $code that was written"
 }
 
+# carrier on the control pins
+# Every pin is measured against its level just before the carrier. The bound
+# keeps the pin drivers' drain junctions far from conduction and the inputs
+# inside their noise margin.
+set ripple_limit 0.150
+set ripple 0.0
+foreach pin {pd high ready trim3 trim2 trim1 trim0} {
+    set values [measure::column $control v(${pin}_ctrl)]
+    set before [measure::at $times $values [expr {$t_carrier - 10e-9}]]
+    lassign [measure::range_from $times $values $t_carrier] lowest highest
+    set excursion [expr {max($before - $lowest, $highest - $before)}]
+    if {$excursion > $ripple} {
+        set ripple $excursion
+        set ripple_pin $pin
+    }
+}
+puts "control_ripple_mv = [format %.2f [expr {$ripple * 1e3}]]"
+if {$ripple > $ripple_limit} {
+    lappend failures "the carrier moved $ripple_pin by [format %.0f [expr {$ripple * 1e3}]] mV, over [format %.0f [expr {$ripple_limit * 1e3}]] mV"
+}
+
 # gate biases after the change, up to the carrier
 if {$switched ne ""} {
     set window [measure::read_table [file join $env(SIGNOFF_DIR) function.txt] $switched $t_carrier]

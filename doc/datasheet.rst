@@ -490,7 +490,11 @@ the driver's foot.
 The driver's halves each drive one gate half through their own coupling
 capacitor, and a switch ties their outputs in the high setting only, so in
 the low setting the dead half's capacitor loads nothing (design failure
-notes, sections 33 to 35). The function bench powers the amplifier up in
+notes, sections 33 to 35). The four switches that are on in the high
+setting (MSN, MSP, MTN and MTP) carry the carrier on both ends of their
+channels, so each gate is fed through about 100 kohm of res_high_po and
+follows its channel at 2.44 GHz. The high pin then carries a few uA of RF
+(design failure notes, section 37). The function bench powers the amplifier up in
 the low setting through kelstack_ctrl, changes to the high setting while
 enabled and starts the carrier once ready has risen again (section 11).
 

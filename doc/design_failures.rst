@@ -452,3 +452,30 @@ On the built design the compression bench at ss_hot in the low setting
 read 47.1 mV at 450 cycles (tt 5.7 mV). The low setting's carrier runs 750
 cycles, which costs about 20 CPU-minutes a sign-off, and the slow-tail bound
 is kept.
+
+37. The setting switches put the carrier on the high pin
+========================================================
+
+The switches that join g1b to g1 (MSN, MSP) and tie the driver's outputs
+(MTN, MTP) are on in the high setting, with both ends of each channel
+swinging together, and their gates hung straight on high and on the two
+minimum inverters that make high_n. Through the gate capacitance the
+carrier reached the macro's pin. A hand run of the tt, 3.0 V function deck
+of the sign-off run of .ci/run on commit 409aaf4 (stack, ladder and DAC
+extracted) read 1.12 to 2.28 V on the high pin on a 1.8 V rail at the
+0 dBm rated drive, -0.94 to +0.53 V on the driver's high_n and -0.42 to
++0.19 V on the stack's. In the same sign-off, 3 of the 12 function samples
+at ff_cold, 3.6 V stopped about 100 ns into the carrier with a time step
+too small at the d_cosim bridge that drives the pin's inverter. Sample 4
+rerun by hand stopped at the same 4.874 us.
+
+Each of the four switch gates is now fed through its own res_high_po of
+about 100 kohm, over 100 times its gate reactance at 2.44 GHz, so the gate
+follows its channel and the inverters and the pin see a few uA. In the
+stack the high line no longer runs beside the g1b straps, and the extracted
+coupling from g1 and g1b to high fell from 4.4 fF to 0.03 fF. The function
+bench now prints the largest excursion of any control pin under the carrier
+and fails above 150 mV. With the gate feeds, the tt function bench
+(signoff sim, 3.0 V, stack, ladder and DAC extracted) read 39.0 mV and
+12.54 dBm, against 681 mV in the hand run above. Sample 4 at ff_cold,
+3.6 V, rerun by hand on the new netlists, ran to its end and read 41.5 mV.

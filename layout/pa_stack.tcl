@@ -41,6 +41,11 @@ set switch(MSH)     {10 2}
 set switch(MIP)     {2 1}
 set switch(MIN)     {1 1}
 
+# Gate feeds RGN and RGP, each a res_high_po of W 0.35 as total length (um)
+# and equal series segments, which the schematic carries one by one.
+set feed_length     100
+set feed_segments   4
+
 # ----------------------------------------------------------------------------
 # Pitches and spacings (um)
 # ----------------------------------------------------------------------------
@@ -127,9 +132,13 @@ proc tap_box {diffusion} {
                        [expr {$x2 + $tap_side}] [expr {$y2 + $tap_end}]] 0.41]
 }
 
-proc port_label {name layer index x y} {
+proc net_label {name layer x y} {
     area [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $name c $layer
+}
+
+proc port_label {name layer index x y} {
+    net_label $name $layer $x $y
     port make $index
 }
 
@@ -206,6 +215,10 @@ foreach cap {C2 C3 C4} {
 if {$stopper_units % 2} {
     error "stoppers: $stopper_units units do not split between the two sides"
 }
+set feed_segment [expr {$feed_length / double($feed_segments)}]
+if {$feed_segments % 2 || abs([grid $feed_segment] - $feed_segment) > 1e-6 || $feed_segment < 0.5} {
+    error "RGN and RGP: $feed_length um do not split into $feed_segments equal segments, an even count on a 5 nm grid"
+}
 foreach device {MSN MSP MSH MIN MIP} {
     lassign $switch($device) width count
     set finger_size [expr {round(100.0 * $width / $count) / 100.0}]
@@ -243,6 +256,8 @@ foreach cap {C2 C3 C4} {
         [dict create w $cap_side($cap) l $cap_side($cap)]
 }
 generate pa_stack_tie sky130_fd_pr__res_high_po_0p35 [dict create l $tie_length guard 0]
+generate pa_stack_feed sky130_fd_pr__res_high_po_0p35 \
+    [dict create l $feed_segment nx $feed_segments guard 0]
 
 # stopper columns, turned so that the heads face the stack and the caps
 set half_units   [expr {$stopper_units / 2}]
@@ -601,7 +616,9 @@ rect m3 [expr {$xc - $rail_x - $rail_width}] 0.0 [expr {$xc + $rail_x + $rail_wi
 # takes it from the far line; g1b rises from its link to the facing straps
 # between them. The gates run on m1 rails to the right of the devices, MIN
 # and MIP stand one above the other with their gates joined on m1, and high
-# crosses to them on m2 between the rows. A p-tap strip and column hold the
+# reaches their gates on m2 between the rows from the right only. The rails
+# of MSN and MSP carry msn_gate and msp_gate from the gate feeds above, and
+# MSH's rail high_n from the inverter. A p-tap strip and column hold the
 # substrate at vss, and an n-tap column under the vdd rail holds the well.
 # high and vdd drop on m2 to the bottom edge under the vss bus, as g1 does.
 
@@ -611,7 +628,7 @@ set yc(MSN)              [expr {$switch_floor + $row_height / 2}]
 set yc(MSH)              $yc(MSN)
 set lower_top            [expr {$switch_floor + $row_height}]
 set yc(MIN)              [expr {$lower_top - $half(MIN)}]
-set high_line            [list [expr {$lower_top + 0.7}] [expr {$lower_top + 1.2}]]
+set middle_track         [list [expr {$lower_top + 0.7}] [expr {$lower_top + 1.2}]]
 set upper_base           [expr {$lower_top + $switch_gap}]
 set yc(MSP)              [expr {$upper_base + $half(MSP)}]
 set yc(MIP)              [expr {$upper_base + $half(MIP)}]
@@ -624,9 +641,12 @@ set left_column(MSH)     [expr {$right_column(MSN) + 1.2}]
 set right_column(MSH)    [expr {$left_column(MSH) + $nf(MSH) * $pitch}]
 set left_column(MSP)     [expr {max($left_column(MSN), $right_column(MSH) - $nf(MSP) * $pitch)}]
 set right_column(MSP)    [expr {$left_column(MSP) + $nf(MSP) * $pitch}]
-set high_rail            [expr {$right_column(MSN) + 0.35}]
-set high_n_rail          [expr {max($right_column(MSH), $right_column(MSP)) + 0.35}]
-set inverter_x           [expr {$high_n_rail + 1.4}]
+set gate_rail(MSN)       [expr {$right_column(MSN) + 0.35}]
+set gate_rail(MSP)       [expr {max($right_column(MSH), $right_column(MSP)) + 0.35}]
+set gate_rail(MSH)       $gate_rail(MSP)
+set inverter_x           [expr {$gate_rail(MSP) + 1.4}]
+set msn_riser            [expr {$gate_rail(MSP) + 0.25}]
+set high_n_riser         [expr {$inverter_x - 0.465}]
 set tap_x                [expr {$inverter_x + 1.07}]
 set high_x               [expr {$tap_x + 1.0}]
 set vdd_x                [expr {$tap_x + 2.0}]
@@ -635,23 +655,25 @@ if {$vdd_x + 0.3 > $xc + $rail_x - 1.0 || $well_top > $ymid(M2) - $stopper_half 
 }
 
 # devices
-switch_device MSN $left_column(MSN) $yc(MSN) [expr {$high_rail + 0.5}]
-switch_device MSH $left_column(MSH) $yc(MSH) [expr {$high_n_rail + 0.5}]
-switch_device MSP $left_column(MSP) $yc(MSP) [expr {$high_n_rail + 0.5}]
+foreach device {MSN MSH MSP} {
+    switch_device $device $left_column($device) $yc($device) [expr {$gate_rail($device) + 0.5}]
+}
 place pa_stack_min $inverter_x $yc(MIN)
 place pa_stack_mip $inverter_x $yc(MIP)
 
-# gate rails and high
-rect m1 $high_rail [expr {$yc(MSN) - $half(MSN) - 0.5}] [expr {$high_rail + 0.5}] [lindex $high_line 1]
-rect m1 $high_n_rail [expr {min($yc(MSN) - $half(MSN), $yc(MSH) - $half(MSH)) - 0.5}] \
-        [expr {$high_n_rail + 0.5}] [expr {$yc(MSP) + $half(MSP) + 0.5}]
-set y [expr {([lindex $high_line 0] + [lindex $high_line 1]) / 2}]
-via via1 [expr {$high_rail + 0.25}] $y 0.4 0.4
+# gate rails, msn_gate and high
+rect m1 $gate_rail(MSN) [expr {$yc(MSN) - $half(MSN) - 0.5}] [expr {$gate_rail(MSN) + 0.5}] \
+        [lindex $middle_track 1]
+rect m1 $gate_rail(MSH) [expr {$yc(MSH) - $half(MSH) - 0.5}] [expr {$gate_rail(MSH) + 0.5}] \
+        [expr {$yc(MSH) + $half(MSH) + 0.5}]
+net_label msn_gate m1 [expr {$gate_rail(MSN) + 0.25}] [expr {$yc(MSN) - $half(MSN)}]
+set y [expr {([lindex $middle_track 0] + [lindex $middle_track 1]) / 2}]
+via via1 [expr {$gate_rail(MSN) + 0.25}] $y 0.4 0.4
+rect m2 $gate_rail(MSN) [lindex $middle_track 0] [expr {$msn_riser + 0.2}] [lindex $middle_track 1]
 via via1 $inverter_x $y 0.26 0.4
 rect m1 [expr {$inverter_x - 0.145}] [expr {$lower_top + 0.16}] \
         [expr {$inverter_x + 0.145}] [expr {$upper_base - 0.205}]
-rect m2 $high_rail [lindex $high_line 0] [expr {$high_x + 0.3}] [lindex $high_line 1]
-rect m2 [expr {$high_x - 0.3}] 0.0 [expr {$high_x + 0.3}] [lindex $high_line 1]
+rect m2 [expr {$inverter_x - 0.13}] [lindex $middle_track 0] [expr {$high_x + 0.3}] [lindex $middle_track 1]
 
 # g1 to MSP, g1b to MSN, MSH and MSP
 rect m2 [expr {$xc + $far_x - 0.3}] [expr {$yc(MSP) + 0.1}] \
@@ -672,11 +694,12 @@ area $left_column(MSH) [expr {$yc(MSH) - $half(MSH) + 0.1}] \
 sky130::via2_draw
 
 # inverter outputs and supplies
-foreach device {MIN MIP} {
+foreach device {MIN MIP} from [list $gate_rail(MSH) [expr {$high_n_riser - 0.17}]] {
     set y $yc($device)
     set stub [expr {min(0.3, $half($device))}]
-    rect m1 $high_n_rail [expr {$y - $stub}] [expr {$inverter_x - 0.22}] [expr {$y + $stub}]
+    rect m1 $from [expr {$y - $stub}] [expr {$inverter_x - 0.22}] [expr {$y + $stub}]
     rect m1 [expr {$inverter_x + 0.22}] [expr {$y - $stub}] [expr {$tap_x + 0.3}] [expr {$y + $stub}]
+    via via1 $high_n_riser $y 0.26 0.26
 }
 via mcon $tap_x $yc(MIN) 0.17 [expr {2 * min(0.3, $half(MIN)) - 0.12}]
 
@@ -707,6 +730,71 @@ set y [expr {[lindex $well_tap 3] - 0.6}]
 rect m1 $tap_x [expr {$y - 0.3}] [expr {$vdd_x + 0.3}] [expr {$y + 0.3}]
 via via1 $vdd_x $y 0.4 0.4
 rect m2 [expr {$vdd_x - 0.3}] 0.0 [expr {$vdd_x + 0.3}] [expr {$y + 0.25}]
+
+# ----------------------------------------------------------------------------
+# Gate feeds
+# ----------------------------------------------------------------------------
+# RGP and RGN stand side by side above the switches, under C2's lower plates,
+# with RGP's gate end over the msp_gate rail. Each is a row of segments
+# joined head to head at alternate ends, so both of its ends lie at the
+# bottom. high_n and high come in on m2 through a channel under the heads,
+# and msn_gate rises on m2 over the msp_gate rail and crosses RGP's heads.
+
+# Pitch and heads are the generator's: its m1 heads reach 2.05 um beyond a
+# body and its implant 2.28 um, so the bodies start 2.78 um above the n-well
+# to keep the implant off it.
+set feed_pitch           0.83
+set feed_bottom          [expr {$well_top + 0.5 + 2.28}]
+set feed_top             [expr {$feed_bottom + $feed_segment}]
+set head(bottom)         [list [expr {$feed_bottom - 2.05}] [expr {$feed_bottom + 0.055}]]
+set head(top)            [list [expr {$feed_top - 0.055}] [expr {$feed_top + 2.05}]]
+set channel              [list [expr {$well_top - 0.1}] [expr {$well_top + 0.3}]]
+for {set k 0} {$k < 2 * $feed_segments} {incr k} {
+    set feed_column($k)  [expr {$msn_riser + $k * $feed_pitch}]
+}
+set last                 [expr {2 * $feed_segments - 1}]
+if {$feed_column($last) + 1.0 > $xc + $rail_x + $rail_width || $feed_top + 2.28 > $cell_top - 1.0} {
+    error "RGN and RGP: no room for $feed_segments segments of $feed_segment um above the switches"
+}
+
+# segments and joins, numbered from the driven end as in the schematic
+foreach first [list 0 $feed_segments] device {msp msn} {
+    place pa_stack_feed [expr {$feed_column($first) + ($feed_segments - 1) * $feed_pitch / 2}] \
+        [expr {$feed_bottom + $feed_segment / 2}]
+    for {set s 0} {$s < $feed_segments - 1} {incr s} {
+        set k [expr {$first + $s}]
+        lassign $head([expr {$s % 2 ? "bottom" : "top"}]) y1 y2
+        rect m1 [expr {$feed_column($k) - 0.125}] $y1 [expr {$feed_column([expr {$k + 1}]) + 0.125}] $y2
+        net_label ${device}_feed[expr {$feed_segments - 1 - $s}] m1 \
+            [expr {$feed_column($k) + $feed_pitch / 2}] [expr {($y1 + $y2) / 2}]
+    }
+}
+
+# msp_gate rail into RGP's gate end
+rect m1 $gate_rail(MSP) [expr {$yc(MSP) - $half(MSP) - 0.5}] [expr {$gate_rail(MSP) + 0.5}] \
+        [expr {$feed_bottom - 1.0}]
+net_label msp_gate m1 $msn_riser [lindex $channel 1]
+
+# high_n and high to the driven ends
+set y [expr {([lindex $channel 0] + [lindex $channel 1]) / 2}]
+foreach k [list [expr {$feed_segments - 1}] $last] {
+    rect m1 [expr {$feed_column($k) - 0.2}] [lindex $channel 0] [expr {$feed_column($k) + 0.2}] \
+            [expr {[lindex $head(bottom) 0] + 0.5}]
+    via via1 $feed_column($k) $y 0.26 0.26
+}
+rect m2 [expr {$high_n_riser - 0.13}] [expr {$yc(MIN) - 0.13}] [expr {$high_n_riser + 0.13}] [lindex $channel 1]
+rect m2 [expr {$high_n_riser - 0.13}] [lindex $channel 0] \
+        [expr {$feed_column([expr {$feed_segments - 1}]) + 0.2}] [lindex $channel 1]
+rect m2 [expr {$high_x - 0.3}] 0.0 [expr {$high_x + 0.3}] [lindex $channel 1]
+rect m2 [expr {$high_x - 0.3}] [lindex $channel 0] [expr {$feed_column($last) + 0.2}] [lindex $channel 1]
+
+# msn_gate to RGN's gate end
+set x $feed_column($feed_segments)
+set y [expr {$feed_bottom - 0.45}]
+rect m2 [expr {$msn_riser - 0.2}] [lindex $middle_track 0] [expr {$msn_riser + 0.2}] [expr {$y + 0.2}]
+rect m2 [expr {$msn_riser - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+via via1 $x $y 0.26 0.26
 
 # ----------------------------------------------------------------------------
 # Ports

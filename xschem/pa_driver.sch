@@ -126,7 +126,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 470 0 0 {name=l301 sig_type=std_logic lab=inv_out}
-C {lab_pin.sym} 980 500 0 0 {name=l302 sig_type=std_logic lab=high}
+C {lab_pin.sym} 980 500 0 0 {name=l302 sig_type=std_logic lab=tie_n_gate}
 C {lab_pin.sym} 1020 530 0 0 {name=l303 sig_type=std_logic lab=inv_out_b}
 C {lab_pin.sym} 1020 500 0 0 {name=l304 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 650 0 0 {name=MTP L=0.35 W=40 nf=8 mult=1
@@ -134,7 +134,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 620 0 0 {name=l305 sig_type=std_logic lab=inv_out}
-C {lab_pin.sym} 980 650 0 0 {name=l306 sig_type=std_logic lab=high_n}
+C {lab_pin.sym} 980 650 0 0 {name=l306 sig_type=std_logic lab=tie_p_gate}
 C {lab_pin.sym} 1020 680 0 0 {name=l307 sig_type=std_logic lab=inv_out_b}
 C {lab_pin.sym} 1020 650 0 0 {name=l308 sig_type=std_logic lab=vdd}
 T {MTN and MTP, W 40, tie the two inverter
@@ -149,6 +149,23 @@ with 50 ohm, 21.6 mV with 1 kohm). W 80 cost
 0.5 dB of the slow hot gain for no better
 settling there. Low Vt for the overdrive at
 mid-rail.} 1060 480 0 0 0.2 0.2 {}
+T {Tie gate feeds} 1000 760 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 850 0 0 {name=RGTN W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 820 0 0 {name=l310 sig_type=std_logic lab=high}
+C {lab_pin.sym} 1000 880 0 0 {name=l311 sig_type=std_logic lab=tie_n_gate}
+C {lab_pin.sym} 980 850 0 0 {name=l312 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1000 1000 0 0 {name=RGTP W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 970 0 0 {name=l313 sig_type=std_logic lab=high_n}
+C {lab_pin.sym} 1000 1030 0 0 {name=l314 sig_type=std_logic lab=tie_p_gate}
+C {lab_pin.sym} 980 1000 0 0 {name=l315 sig_type=std_logic lab=vss}
+T {RGTN and RGTP about 90 kohm, over 100
+times the tie gates' reactance at 2.44 GHz:
+each gate follows its channel, which swings
+with the outputs, instead of pulling the
+high pin and high_n through its capacitance
+(about 0.6 V peak on the pin without them).
+Under 10 ns with the gate, against a mode
+change of microseconds.} 1060 820 0 0 0.2 0.2 {}
 T {Setting logic} 1500 -440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=MIP L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

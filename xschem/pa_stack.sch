@@ -108,13 +108,13 @@ T {R2 12.7 ohm stopper, L 0.51 as the shortest body that the full DRC passes: 30
 T {Setting switches on the core rail} -900 -200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -900 -100 0 0 {name=MSN L=0.15 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -880 -130 0 0 {name=l70 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} -920 -100 0 0 {name=l71 sig_type=std_logic lab=high}
+C {devices/lab_pin.sym} -920 -100 0 0 {name=l71 sig_type=std_logic lab=msn_gate}
 C {devices/lab_pin.sym} -880 -70 0 0 {name=l72 sig_type=std_logic lab=g1b}
 C {devices/lab_pin.sym} -880 -100 0 0 {name=l73 sig_type=std_logic lab=vss}
 T {MSN W 60, low Vt, as a standard device is nearly off at ss, 1.62 V and g1's 0.75 V: joins g1b to g1 for DC in the high setting; both take the same RF from their own coupling capacitors in pa_driver, so the switch carries little of it} -840 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -900 0 0 0 {name=MSP L=0.15 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -880 -30 0 0 {name=l80 sig_type=std_logic lab=g1b}
-C {devices/lab_pin.sym} -920 0 0 0 {name=l81 sig_type=std_logic lab=high_n}
+C {devices/lab_pin.sym} -920 0 0 0 {name=l81 sig_type=std_logic lab=msp_gate}
 C {devices/lab_pin.sym} -880 30 0 0 {name=l82 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} -880 0 0 0 {name=l83 sig_type=std_logic lab=vdd}
 T {MSP W 60: keeps the join closed at the g1 peaks above 1 V, where MSN runs out of overdrive} -840 -20 0 0 0.3 0.3 {}
@@ -135,6 +135,41 @@ C {devices/lab_pin.sym} -920 300 0 0 {name=l111 sig_type=std_logic lab=high}
 C {devices/lab_pin.sym} -880 330 0 0 {name=l112 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -880 300 0 0 {name=l113 sig_type=std_logic lab=vss}
 T {MIP and MIN: high_n for the switches, a minimum inverter} -840 280 0 0 0.3 0.3 {}
+T {Gate feeds of MSN and MSP} -900 400 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po.sym} -900 500 0 0 {name=RGN1 W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -900 470 0 0 {name=l120 sig_type=std_logic lab=high}
+C {devices/lab_pin.sym} -900 530 0 0 {name=l121 sig_type=std_logic lab=msn_feed1}
+C {devices/lab_pin.sym} -920 500 0 0 {name=l122 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -750 500 0 0 {name=RGN2 W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -750 470 0 0 {name=l123 sig_type=std_logic lab=msn_feed1}
+C {devices/lab_pin.sym} -750 530 0 0 {name=l124 sig_type=std_logic lab=msn_feed2}
+C {devices/lab_pin.sym} -770 500 0 0 {name=l125 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -600 500 0 0 {name=RGN3 W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -600 470 0 0 {name=l126 sig_type=std_logic lab=msn_feed2}
+C {devices/lab_pin.sym} -600 530 0 0 {name=l127 sig_type=std_logic lab=msn_feed3}
+C {devices/lab_pin.sym} -620 500 0 0 {name=l128 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -450 500 0 0 {name=RGN4 W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -450 470 0 0 {name=l129 sig_type=std_logic lab=msn_feed3}
+C {devices/lab_pin.sym} -450 530 0 0 {name=l130 sig_type=std_logic lab=msn_gate}
+C {devices/lab_pin.sym} -470 500 0 0 {name=l131 sig_type=std_logic lab=vss}
+T {RGN 4 x L 25, 103 k at tt: over 100 times the reactance of MSN's 86 fF gate at 2.44 GHz, so the gate follows the channel and high sees under 5 uA of RF at the three corners, 0.7 mA without; RC 9 ns against a mode change in microseconds} -410 480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} -900 600 0 0 {name=RGP1 W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -900 570 0 0 {name=l132 sig_type=std_logic lab=high_n}
+C {devices/lab_pin.sym} -900 630 0 0 {name=l133 sig_type=std_logic lab=msp_feed1}
+C {devices/lab_pin.sym} -920 600 0 0 {name=l134 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -750 600 0 0 {name=RGP2 W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -750 570 0 0 {name=l135 sig_type=std_logic lab=msp_feed1}
+C {devices/lab_pin.sym} -750 630 0 0 {name=l136 sig_type=std_logic lab=msp_feed2}
+C {devices/lab_pin.sym} -770 600 0 0 {name=l137 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -600 600 0 0 {name=RGP3 W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -600 570 0 0 {name=l138 sig_type=std_logic lab=msp_feed2}
+C {devices/lab_pin.sym} -600 630 0 0 {name=l139 sig_type=std_logic lab=msp_feed3}
+C {devices/lab_pin.sym} -620 600 0 0 {name=l140 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -450 600 0 0 {name=RGP4 W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -450 570 0 0 {name=l141 sig_type=std_logic lab=msp_feed3}
+C {devices/lab_pin.sym} -450 630 0 0 {name=l142 sig_type=std_logic lab=msp_gate}
+C {devices/lab_pin.sym} -470 600 0 0 {name=l143 sig_type=std_logic lab=vss}
+T {RGP 4 x L 25, as RGN: over 100 times MSP's gate reactance from g1 at 1.1 V up, where MSP holds the join; RC under 9 ns} -410 580 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -280 0 0 {name=p15 lab=high}
 C {devices/iopin.sym} -400 -260 0 0 {name=p16 lab=vdd}
 C {devices/iopin.sym} -400 -240 0 0 {name=p17 lab=g1b}
