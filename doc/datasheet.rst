@@ -354,12 +354,12 @@ tt and ss_hot (verification records, section 6).
 
 The figures of every row at every corner are given in the following table.
 They come from the whole sign-off run of ``make check`` (``signoff run
-signoff/kelstack.toml``, in .ci/run on a clean clone) with pa_stack,
-pa_ladder and pa_trim_dac extracted from their layouts (capacitance only) and
-pa_driver and pa_mirror simulated from their schematics with estimated
-wiring, and with the board network of section 3, trap included. The deep
-n-well junctions' capacitance is counted once, from the
-extraction (verification records, section 4). A row run at more than one
+signoff/kelstack.toml``, in .ci/run on a clean clone of commit 2968684)
+with pa_stack, pa_ladder and pa_trim_dac extracted from their layouts
+(capacitance only) and pa_driver and pa_mirror simulated from their
+schematics with estimated wiring, and with the board network of section 3,
+trap included. The deep n-well junctions' capacitance is counted once, from
+the extraction (verification records, section 4). A row run at more than one
 condition of a corner shows its worst. Rows marked (project) are the
 project's own, and rows marked report have no limit.
 
@@ -384,19 +384,19 @@ is given in the following table.
      - Result
    * - Peak terminal-pair voltage at the 0 dBm rated drive, 3.6 V (vpeak_rated_mismatch, project)
      - 12 at ff_cold
-     - 1.901 to 1.916 V, limit 2.0 V
+     - 1.858 to 1.883 V, limit 2.0 V
    * - Sigma of the swing spread at the 0 dBm rated drive, 3.0 V (swing_symmetry_mismatch, report)
      - 12 at tt
-     - 0.59 %
+     - 0.35 %
    * - Quiescent battery current, trimmed (iq_trimmed), 2.4, 3.0 and 3.6 V
      - 12 at each corner and battery
-     - 1.935 to 2.069 mA, limit 1.84 to 2.16 mA, all 180 inside
+     - 1.944 to 2.053 mA, limit 1.84 to 2.16 mA, all 180 inside
    * - Quiescent battery current at code 8 (iq_untrimmed, report)
      - 12 at each corner and battery
-     - 1.916 to 2.246 mA
+     - 1.921 to 2.273 mA
    * - Sigma/mean of the untrimmed current, 3.0 V (mirror_matching, report)
      - 12 at tt
-     - 3.9 %
+     - 3.7 %
 
 4.3 Power settings
 ------------------
@@ -418,43 +418,43 @@ The low setting's rows are the project's own.
      - Low setting
      - Low setting's limit
    * - Quiescent battery current, trimmed, 2.4 to 3.6 V, 12 samples, every corner
-     - 1.944 to 2.056 mA
-     - 0.969 to 1.023 mA
+     - 1.944 to 2.053 mA
+     - 0.968 to 1.030 mA
      - 0.92 to 1.08 mA
    * - Untrimmed quiescent current at code 8, same runs
-     - 1.956 to 2.156 mA
-     - 0.980 to 1.096 mA
+     - 1.921 to 2.273 mA
+     - 0.989 to 1.155 mA
      - report
    * - Driver's quiescent core-rail current, tt
      - see the startup bench
      - 0.502 to 0.505 of the high setting's
      - at most 0.55 of the high setting's
    * - Output power at 3 dB compression, 3.0 V, tt and worst corner
-     - 12.37 dBm, 11.49 dBm at ss_hot
+     - 12.36 dBm, 11.50 dBm at ss_hot
      - 10.62 dBm, 9.32 dBm at ss_hot
      - at least 4.0 dBm
    * - DC power at 3 dB compression, 3.0 V, tt
-     - 55.1 mW
+     - 54.9 mW
      - 39.5 mW
      - at most 32 mW (missed, section 13)
    * - PAE at 3 dB compression, 3.0 V, tt
-     - 30.1 %
-     - 27.0 %
+     - 30.4 %
+     - 27.1 %
      - at least 12.5 % (stretch)
    * - Peak terminal-pair voltage at saturation, ff_cold, 3.6 V
-     - 1.886 V
+     - 1.882 V
      - 1.708 V
      - at most 2.0 V, M1b counted
    * - Least Rollett K, 0.1 to 10 GHz, every corner
-     - 10.99 (ss_hot)
-     - 7.74 (ss_hot)
+     - 9.88 (ss_hot)
+     - 7.68 (ss_hot)
      - above 1
    * - Small-signal gain at 2.44 GHz, tt
-     - 16.51 dB
-     - 8.42 dB
+     - 17.12 dB
+     - 8.47 dB
      - none
    * - Every gate within 20 mV after a setting change while enabled
-     - 0.63 us at tt, 1.25 us at ss_cold (both ways)
+     - 0.33 us at tt, 0.79 us at ss_cold (both ways)
      - the same run
      - at most 5 us
 
@@ -494,9 +494,10 @@ notes, sections 33 to 35). The four switches that are on in the high
 setting (MSN, MSP, MTN and MTP) carry the carrier on both ends of their
 channels, so each gate is fed through about 100 kohm of res_high_po and
 follows its channel at 2.44 GHz. The high pin then carries a few uA of RF
-(design failure notes, section 37). The function bench powers the amplifier up in
-the low setting through kelstack_ctrl, changes to the high setting while
-enabled and starts the carrier once ready has risen again (section 11).
+(design failure notes, section 37). The function bench powers the
+amplifier up in the low setting through kelstack_ctrl, changes to the high
+setting while enabled and starts the carrier once ready has risen again
+(section 11).
 
 4.4 Schematic against extracted
 -------------------------------
@@ -876,52 +877,53 @@ of the sign-off run, 12 runs a corner, stack, ladder and DAC extracted).
      - Fit rms (dB, deg)
      - Gate offset, worst run (mV)
    * - tt
-     - 12.47
-     - 12.51
-     - 0.039
-     - 27.3
-     - 0.046, 1.9
-     - 10.4
+     - 12.36
+     - 12.41
+     - 0.051
+     - 29.2
+     - 0.044, 2.1
+     - 10.5
    * - ss_hot
-     - 11.67
-     - 11.72
-     - 0.043
-     - 33.2
-     - 0.053, 2.6
-     - 11.3
+     - 11.50
+     - 11.52
+     - 0.020
+     - 33.3
+     - 0.057, 2.6
+     - 15.3
    * - ss_cold
-     - 13.01
-     - 13.04
-     - 0.031
-     - 28.4
-     - 0.032, 2.8
-     - 8.8
-   * - ff_cold
-     - 12.90
      - 12.94
+     - 12.97
+     - 0.024
+     - 31.6
+     - 0.042, 2.8
+     - 14.8
+   * - ff_cold
+     - 12.84
+     - 12.88
      - 0.042
-     - 18.6
-     - 0.039, 1.1
-     - 10.6
+     - 20.5
+     - 0.042, 1.1
+     - 10.3
    * - ff_hot
-     - 12.19
-     - 12.22
-     - 0.033
-     - 29.4
-     - 0.072, 0.8
-     - 10.8
+     - 12.09
+     - 12.09
+     - 0.006
+     - 31.4
+     - 0.061, 0.7
+     - 12.5
 
 The error is within 0.05 dB at every corner against the 1 dB of the row
-model_agreement. The fitted parameters at tt are gain_small 7.76,
-gain_large 48.6, a_expand 0.084 V, n_code 1.31, a_sat 1.40 V, smooth 0.74,
-v_knee 1.27 V, phi_small 174.0 deg, phi_code 0.77 deg, phi_vbat 1.3 deg/V,
-alpha 8510 deg/V^2 and beta 253 /V^2.
+model_agreement. The fitted parameters at tt are gain_small 6.84,
+gain_large 33.5, a_expand 0.099 V, n_code 1.22, a_sat 1.37 V, smooth 0.83,
+v_knee 1.28 V, phi_small 167.3 deg, phi_code 0.91 deg, phi_vbat 1.5 deg/V,
+alpha 8690 deg/V^2 and beta 251 /V^2.
 
 The model's AM-AM and AM-PM at tt are plotted against the transistors
 below. The planted fault driver_c2_side_typo (the driver's coupling
-capacitor typed 30 x 3 um instead of 30 x 30 um) moves the model's output
-power at 3 dB compression at tt from 12.5 to 3.3 dBm in the sign-off run,
-which the row model_pout_3db (9.5 dBm) catches.
+capacitors C2a and C2b typed 21.2 x 2.12 um instead of 21.2 x 21.2 um)
+moves the model's output power at 3 dB compression at tt from 12.4 to
+1.4 dBm in the sign-off run, which the row model_pout_3db (9.5 dBm)
+catches.
 
 .. image:: plot_model.png
 
@@ -1021,12 +1023,16 @@ of the active setting. Its timing is given in the following table.
 
 The count takes the slowest settling of section 8 (0.64 us) with a margin of
 about three. In the function bench the block runs in ngspice through
-d_cosim (Icarus), from its reset, and drives pd and trim[3:0] through kit
-inverters (sky130_fd_sc_hd__inv_1) on the core rail. The code is written
-with en low and the clock stopped, the clock then starts, en rises at
-0.4 us, pd falls at 0.459 to 0.461 us and ready rises at 2.457 us, and the
-carrier starts at 2.525 us. Every corner reads back the code written
-(code 8).
+d_cosim (Icarus), from its reset, and drives pd, high and trim[3:0]
+through kit inverters (sky130_fd_sc_hd__inv_1) on the core rail. Both codes
+are written with en low and the clock stopped, the clock then starts and en
+rises at 0.4 us in the low setting. pd falls at 0.458 to 0.459 us and ready
+rises at 2.457 us. mode changes at 2.588 us, ready falls and rises again
+2.089 us later, and the carrier starts at 4.775 us. Every run reads back
+both codes written (code 8), and every gate is within 20 mV of its final
+value 0.02 us after the change at tt. Under the 0 dBm carrier no control
+pin moves by more than 43.5 mV (35.7 mV at ff_hot to 43.5 mV at ss_cold,
+all 34 function runs), against the bench's own bound of 150 mV.
 
 The block's own testbench (benches/logic_tb.sv, Icarus) checks the block
 against a reference model of the sequencing over 60,000 seeded random steps
@@ -1046,28 +1052,28 @@ sign-off run).
    * - Figure
      - Result
      - Limit
-   * - Failed checks of the testbench (61,537 checks)
+   * - Failed checks of the testbench (63,942 checks)
      - 0
      - 0
    * - Unknown outputs after reset
      - 0
      - 0
    * - Worst setup slack, slow and fast, 5 % derate
-     - 1.573 ns (slow)
+     - 0.532 ns (slow)
      - 0 ns
    * - Worst hold slack, slow and fast, 5 % derate
-     - 0.119 ns (fast)
+     - 0.116 ns (fast)
      - 0 ns
    * - Routing, antenna and electrical violations
      - 0
      - 0
    * - Standard cells, area
-     - 80 cells, 739.5 um2
+     - 115 cells, 1133.6 um2
      -
 
-The worst setup path is the 5 ns bound on rst_n and en into the
-asynchronous set and clear; the clock's register-to-register paths have
-more than 20 ns of slack at 32 MHz.
+The worst setup path is trim_sel into a trim register, under the input
+delay set on the trim_we clock. The worst path of clk (high through the
+code multiplexer to trim[3]) has 21.3 ns of slack at 32 MHz.
 
 
 12. Layout
@@ -1090,8 +1096,8 @@ tools/layout_png.py from the GDS that ``make layout`` writes.
 =============
 
 Every row of the specification is met in the sign-off run, the two stretch
-rows included: with the board trap, H2 reads -37.5 dBc at worst (ss_hot)
-against -30 dBc, and the PAE at tt 30.1 % against 30 %. One project row of
+rows included: with the board trap, H2 reads -37.1 dBc at worst (ss_hot)
+against -30 dBc, and the PAE at tt 30.4 % against 30 %. One project row of
 the low power setting is open: its DC power at the 3 dB point reads 39.5 mW at
 tt against 32 mW, because its gain expands before it compresses and the
 point lies near saturation (section 4.3, attempts record, section 8).
@@ -1105,6 +1111,6 @@ alone (verification records, section 1); the crossings were not rerun with
 it. With every cell a schematic, 3 of 12 trim samples at tt stop at the pd
 release with a 1e-20 s step in a floating deep n-well's junction (design
 failure notes, section 17); the sign-off's extracted netlists complete
-every trim run. CI takes longer than the 30 minutes aimed at. The drawing
+every trim run. CI takes 39.8 minutes against the 30 aimed at. The drawing
 of the driver and the mirror and the assembled core are later work (design
 review findings, R21).

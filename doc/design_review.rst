@@ -287,7 +287,8 @@ row says. None comes from the model.
        .ci/run's wall and CPU time: the model bench at ss_cold fell from
        749 to 351 CPU-seconds, and the whole .ci/run took 23 minutes and
        163 CPU-minutes. With the second power setting built, .ci/run
-       took 40.9 minutes and 305 CPU-minutes on a clean clone, and the
+       took 39.8 minutes and 301 CPU-minutes on a clean clone of
+       2968684, and the
        model bench was not halved. Open (signoff/pending, ci_budget).
    * - R23
      - The loop bench's probe between rep_g and rep_gate also breaks the

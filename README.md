@@ -130,7 +130,7 @@ setting low
 
 The main figures are listed in the following table, from one whole sign-off
 run of `make check` (`signoff run signoff/kelstack.toml`, in `.ci/run` on a
-clean clone of commit 409aaf4, four planted faults caught) with
+clean clone of commit 2968684, four planted faults caught) with
 pa_stack, pa_ladder and pa_trim_dac extracted from their layouts (capacitance only)
 and pa_driver and pa_mirror simulated from their schematics. The sign-off
 tool labels every row of that run "on the schematic", because two of the
@@ -140,46 +140,43 @@ block's timing are in the datasheet (doc/datasheet.rst).
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| Output power at 3 dB compression | >= 9.5 dBm | 12.47 dBm | 11.67 dBm, ss_hot | compression |
-| Output power at 3 dB compression, 2.4 V | >= 6.0 dBm at ss_hot | | 7.74 dBm, ss_hot | compression |
-| PAE at 3 dB compression | >= 20 % | 31.0 % | 24.2 %, ff_hot | compression |
-| DC power at 3 dB compression | <= 80 mW at tt | 55.6 mW | | compression |
-| Peak terminal-pair voltage at saturation, 3.6 V | <= 2.0 V at ff_cold | | 1.908 V, ff_cold | compression |
-| Output power at 0 dBm drive, powered up by kelstack_ctrl | >= 9.5 dBm | 12.74 dBm | 11.79 dBm, ss_hot | function |
-| Quiescent battery current, trimmed, 2.4 to 3.6 V, 12 samples | 1.84 to 2.16 mA | | 1.935 to 2.069 mA over 180 runs | trim |
+| Output power at 3 dB compression | >= 9.5 dBm | 12.36 dBm | 11.50 dBm, ss_hot | compression |
+| Output power at 3 dB compression, 2.4 V | >= 6.0 dBm at ss_hot | | 7.61 dBm, ss_hot | compression |
+| PAE at 3 dB compression | >= 20 % | 30.4 % | 23.7 %, ff_hot | compression |
+| DC power at 3 dB compression | <= 80 mW at tt | 54.9 mW | | compression |
+| Peak terminal-pair voltage at saturation, 3.6 V | <= 2.0 V at ff_cold | | 1.882 V, ff_cold | compression |
+| Output power at 0 dBm drive, powered up by kelstack_ctrl | >= 9.5 dBm | 12.54 dBm | 11.42 dBm, ss_hot | function |
+| Quiescent battery current, trimmed, 2.4 to 3.6 V, 12 samples | 1.84 to 2.16 mA | | 1.944 to 2.053 mA over 180 runs | trim |
 | Power-down battery current, 3.6 V | <= 5 uA at ff_hot | | 1.61 uA, ff_hot | powerdown |
-| Small-signal gain at 2.44 GHz | >= 12 dB | 18.6 dB | 15.1 dB, ss_hot | sparam |
-| Least Rollett K, 0.1 to 10 GHz | > 1 | 10.8 | 7.71, ss_hot | sparam |
-| Driver loop phase margin | >= 45 deg | 93.7 deg | 90.0 deg, ss_cold | driver_loop |
-| Driver and g1 settling after pd release | <= 5 us | 0.24 us | 0.29 us, ss_cold | startup |
-| Model's output power at 3 dB compression against the transistors | <= 1 dB | 0.039 dB | 0.043 dB, ss_hot | model |
+| Small-signal gain at 2.44 GHz | >= 12 dB | 17.1 dB | 13.2 dB, ss_hot | sparam |
+| Least Rollett K, 0.1 to 10 GHz | > 1 | 13.6 | 9.88, ss_hot | sparam |
+| Driver loop phase margin | >= 45 deg | 93.5 deg | 89.4 deg, ss_cold | driver_loop |
+| Driver and g1 settling after pd release | <= 5 us | 0.25 us | 0.32 us, ss_cold | startup |
+| Model's output power at 3 dB compression against the transistors | <= 1 dB | 0.051 dB | 0.051 dB, tt | model |
 | Failed checks and unknown outputs of the control block's testbench | 0 | 0 and 0 | | logic |
-| Setup and hold slack of the routed control block, slow and fast, 5 % derate | >= 0 ns | | 1.573 ns setup (slow), 0.119 ns hold (fast) | flow |
+| Setup and hold slack of the routed control block, slow and fast, 5 % derate | >= 0 ns | | 0.532 ns setup (slow), 0.116 ns hold (fast) | flow |
 | Routing and DRC violations of the routed control block | 0 | 0 | | flow |
-| Equaliser loop phase margin (project) | >= 45 deg | 86.3 deg | 84.2 deg, ff_hot | equaliser_loop |
+| Equaliser loop phase margin (project) | >= 45 deg | 86.5 deg | 84.4 deg, ff_hot | equaliser_loop |
 | Equaliser loop crossover (project) | <= 100 MHz | 1.26 MHz | 2.15 MHz, ff_cold | equaliser_loop |
 | Equaliser loop gain and phase at 1 Hz (project) | >= 40 dB, within 20 deg of 0 | 79.5 dB, -0.44 deg | 75.1 dB and -0.50 deg, ss_hot | equaliser_loop |
 | Quiescent \|rep_d - d1\|, 2.4 to 3.6 V, -40 to 85 C (project) | <= 5 mV | 0.81 mV at 25 C | 1.50 mV, ff, 85 C | bias_sweep |
-| Gate bias still to settle, compression, function and model runs (project) | <= 20 mV | 8.9, 8.6 and 10.4 mV | 11.25 mV, ss_hot (compression and model) | compression, function, model |
-| Second harmonic after the match (stretch) | <= -30 dBc | -39.7 dBc | -37.9 dBc, ss_hot | compression |
-| PAE at 3 dB compression, tt (stretch) | >= 30 % | 30.1 % | | compression |
-| Low setting: quiescent battery current, trimmed, 2.4 to 3.6 V, 12 samples (project) | 0.92 to 1.08 mA | | 0.969 to 1.023 mA over 180 runs | trim |
+| Gate bias still to settle, compression, function and model runs (project) | <= 20 mV | 10.5, 9.0 and 10.5 mV | 16.8 mV, ss_hot, 2.4 V (compression) | compression, function, model |
+| Second harmonic after the match (stretch) | <= -30 dBc | -38.9 dBc | -37.1 dBc, ss_hot | compression |
+| PAE at 3 dB compression, tt (stretch) | >= 30 % | 30.4 % | | compression |
+| Low setting: quiescent battery current, trimmed, 2.4 to 3.6 V, 12 samples (project) | 0.92 to 1.08 mA | | 0.968 to 1.030 mA over 180 runs | trim |
 | Low setting: output power at 3 dB compression (project) | >= 4.0 dBm | 10.62 dBm | 9.32 dBm, ss_hot | compression |
 | Low setting: DC power at 3 dB compression (project, open) | <= 32 mW at tt | 39.5 mW | | compression |
-| Low setting: PAE at 3 dB compression, tt (project, stretch) | >= 12.5 % | 27.0 % | | compression |
+| Low setting: PAE at 3 dB compression, tt (project, stretch) | >= 12.5 % | 27.1 % | | compression |
 | Low setting: peak terminal-pair voltage at saturation, 3.6 V, M1b counted (project) | <= 2.0 V at ff_cold | | 1.708 V, ff_cold | compression |
-| Low setting: least Rollett K (project) | > 1 | 13.3 | 7.74, ss_hot | sparam |
-| Gates within 20 mV after a setting change while enabled, both ways (project) | <= 5 us | 0.63 us | 1.25 us, ss_cold | startup |
+| Low setting: least Rollett K (project) | > 1 | 13.2 | 7.68, ss_hot | sparam |
+| Gates within 20 mV after a setting change while enabled, both ways (project) | <= 5 us | 0.33 us | 0.79 us, ss_cold | startup |
 | Driver's quiescent core current, low setting against high (project) | <= 0.55 | 0.504 | 0.505, ff_hot | startup |
 
 The low setting's rows hold at every corner but its DC power at the 3 dB
 point, which stays open with four attempts (attempts record, section 8),
-and that run ended SIGNOFF FAIL, because 3 of the 12 mismatch samples of
-the function bench at ff_cold, 3.6 V stopped with a timestep too small at
-the d_cosim output bridge just after the carrier started (row
-vpeak_rated_mismatch, not measured there). That case is not mended yet. Its gain expands before it
-compresses, so its 3 dB point lies near saturation, about 2 dB below the
-high setting's. Its loop, stability and bias rows (driver and equaliser
+so that run ended SIGNOFF OPEN with every other row met. The low
+setting's gain expands before it compresses, so its 3 dB point lies near
+saturation, about 2 dB below the high setting's. Its loop, stability and bias rows (driver and equaliser
 loops, quiescent |rep_d - d1|) are met at every corner and are in the
 datasheet. The three drawn cells also pass their own sign-off (`signoff run
 signoff/pa_stack.toml` and the same for pa_ladder and pa_trim_dac): zero DRC
@@ -258,7 +255,7 @@ the number of runs of each in a whole sign-off.
 
 | Bench | Corner timed | CPU time of one run | Runs in a sign-off | What it measures |
 |---|---|---|---|---|
-| function | tt, 3.0 V | 141 s | 31 (24 of them mismatch samples) | kelstack_ctrl in the loop through d_cosim: reset, two trim writes with the clock stopped, power-up from pd in the low setting, a change to the high setting while enabled, then 450 cycles of the 0 dBm drive: output power, stack stress, swings and phases, pd release, ready twice, both codes read back and the gates after the change |
+| function | tt, 3.0 V | 165 s | 31 (24 of them mismatch samples) | kelstack_ctrl in the loop through d_cosim: reset, two trim writes with the clock stopped, power-up from pd in the low setting, a change to the high setting while enabled, then 450 cycles of the 0 dBm drive: output power, stack stress, swings and phases, pd release, ready twice, both codes read back and the gates after the change |
 | compression | tt, 3.0 V, both settings | 1062 s (9 simulations of 450 cycles in the high setting and 9 of 750 in the low, about 36 s and 75 s each) | 13 (6 in the low setting) | eight drive levels side by side and one at saturation: 3 dB point, PAE, DC power, H2, the driver's core current, stress (M1b counted), swings and phases |
 | model | ss_cold, 3.0 V | 351 s (12 simulations) | 6 (1 with a planted fault) | 12 transistor runs at 2.4, 3.0 and 3.6 V and codes 0, 8 and 15, the model's fit, the fitted model in ngspice, and its 3 dB point against the transistors' |
 | trim | ss_cold, 2.4 V, nominal sample | 18 s (one run) | 180 | production trim search in each setting at 3.0 V, 25 C and 1.80 V, then the trimmed and code-8 currents of both |
@@ -273,10 +270,12 @@ the number of runs of each in a whole sign-off.
 | logic | none | 1 s | 2 (1 with a planted fault) | Icarus testbench of kelstack_ctrl against its reference model |
 | flow | none | 91 s (78 s wall, 2 cores) | 1 | stock OpenROAD flow of kelstack_ctrl on sky130hd: slack at slow and fast, violations |
 
-The function, compression, trim and startup times were measured on the
-build with the second power setting; the other benches' times are from the
-build before it and were not measured again. The whole `.ci/run` on a clean
-clone with an empty HOME took 40.9 minutes on 8 cores (305 CPU-minutes,
+The function time was measured on the build with the switch gate feeds,
+and the compression, trim and startup times on the build with the second
+power setting before them; the other benches' times are from the build
+before the second setting and were not measured again. The whole `.ci/run`
+on a clean clone of commit 2968684 with an empty HOME took 39.8 minutes on
+8 cores (301 CPU-minutes,
 user plus system time of every process, from `/usr/bin/time -v bash
 .ci/run`), against 23.6 minutes before the second setting. The low
 setting's compression runs (6 runs of 750 cycles), the second trim search
