@@ -158,7 +158,7 @@ C {sky130_fd_pr/res_high_po.sym} 1000 1000 0 0 {name=RGTP W=0.35 L=100 model=res
 C {lab_pin.sym} 1000 970 0 0 {name=l313 sig_type=std_logic lab=high_n}
 C {lab_pin.sym} 1000 1030 0 0 {name=l314 sig_type=std_logic lab=tie_p_gate}
 C {lab_pin.sym} 980 1000 0 0 {name=l315 sig_type=std_logic lab=vss}
-T {RGTN and RGTP about 90 kohm, over 100
+T {RGTN and RGTP about 100 kohm, over 100
 times the tie gates' reactance at 2.44 GHz:
 each gate follows its channel, which swings
 with the outputs, instead of pulling the

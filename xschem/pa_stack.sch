@@ -152,7 +152,7 @@ C {sky130_fd_pr/res_high_po.sym} -450 500 0 0 {name=RGN4 W=0.35 L=25 model=res_h
 C {devices/lab_pin.sym} -450 470 0 0 {name=l129 sig_type=std_logic lab=msn_feed3}
 C {devices/lab_pin.sym} -450 530 0 0 {name=l130 sig_type=std_logic lab=msn_gate}
 C {devices/lab_pin.sym} -470 500 0 0 {name=l131 sig_type=std_logic lab=vss}
-T {RGN 4 x L 25, 103 k at tt: over 100 times the reactance of MSN's 86 fF gate at 2.44 GHz, so the gate follows the channel and high sees under 5 uA of RF at the three corners, 0.7 mA without; RC 9 ns against a mode change in microseconds} -410 480 0 0 0.3 0.3 {}
+T {RGN 4 x L 25, about 100 kohm: over 100 times the reactance of MSN's gate (about 85 fF) at 2.44 GHz, so the gate follows the channel and high carries a few uA of RF; RC under 10 ns against a mode change in microseconds} -410 480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} -900 600 0 0 {name=RGP1 W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -900 570 0 0 {name=l132 sig_type=std_logic lab=high_n}
 C {devices/lab_pin.sym} -900 630 0 0 {name=l133 sig_type=std_logic lab=msp_feed1}
@@ -169,7 +169,7 @@ C {sky130_fd_pr/res_high_po.sym} -450 600 0 0 {name=RGP4 W=0.35 L=25 model=res_h
 C {devices/lab_pin.sym} -450 570 0 0 {name=l141 sig_type=std_logic lab=msp_feed3}
 C {devices/lab_pin.sym} -450 630 0 0 {name=l142 sig_type=std_logic lab=msp_gate}
 C {devices/lab_pin.sym} -470 600 0 0 {name=l143 sig_type=std_logic lab=vss}
-T {RGP 4 x L 25, as RGN: over 100 times MSP's gate reactance from g1 at 1.1 V up, where MSP holds the join; RC under 9 ns} -410 580 0 0 0.3 0.3 {}
+T {RGP 4 x L 25, as RGN: over 100 times MSP's gate reactance from g1 at 1.1 V up, where MSP holds the join; RC under 10 ns} -410 580 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -280 0 0 {name=p15 lab=high}
 C {devices/iopin.sym} -400 -260 0 0 {name=p16 lab=vdd}
 C {devices/iopin.sym} -400 -240 0 0 {name=p17 lab=g1b}
