@@ -365,7 +365,10 @@ project's own, and rows marked report have no limit.
 
 .. include:: datasheet_corners.rst
 
-The compression sweep of the same run is plotted below at every corner.
+The 3 dB compression point is where the gain has fallen 3 dB below its value
+at the sweep's lowest drive (-24 dBm in the high setting, -18 dBm in the
+low), and saturation is 3 dB of drive beyond that point. The compression
+sweep of the same run is plotted below at every corner.
 
 .. image:: plot_compression.png
 
@@ -459,8 +462,9 @@ The low setting's rows are the project's own.
      - at most 5 us
 
 The low setting's gain at small signal is about 9 dB below the high
-setting's, and it rises by 3 to 4 dB under drive before the stack
-compresses, so its 3 dB point lies near saturation and its output there is
+setting's, and at the sweep's lowest drive it has already risen well above
+that, so its 3 dB point, counted from that drive, lies near saturation and
+not 3 dB below its small-signal gain, and its output there is
 only about 2 dB below the high setting's. Its value is the current saved
 below that point. At equal output the two settings compare as in the
 following table, read from the tt sweeps of the same run at 3.0 V (the last
@@ -758,7 +762,8 @@ starts at 1 Hz with a continuous phase, so a loop of the wrong sign reads
 180 deg at 1 Hz. The phase margins, the equaliser loop's crossover, gain and
 phase at 1 Hz, the Rollett stability factor and the settling after the pd
 release are given in the following table (driver_loop, equaliser_loop,
-sparam and startup benches of the sign-off run, 3.0 V).
+sparam and startup benches of the sign-off run; tt at 3.0 V, ss_hot and
+ss_cold at 2.4 V, ff_cold and ff_hot at 3.6 V).
 
 .. list-table::
    :header-rows: 1
@@ -801,8 +806,9 @@ sparam and startup benches of the sign-off run, 3.0 V).
      - 0.29 us, ss_cold
      - 5 us
    * - Every gate within 20 mV after pd release (project)
-     - 0.29 us
-     - 0.64 us, ss_cold
+     - 0.292 us (3.0 V)
+     - 0.842 us, ss_cold (2.4 V); 0.399 us, ss_hot (2.4 V); 0.241 us,
+       ff_cold and 0.258 us, ff_hot (3.6 V)
      - 5 us
    * - Largest battery current during the release
      - 2.09 mA
@@ -824,7 +830,9 @@ of 2.4, 3.0 and 3.6 V from that state, at every corner and temperature, and
 reaches the biased state each time. The locked corners ff_cold and ff_hot
 have low resistors and capacitors, so the release is run there on every
 sign-off. The control block's ready count (section 11) waits 2.0 us after
-the pd release, about three times the slowest settling above.
+the pd release, longer than the slowest settling above, which is timed after
+the first release from power-up. After a power-down and return the bias
+settles more slowly, and the margin is smaller.
 
 Under the saturation drive a 2 % step of iref moves rep_g and g1 by 1.0 to
 1.4 mV, and both settle to within 10 % in 86 to 242 ns with no ringing and
@@ -1021,8 +1029,9 @@ of the active setting. Its timing is given in the following table.
    * - trim_we rises to trim
      - gate delay, no clock
 
-The count takes the slowest settling of section 8 (0.64 us) with a margin of
-about three. In the function bench the block runs in ngspice through
+The count was sized on the settling of section 8, timed after the first
+release from power-up. After a power-down and return the margin is smaller.
+In the function bench the block runs in ngspice through
 d_cosim (Icarus), from its reset, and drives pd, high and trim[3:0]
 through kit inverters (sky130_fd_sc_hd__inv_1) on the core rail. Both codes
 are written with en low and the clock stopped, the clock then starts and en

@@ -228,8 +228,9 @@ row says. None comes from the model.
        notes, section 25).
      - startup bench at every corner, ff_cold and ff_hot with low resistors
        and capacitors: rows bias_settle and startup_settle (every gate within
-       20 mV in 0.64 us at worst), and the largest battery current during
-       the release (ibat_release_peak_ma, 3.15 mA at ff_hot). The
+       20 mV in 0.842 us at worst, ss_cold at 2.4 V), and the largest
+       battery current during the release (ibat_release_peak_ma, 3.15 mA at
+       ff_hot). The
        bias_sweep bench starts its DC sweep from the dead state at every
        corner and temperature; row equaliser_error fails if it holds.
        Covered.

@@ -81,10 +81,7 @@ module kelstack_ctrl #(
     // Bias settle count
     // ------------------------------------------------------------------------
     // 64 cycles of the 32 MHz clock (2.0 us) from the pd release or from a
-    // change of high. The slowest gate bias measured by the startup bench
-    // settles to 20 mV in 0.41 us (ss_hot) and the driver in 0.28 us, so the
-    // count leaves a margin of about five and stays inside the 2 us start-up
-    // budget.
+    // change of high.
 
     logic [COUNT_BITS-1:0] count;
 

@@ -176,7 +176,7 @@ The low setting's rows hold at every corner but its DC power at the 3 dB
 point, which stays open with four attempts (attempts record, section 8),
 so that run ended SIGNOFF OPEN with every other row met. The low
 setting's gain expands before it compresses, so its 3 dB point lies near
-saturation, about 2 dB below the high setting's. Its loop, stability and bias rows (driver and equaliser
+saturation (counted from its gain at -18 dBm, which is already expanded), about 2 dB below the high setting's. Its loop, stability and bias rows (driver and equaliser
 loops, quiescent |rep_d - d1|) are met at every corner and are in the
 datasheet. The three drawn cells also pass their own sign-off (`signoff run
 signoff/pa_stack.toml` and the same for pa_ladder and pa_trim_dac): zero DRC
