@@ -1120,6 +1120,6 @@ alone (verification records, section 1); the crossings were not rerun with
 it. With every cell a schematic, 3 of 12 trim samples at tt stop at the pd
 release with a 1e-20 s step in a floating deep n-well's junction (design
 failure notes, section 17); the sign-off's extracted netlists complete
-every trim run. CI takes 39.8 minutes against the 30 aimed at. The drawing
-of the driver and the mirror and the assembled core are later work (design
-review findings, R21).
+every trim run. CI took 39.8 and 45.1 minutes in its last two runs (README,
+bench table) against the 30 aimed at. The drawing of the driver and the
+mirror and the assembled core are later work (design review findings, R21).

@@ -176,8 +176,9 @@ The low setting's rows hold at every corner but its DC power at the 3 dB
 point, which stays open with four attempts (attempts record, section 8),
 so that run ended SIGNOFF OPEN with every other row met. The low
 setting's gain expands before it compresses, so its 3 dB point lies near
-saturation (counted from its gain at -18 dBm, which is already expanded), about 2 dB below the high setting's. Its loop, stability and bias rows (driver and equaliser
-loops, quiescent |rep_d - d1|) are met at every corner and are in the
+saturation (counted from its gain at -18 dBm, which is already expanded),
+about 2 dB below the high setting's. Its loop, stability and bias rows
+(driver and equaliser loops, quiescent |rep_d - d1|) are met at every corner and are in the
 datasheet. The three drawn cells also pass their own sign-off (`signoff run
 signoff/pa_stack.toml` and the same for pa_ladder and pa_trim_dac): zero DRC
 errors in KLayout's deck and Magic's full rules, an LVS match, and one row on
@@ -274,10 +275,11 @@ The function time was measured on the build with the switch gate feeds,
 and the compression, trim and startup times on the build with the second
 power setting before them; the other benches' times are from the build
 before the second setting and were not measured again. The whole `.ci/run`
-on a clean clone of commit 2968684 with an empty HOME took 39.8 minutes on
-8 cores (301 CPU-minutes,
-user plus system time of every process, from `/usr/bin/time -v bash
-.ci/run`), against 23.6 minutes before the second setting. The low
+with an empty HOME took 39.8 minutes on 8 cores on a clean clone of commit
+2968684 (301 CPU-minutes, user plus system time of every process, from
+`/usr/bin/time -v bash .ci/run`) and 45.1 minutes on a clean clone of
+57cdf64, which changes only documents (341 CPU-minutes, from bash's `time`),
+against 23.6 minutes before the second setting. The low
 setting's compression runs (6 runs of 750 cycles), the second trim search
 in each of the 180 trim runs and the setting change in every function run
 account for the rise, which leaves CI above the 30 minutes aimed at (on
